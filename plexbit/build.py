@@ -118,10 +118,15 @@ def update(out: Path, built: list[Path]) -> None:
     for src in built:
         dst = write_atomic(ROOT / src.relative_to(out), src.read_text())
         print(f"[build] updated {dst.relative_to(ROOT)}")
+    from plexbit import tech
+    from plexbit.files import replace_block
+    from plexbit.views import liberty
     rep = ROOT / "reports" / "lblc_compare.md"
     readme = ROOT / "README.md"
-    write_atomic(readme, report.readme_with(readme.read_text(), rep.read_text()))
-    print("[build] updated README.md (plx_lblc comparison table)")
+    text = report.readme_with(readme.read_text(), rep.read_text())
+    libs = {c: ROOT / "libs.ref" / LIB / "lib" / f"{liberty.lib_name(c)}.lib" for c in tech.CORNERS}
+    write_atomic(readme, replace_block(text, "pulse-limits", liberty.pulse_limits_markdown(libs)))
+    print("[build] updated README.md (plx_lblc comparison table, CLK pulse limits)")
 
 
 def main(argv=None) -> int:

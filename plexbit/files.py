@@ -13,3 +13,12 @@ def write_atomic(path: Path, text: str) -> Path:
     tmp.write_text(text)
     os.replace(tmp, path)
     return path
+
+
+def replace_block(text: str, name: str, body: str) -> str:
+    """text with the lines between <!-- name --> and <!-- /name --> replaced by body."""
+    import re
+    pat = re.compile(rf"(<!-- {re.escape(name)} -->\n)(.*?)(\n<!-- /{re.escape(name)} -->)", re.S)
+    if not pat.search(text):
+        raise ValueError(f"no <!-- {name} --> block")
+    return pat.sub(lambda m: m.group(1) + body.strip("\n") + m.group(3), text)

@@ -28,6 +28,8 @@ REPO = Path(__file__).resolve().parents[2]
 DEFAULT_NETLIST = REPO / "cells" / CELL / f"{CELL}.cdl"
 SEED = 1
 PERIOD_NS = 20.0        # 50 MHz: a slow I/O-side clock; the cell settles in a few ns
+HIGH_NS = 5.0           # CLK high time: the low time (15 ns) is above the slow corner's
+                        # min_pulse_width_low (13.6 ns: the leakage-biased precharge is slow there)
 EDGE_NS = 0.1           # clock / data rise and fall time
 LOAD_FF = 5.0           # load on Q and on QB
 THIN_LIMIT = 1.32       # 1.2 V + 10 %: thin-oxide limit across any two terminals
@@ -76,13 +78,18 @@ def _pwl(points: list[tuple[float, float]]) -> str:
     return " ".join(f"{t:.4g}n {v:.4g}" for t, v in points)
 
 
+def clk_pulse(c: spice.Corner) -> str:
+    """CLK starts high (the DC point then holds VCTRL at VBIAS, its CLK-high value), falls
+    at HIGH_NS and rises at k*T for k = 1..n."""
+    T = PERIOD_NS
+    return f"PULSE({c.vdd} 0 {HIGH_NS}n {EDGE_NS}n {EDGE_NS}n {T - HIGH_NS - EDGE_NS}n {T}n)"
+
+
 def deck_text(netlist: str, c: spice.Corner, bits: list[int], probe_nodes: list[str],
               vbias0: float) -> tuple[str, list[str]]:
     n = len(bits)
     T = PERIOD_NS
-    # CLK starts high (the DC point then holds VCTRL at VBIAS, its CLK-high value),
-    # falls at T/2, rises at k*T for k = 1..n.
-    clk = f"PULSE({c.vdd} 0 {T / 2}n {EDGE_NS}n {EDGE_NS}n {T / 2 - EDGE_NS}n {T}n)"
+    clk = clk_pulse(c)
     # D changes a quarter period before each rising edge (CLK low: latch transparent).
     d_pts = [(0.0, c.vdd * bits[0])]
     for k, b in enumerate(bits, start=1):
@@ -210,7 +217,8 @@ def run_corner(args: tuple) -> dict:
     return res
 
 
-def _dc_deck(netlist: str, c: spice.Corner, clk: int, d: int, vbias: float, prints: str) -> str:
+def _dc_deck(netlist: str, c: spice.Corner, clk: int, d: int, vbias: float, prints: str,
+             tran: str = "tran 0.1n 1n") -> str:
     return f"""* plx_lblc DC point, corner {c.name}, CLK={clk} D={d}
 {spice.header(c)}{netlist}
 X1 d clk q qb vdd vddh 0 {CELL}
@@ -220,8 +228,8 @@ VCLK clk 0 {clk * c.vdd}
 VD d 0 {d * c.vdd}
 {_ic(initial_state(c, d, vbias))}
 .control
-* .ic holds only applies to the transient's DC point: a 1 ns transient gives it
-tran 0.1n 1n
+* .ic holds only apply to the transient's DC point: a transient gives it
+{tran}
 {prints}
 .endc
 .end
@@ -235,18 +243,33 @@ def dc_vbias(netlist: str, c: spice.Corner, run_dir: Path, d0: int) -> float:
     return spice.parse_values(spice.run(deck))["v(x1.vbias)[0]"]
 
 
+# The DC point holds the latches and the VCTRL pair with sources (.ic); measured there, those
+# sources would supply the thin-oxide gate leakage that VDD must (VDD read 11-32 % low).
+# The holds are released at t = 0: the cell then sits still for LEAK_SETTLE_NS and the supply
+# currents are averaged over the last LEAK_AVG_NS.
+LEAK_SETTLE_NS = 2000.0
+LEAK_AVG_NS = 200.0
+
+
 def leakage(netlist: str, c: spice.Corner, build: Path) -> dict:
-    """Static supply currents (DC points) for CLK, D held at 0 / VDD."""
+    """Static supply currents for CLK, D held at 0 / VDD (Q = D), holds released."""
     out = {"ivdd": [], "ivddh": [], "vbias": []}
     run_dir = build / f"leak_{c.name}"
+    t0, t1 = LEAK_SETTLE_NS - LEAK_AVG_NS, LEAK_SETTLE_NS
     for clk in (0, 1):
         for d in (0, 1):
             vb = dc_vbias(netlist, c, run_dir, d)
             deck = spice.write_deck(run_dir, f"leak_{clk}{d}.sp", _dc_deck(
-                netlist, c, clk, d, vb, "print -i(vvdd)[0]\nprint -i(vvddh)[0]\nprint v(x1.vbias)[0]"))
+                netlist, c, clk, d, vb,
+                f"meas tran ivdd avg i(vvdd) from={t0:g}n to={t1:g}n\n"
+                f"meas tran ivddh avg i(vvddh) from={t0:g}n to={t1:g}n\n"
+                f"meas tran vq find v(q) at={t1:g}n\nprint v(x1.vbias)[0]",
+                tran=f"tran 1n {t1:g}n"))
             v = spice.parse_values(spice.run(deck))
-            out["ivdd"].append(v["-i(vvdd)[0]"])
-            out["ivddh"].append(v["-i(vvddh)[0]"])
+            if (v["vq"] > c.vddh / 2) != bool(d):
+                raise spice.SpiceError(f"leakage {c.name}: Q={v['vq']:.2f} V with D={d} held (state lost)")
+            out["ivdd"].append(-v["ivdd"])
+            out["ivddh"].append(-v["ivddh"])
             out["vbias"].append(v["v(x1.vbias)[0]"])
     return out
 

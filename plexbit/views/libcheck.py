@@ -1,17 +1,14 @@
-"""Check a Liberty file against the committed one, and one arc against a fresh simulation.
+"""Check a regenerated Liberty file against the committed one.
 
     python -m plexbit.views.libcheck --new build/charlib/plx_typ_1p20V_3p30V_25C.lib \
         --ref <committed .lib>
-    python -m plexbit.views.libcheck --ref <committed .lib> --resim \
-        --netlist cells/plx_lblc/plx_lblc.cdl --corner typ
 
 Compare: every group and pin must be in both files; every number (tables, caps,
 leakage, power) must be within REL_TOL of the committed value, or within TIME_ABS_TOL
 for time values (delays, transitions, constraints, slew indices; Liberty time unit
 1 ns).  Text attributes must match exactly.
 
-Re-simulation: CLK->Q cell_rise at the middle slew/load point of the committed table is
-simulated again from the netlist and must be within RESIM_REL or RESIM_ABS (the larger).
+Whether the numbers are true is the independent bench's question (plexbit.signoff.libtruth).
 Exit 0 when everything matches, 1 on any miss, 2 on bad input.
 """
 from __future__ import annotations
@@ -19,14 +16,10 @@ from __future__ import annotations
 import argparse
 import sys
 
-from plexbit import kit, tech
-from plexbit.sim import spice
 from plexbit.views import liberty as lib
 
 REL_TOL = 0.01          # 1 %
 TIME_ABS_TOL = 0.0005   # ns = 0.5 ps
-RESIM_REL = 0.05        # 5 %
-RESIM_ABS = 0.002       # ns = 2 ps
 SHOW = 10               # misses printed
 
 TIME_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
@@ -101,62 +94,15 @@ def compare(new: lib.Group, ref: lib.Group) -> list[str]:
     return misses
 
 
-def _pick(ref: lib.Group, cell: str, pin: str, related: str, table_name: str):
-    cells = ref.find("cell", cell)
-    if not cells:
-        raise lib.CharError(f"unknown cell '{cell}' in {ref.name}")
-    for p in cells[0].find("pin", pin):
-        for t in p.find("timing"):
-            if t.attr("related_pin") == related and t.attr("timing_type") == "rising_edge":
-                tbls = t.find(table_name)
-                if tbls:
-                    return lib.table(tbls[0])
-    raise lib.CharError(f"{cell}: no {related}->{pin} {table_name} table")
-
-
-def resim(ref: lib.Group, netlist: str, cell: str, corner: str) -> list[str]:
-    i1, i2, rows = _pick(ref, cell, lib.CELLS[cell]["q"] if cell in lib.CELLS else "Q",
-                         lib.CELLS.get(cell, {}).get("clock", "CLK"), "cell_rise")
-    a, b = len(i1) // 2, len(i2) // 2
-    slew, load, want = i1[a], i2[b], rows[a][b]
-    job = lib.prepare(netlist, cell, corner, root=lib.BUILD / cell / corner / "resim")
-    got = lib.run_timing(job, slew, load)["d_qr"]
-    tol = max(RESIM_REL * abs(want), RESIM_ABS)
-    line = (f"resim {cell} {corner} CLK->Q rise at slew {slew:g} ns, load {load:g} pF: "
-            f"{got:.5g} ns vs table {want:.5g} ns (tolerance {tol:.3g} ns)")
-    print(line)
-    return [] if abs(got - want) <= tol else [line]
-
-
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m plexbit.views.libcheck", description=__doc__.split("\n")[0])
     ap.add_argument("--ref", required=True, help="committed Liberty file")
-    ap.add_argument("--new", help="regenerated Liberty file to compare with --ref")
-    ap.add_argument("--resim", action="store_true", help="re-simulate one CLK->Q arc point")
-    ap.add_argument("--netlist", help="netlist for --resim")
-    ap.add_argument("--cell", default="plx_lblc")
-    ap.add_argument("--corner", default="typ", help=f"corner for --resim ({', '.join(tech.CORNERS)})")
+    ap.add_argument("--new", required=True, help="regenerated Liberty file to compare with --ref")
     a = ap.parse_args(argv)
-    if not a.new and not a.resim:
-        print("error: nothing to do: give --new and/or --resim", file=sys.stderr)
-        return 2
-    if a.resim and not a.netlist:
-        print("error: --resim needs --netlist", file=sys.stderr)
-        return 2
     try:
-        ref = lib.read_liberty(a.ref)
-        misses = []
-        if a.new:
-            misses += compare(lib.read_liberty(a.new), ref)
-            print(f"compare {a.new} to {a.ref}: {len(misses)} miss(es)")
-        if a.resim:
-            if a.corner not in tech.CORNERS:
-                raise lib.CharError(f"unknown corner '{a.corner}' (known: {', '.join(tech.CORNERS)})")
-            if ref.name != lib.lib_name(a.corner):
-                raise lib.CharError(f"{a.ref} is library {ref.name}, not corner {a.corner} "
-                                    f"({lib.lib_name(a.corner)})")
-            misses += resim(ref, a.netlist, a.cell, a.corner)
-    except (lib.CharError, kit.NoKit, spice.SpiceError) as e:
+        misses = compare(lib.read_liberty(a.new), lib.read_liberty(a.ref))
+        print(f"compare {a.new} to {a.ref}: {len(misses)} miss(es)")
+    except lib.CharError as e:
         print(f"error: {e}", file=sys.stderr)
         return 2
     for m in misses[:SHOW]:

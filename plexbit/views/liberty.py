@@ -14,15 +14,20 @@ plexbit/tech.py CORNERS:
     (bisection with BISECT_STEPS steps; pass = output reaches its new value no later
     than PUSHOUT x the delay seen with D far from the edge)
   * pin capacitance of D and CLK (charge drawn from the driving source / VDD)
-  * leakage per supply in the four static states (CLK, D) with Q = D (DC points)
+  * leakage per supply in the four static states (CLK, D) with Q = D (holds released,
+    after microseconds of standing still)
+  * min_pulse_width_low / _high of CLK (bisection over trains of PULSE_CYCLES steady
+    cycles: every edge captures, CLK->Q within PULSE_PUSHOUT of the tables), min_period
+    their sum (checked by one more train)
 
 Each run is one ngspice process with one thread in build/charlib/<cell>/<corner>/<run>/;
 runs go to a pool of os.cpu_count() workers.  Nothing depends on wall time, so the
 same netlist gives the same numbers.
 
 Thresholds: delays 50 % of each pin's own supply, transitions 20-80 % (the kit's).
-Energy convention: a rising output's load energy C*VDDH^2 and the clock pin's own
-energy (CLK internal_power) are subtracted from the event energy, so a tool that adds
+Energy convention (see _energy_meas; each file's header says it too): windows tile the
+clock, each less the DC leakage of its state; a rising output's load energy C*VDDH^2 and
+the clock pin's own energy (CLK internal_power) are subtracted from the event energy, so a tool that adds
 CLK power on every edge, Q internal power on a Q toggle and 1/2*C*V^2 per output
 toggle counts every joule once.  The whole clock-event energy sits on pin Q; QB
 carries timing only (it toggles in the same event).
@@ -32,6 +37,7 @@ from __future__ import annotations
 import argparse
 import concurrent.futures as cf
 import dataclasses
+import math
 import os
 import re
 import shutil
@@ -41,6 +47,7 @@ import time
 from pathlib import Path
 
 from plexbit import kit, tech
+from plexbit.cells import declare
 from plexbit.files import write_atomic
 from plexbit.sim import bench_lblc, spice
 
@@ -51,29 +58,32 @@ CONSTRAINT_SLEWS = (0.02, 0.15, 0.6)        # ns, D (index_1) and CLK (index_2)
 DATA_SLEW = 0.08                            # ns, D transition in the delay benches
 CAP_SLEW = 0.08                             # ns, ramp for pin capacitance
 PIN_LOAD = 0.004                            # pF on Q/QB in the constraint/cap/leak benches
-BISECT_STEPS = 14                           # constraint window / 2**14 = 0.24 ps
+BISECT_STEPS = 11                           # constraint window / 2**11 = 2 ps
 CONSTRAINT_WINDOW = (-1.5, 2.5)             # ns, searched D-to-CLK offset
 PUSHOUT = 1.10                              # a pass may be at most 10 % slower than nominal
-# CLK starts high (the DC point of a flop with dynamic/leakage-biased nodes is then its
-# CLK-high state, as in plexbit.sim.bench_lblc), falls at FIRST_FALL and rises at
-# edge(k) = FIRST_FALL + LOW + k * PERIOD; edge(0) loads D, later edges are measured.
+# Clock history of every run (stated in each file's header): a DC point with CLK high that
+# holds the previous value (as after a long idle), CLK falls at FIRST_FALL and rises at
+# edge(k) = FIRST_FALL + LOW + k * PERIOD.  LOW is long enough for the leakage-biased
+# precharge to finish at every corner (at slow it does not within 10 ns, and the delay then
+# creeps up from edge to edge); the files' min_pulse_width_low is the low time at which
+# steady clocking stays within PULSE_PUSHOUT of these delays.
 FIRST_FALL = 1.0                            # ns
-PERIOD = 20.0                               # ns, the functional bench's 50 MHz
 HIGH = 10.0                                 # ns, CLK high time
-LOW = PERIOD - HIGH
+LOW = 20.0                                  # ns, CLK low time
+PERIOD = HIGH + LOW
+PULSE_CYCLES = 6                            # clock cycles of a pulse-width train
+PULSE_PUSHOUT = 1.05                        # a legal pulse keeps CLK->Q within 5 % of the tables
+PULSE_WINDOW = (0.2, LOW)                   # ns, searched CLK low / high time
+PULSE_STEPS = 8                             # window / 2**8 = 0.08 ns
 LEAK_STATES = ((0, 0), (0, 1), (1, 0), (1, 1))  # (CLK, D) held, Q = D: DC leakage points
 TSTEP_TIMING = 5e-3                         # ns, max step of delay/power runs
 TSTEP_OTHER = 20e-3                         # ns, max step of bisection/cap/leak runs
                                             # (constraints identical to a 10 ps step)
 SLEW_FRAC = 0.6                             # 20-80 % of a linear ramp
 
-# The cells this module knows: ports (subckt, matched by name) and their roles.
-CELLS = {
-    "plx_lblc": {
-        "ports": ("D", "CLK", "Q", "QB", "VDD", "VDDH", "VSS"),
-        "data": "D", "clock": "CLK", "q": "Q", "qb": "QB",
-    },
-}
+# The cells this module knows, from their declaration (plexbit/cells/declare.py).
+CELLS = {n: {"ports": c.ports, "data": c.data, "clock": c.clock, "q": c.q, "qb": c.qb}
+         for n, c in declare.CELLS.items()}
 BUILD = Path("build") / "charlib"
 
 
@@ -257,7 +267,7 @@ def _pwl(v0: float, steps: list[tuple[float, float, float]]) -> str:
     return "PWL(" + " ".join(f"{t:.6g}n {x:.6g}" for t, x in pts) + ")"
 
 
-def _deck(job: Job, body: str, tstop: float, tstep: float, load: float) -> str:
+def _deck(job: Job, body: str, tstop: float, tstep: float, load: float, d0: int) -> str:
     c = spice.corner(job.corner)
     nodes = " ".join(p.lower() for p in job.order)
     return (
@@ -267,7 +277,7 @@ def _deck(job: Job, body: str, tstop: float, tstep: float, load: float) -> str:
         + f".temp {c.temp:g}\n.option method=gear\n"
         + f"VDD vdd 0 {c.vdd:g}\nVDDH vddh 0 {c.vddh:g}\nVSS vss 0 0\n"
         + f"X1 {nodes} {job.cell}\n"
-        + f".ic v(x1.vctrl)={job.vbias:.6f} v(x1.vctrlb)={job.vbias:.6f}\n"
+        + bench_lblc._ic(bench_lblc.initial_state(c, d0, job.vbias)) + "\n"
         + f"CQ q 0 {load:g}p\nCQB qb 0 {load:g}p\n"
         + body
         + f".tran {tstep:g}n {tstop:g}n\n.end\n"
@@ -282,7 +292,7 @@ END_RETRIES = (0.0, 0.37, 0.73)   # tstop nudges (x tstep) for ngspice's last-st
 
 
 def _run(job: Job, run: str, name: str, body: str, tstop: float, tstep: float,
-         load: float) -> dict[str, float]:
+         load: float, d0: int = 0) -> dict[str, float]:
     """One ngspice run; returns its measurements (a failed .meas is simply absent).
 
     ngspice sometimes aborts with "timestep too small" exactly at tstop (a ~1e-23 s
@@ -293,7 +303,7 @@ def _run(job: Job, run: str, name: str, body: str, tstop: float, tstep: float,
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(root.parent), OMP_NUM_THREADS="1")
     for nudge in END_RETRIES:
         t_end = tstop + nudge * tstep
-        deck = spice.write_deck(Path(job.root) / run, name, _deck(job, body, t_end, tstep, load))
+        deck = spice.write_deck(Path(job.root) / run, name, _deck(job, body, t_end, tstep, load, d0))
         proc = subprocess.run([kit.tool("ngspice"), "-b", deck.name], cwd=deck.parent, env=env,
                               capture_output=True, text=True)
         log = proc.stdout + proc.stderr
@@ -330,6 +340,35 @@ def _slew_meas(tag: str, out: str, rise: bool, t_from: float, vddh: float) -> st
             f"TARG v({out}) VAL={b:g} TD={t_from:g}n {d}=1\n")
 
 
+def _need(m: dict, keys: list[str], what: str) -> None:
+    miss = [k for k in keys if k not in m]
+    if miss:
+        raise CharError(f"{what}: measurement(s) {', '.join(miss)} failed (no output transition?)")
+
+
+# --- the runs --------------------------------------------------------------------------
+def edge(k: int) -> float:
+    """Time (ns) of the k-th rising CLK edge (50 % point)."""
+    return FIRST_FALL + LOW + k * PERIOD
+
+
+def _clk(vdd: float, slew: float, rises: list[float], high: float = HIGH) -> str:
+    """CLK: high at t=0, low at FIRST_FALL, then rises at `rises`, each `high` long."""
+    steps = [(FIRST_FALL, 0.0, slew)] + sorted([(t, vdd, slew) for t in rises] +
+                                               [(t + high, 0.0, slew) for t in rises])
+    return _pwl(vdd, steps)
+
+
+def _lead(slew: float) -> float:
+    """How long before a CLK edge's 50 % point its energy window opens (before its ramp)."""
+    return _ramp(slew) / 2 + 0.2
+
+
+# Energy convention (both paths; stated in each file's header): the energy of a window is
+# what VDD and VDDH deliver in it, less the DC leakage power of the state it sits in times
+# its length. Windows tile the clock: a rise window runs from _lead() before a CLK rise to
+# _lead() before the fall, a fall window from there to _lead() before the next rise, so a
+# window holds one edge and everything it sets off (the precharge runs in the fall window).
 def _energy_meas(tag: str, t1: float, t2: float) -> str:
     # charge drawn from each supply over the window; energy = -q * V
     return (f".meas tran qdd_{tag} INTEG i(VDD) FROM={t1:g}n TO={t2:g}n\n"
@@ -341,89 +380,52 @@ def _energy(m: dict, tag: str, vdd: float, vddh: float) -> float:
     return -(m[f"qdd_{tag}"] * vdd + m[f"qdh_{tag}"] * vddh) * 1e12
 
 
-def _need(m: dict, keys: list[str], what: str) -> None:
-    miss = [k for k in keys if k not in m]
-    if miss:
-        raise CharError(f"{what}: measurement(s) {', '.join(miss)} failed (no output transition?)")
-
-
-# --- the runs --------------------------------------------------------------------------
-def _static_power(m: dict, tag: str, vdd: float, vddh: float) -> float:
-    return -(m[f"idd_{tag}"] * vdd + m[f"idh_{tag}"] * vddh) * 1e12  # pW
-
-
-def edge(k: int) -> float:
-    """Time (ns) of the k-th rising CLK edge (50 % point)."""
-    return FIRST_FALL + LOW + k * PERIOD
-
-
-def _clk(vdd: float, slew: float, rises: list[float], falls: list[float] | None = None) -> str:
-    """CLK: high at t=0, low at FIRST_FALL, then rises at `rises` and falls HIGH later
-    (or at `falls` when given)."""
-    falls = [t + HIGH for t in rises] if falls is None else falls
-    steps = [(FIRST_FALL, 0.0, slew)] + sorted([(t, vdd, slew) for t in rises] +
-                                               [(t, 0.0, slew) for t in falls])
-    return _pwl(vdd, steps)
-
-
-def _window(slew: float) -> tuple[float, float]:
-    """(lead, length) of an energy window around a CLK edge; it ends before the next
-    CLK ramp so one window holds one edge."""
-    r = _ramp(slew)
-    return r / 2 + 0.2, HIGH - r / 2 - 0.3
-
-
-def _static_meas(tag: str, t_edge: float, slew: float) -> str:
-    """Average supply currents in the 1.3 ns before an edge's energy window."""
-    lead, _ = _window(slew)
-    return (f".meas tran idd_{tag} AVG i(VDD) FROM={t_edge - lead - 1.3:g}n TO={t_edge - lead:g}n\n"
-            f".meas tran idh_{tag} AVG i(VDDH) FROM={t_edge - lead - 1.3:g}n TO={t_edge - lead:g}n\n")
+def _windows(e: float, slew: float) -> tuple[tuple[float, float], tuple[float, float]]:
+    """(rise window, fall window) of the clock cycle whose rise is at e (ns)."""
+    lead = _lead(slew)
+    return (e - lead, e + HIGH - lead), (e + HIGH - lead, e + PERIOD - lead)
 
 
 def run_timing(job: Job, slew: float, load: float) -> dict:
     """CLK->Q/QB delays, transitions and event energies at one (CLK slew, load) point.
 
-    edge(0) loads D=0, edge(1) makes Q rise, edge(2) makes Q fall; D changes 3 ns
-    before each edge (CLK low).  Energies in pJ, leakage taken out.
+    From the DC point holding Q = 0: edge(0) makes Q rise, edge(1) makes Q fall; D
+    changes 3 ns before each edge (CLK low).  Energies in pJ, leakage not yet taken out
+    (window lengths in ns under "w_<event>"; the state's leakage is subtracted in liberty_text).
     """
     vdd, vddh = _thr(job)
-    e1, e2, e3 = edge(0), edge(1), edge(2)
-    clk = _clk(vdd, slew, [e1, e2, e3], [e1 + HIGH, e2 + HIGH])
+    e2, e3 = edge(0), edge(1)
+    clk = _clk(vdd, slew, [e2, e3])
     d = _pwl(0, [(e2 - 3, vdd, DATA_SLEW), (e3 - 3, 0, DATA_SLEW)])
     r = _ramp(slew)
-    lead, w = _window(slew)
     body = f"VC clk 0 {clk}\nVD d 0 {d}\n"
     for tag, out, rise, e in (("qr", "q", True, e2), ("qbf", "qb", False, e2),
                               ("qf", "q", False, e3), ("qbr", "qb", True, e3)):
         body += _delay_meas(tag, out, rise, e - r, vdd, vddh)
         body += _slew_meas(tag, out, rise, e - r, vddh)
-    body += _energy_meas("e2", e2 - lead, e2 + w) + _static_meas("e2", e2, slew)
-    body += _energy_meas("e3", e3 - lead, e3 + w) + _static_meas("e3", e3, slew)
-    m = _run(job, f"timing_s{slew:g}_c{load:g}", "deck.sp", body, e3 + w + 0.1, TSTEP_TIMING, load)
+    (a2, b2), (a3, b3) = _windows(e2, slew)[0], _windows(e3, slew)[0]
+    body += _energy_meas("e2", a2, b2) + _energy_meas("e3", a3, b3)
+    m = _run(job, f"timing_s{slew:g}_c{load:g}", "deck.sp", body, b3 + 0.1, TSTEP_TIMING, load)
     keys = [f"{k}_{t}" for k in ("d", "s") for t in ("qr", "qbf", "qf", "qbr")]
-    _need(m, keys, f"timing slew={slew} load={load}")
+    _need(m, keys + [f"{k}_{t}" for k in ("qdd", "qdh") for t in ("e2", "e3")],
+          f"timing slew={slew} load={load}")
     res = {k: m[k] * 1e9 for k in keys}  # ns
-    span = (lead + w) * 1e-9
-    for ev in ("e2", "e3"):
-        res[ev] = _energy(m, ev, vdd, vddh) - _static_power(m, ev, vdd, vddh) * span
+    res.update({"e2": _energy(m, "e2", vdd, vddh), "e3": _energy(m, "e3", vdd, vddh),
+                "w_e2": b2 - a2, "w_e3": b3 - a3})
     return res
 
 
 def run_clock_energy(job: Job, slew: float) -> dict:
-    """pJ of a CLK rise and a CLK fall that do not change Q (D = Q = 0)."""
+    """pJ of a CLK rise and a CLK fall that do not change Q (D = Q = 0), leakage not yet out."""
     vdd, vddh = _thr(job)
-    e1, e2 = edge(0), edge(1)
-    f2 = e2 + HIGH
-    clk = _clk(vdd, slew, [e1, e2])
-    lead, w = _window(slew)
-    body = f"VC clk 0 {clk}\nVD d 0 0\n"
-    body += _energy_meas("r", e2 - lead, e2 + w) + _static_meas("r", e2, slew)
-    body += _energy_meas("f", f2 - lead, f2 + w) + _static_meas("f", f2, slew)
-    m = _run(job, f"clkpower_s{slew:g}", "deck.sp", body, f2 + w + 0.1, TSTEP_TIMING, PIN_LOAD)
-    _need(m, [f"{k}_{t}" for k in ("qdd", "qdh", "idd", "idh") for t in ("r", "f")], "clock power")
-    span = (lead + w) * 1e-9
-    return {ev: _energy(m, ev, vdd, vddh) - _static_power(m, ev, vdd, vddh) * span
-            for ev in ("r", "f")}
+    e = edge(0)
+    (ar, br), (af, bf) = _windows(e, slew)
+    clk = _clk(vdd, slew, [e, edge(1)])
+    body = f"VC clk 0 {clk}\nVD d 0 0\n" + _energy_meas("r", ar, br) + _energy_meas("f", af, bf)
+    m = _run(job, f"clkpower_s{slew:g}", "deck.sp", body, bf + 0.1, TSTEP_TIMING, PIN_LOAD)
+    _need(m, [f"{k}_{t}" for k in ("qdd", "qdh") for t in ("r", "f")], "clock power")
+    return {"r": _energy(m, "r", vdd, vddh), "f": _energy(m, "f", vdd, vddh),
+            "w_r": br - ar, "w_f": bf - af}
 
 
 def run_pincap(job: Job) -> dict:
@@ -447,10 +449,10 @@ def run_pincap(job: Job) -> dict:
 def run_leakage(job: Job) -> dict:
     """pW per supply for each static state (CLK, D) with Q = D.
 
-    DC points, as the cell sits for hours holding its bit: VBIAS and the VCTRL pair are
-    set by leakage currents and settle over microseconds, so a transient window a few
-    tens of ns after an edge would show their recovery, not the leakage (it once gave
-    a negative VDD figure).  The same DC bench as plexbit.sim.bench_lblc and the report.
+    As the cell sits for hours holding its bit: VBIAS and the VCTRL pair are set by
+    leakage currents and settle over microseconds, so the DC point is found with the
+    latches and the VCTRL pair held, then released, and the currents are read after the
+    cell has sat still for microseconds (plexbit.sim.bench_lblc.leakage, as the report).
     """
     c = spice.corner(job.corner)
     try:
@@ -465,19 +467,86 @@ def run_leakage(job: Job) -> dict:
     return out
 
 
+def _pulse_train(job: Job, high: float, low: float, run: str, name: str) -> dict | None:
+    """PULSE_CYCLES cycles of `high` / `low` from the DC point holding Q = 0, D alternating
+    (edge k captures 1 - k % 2... starting with 1).  Returns the last rising and the last
+    falling CLK->Q delays (ns), or None when an edge did not capture D."""
+    vdd, vddh = _thr(job)
+    slew = SLEWS[1]
+    rises = [FIRST_FALL + low + k * (high + low) for k in range(PULSE_CYCLES)]
+    clk = _pwl(vdd, [(FIRST_FALL, 0.0, slew)] + sorted(
+        [(t, vdd, slew) for t in rises] + [(t + high, 0.0, slew) for t in rises]))
+    bits = [1 - k % 2 for k in range(PULSE_CYCLES)]
+    # D changes 3 ns before its edge, or half-way into the previous cycle when that is shorter
+    lead = min(3.0, (high + low) / 2)
+    d = _pwl(0, [(t - lead, vdd * b, DATA_SLEW) for t, b in zip(rises, bits)])
+    r = _ramp(slew)
+    tstop = rises[-1] + high + low
+    body = f"VC clk 0 {clk}\nVD d 0 {d}\n"
+    for k, t in enumerate(rises):
+        t_next = rises[k + 1] if k + 1 < len(rises) else tstop
+        body += f".meas tran vq{k} FIND v(q) AT={t_next - r / 2 - 0.01:g}n\n"
+    k_rise, k_fall = PULSE_CYCLES - 2, PULSE_CYCLES - 1      # bits 1 then 0
+    body += _delay_meas("r", "q", True, rises[k_rise] - r, vdd, vddh)
+    body += _delay_meas("f", "q", False, rises[k_fall] - r, vdd, vddh)
+    m = _run(job, run, name, body, tstop, TSTEP_OTHER, PIN_LOAD)
+    for k, b in enumerate(bits):
+        v = m.get(f"vq{k}")
+        if v is None or (v < 0.9 * vddh if b else v > 0.1 * vddh):
+            return None
+    if "d_r" not in m or "d_f" not in m:
+        return None
+    return {"r": m["d_r"] * 1e9, "f": m["d_f"] * 1e9}
+
+
+def run_min_pulse(job: Job, which: str) -> float:
+    """Smallest CLK low (which="low") or high ("high") time, ns, at which PULSE_CYCLES of steady
+    clocking capture every edge with CLK->Q within PULSE_PUSHOUT of the characterisation clock's."""
+    run = f"pulse_{which}"
+    ref = _pulse_train(job, HIGH, LOW, run, "ref.sp")
+    longer = _pulse_train(job, HIGH, 2 * LOW, run, "ref_longer.sp")
+    if ref is None or longer is None:
+        raise CharError(f"{run}: steady clocking at {HIGH:g}/{LOW:g} ns does not capture D "
+                        f"(see {Path(job.root) / run})")
+    if any(abs(ref[k] - longer[k]) > 0.01 * longer[k] for k in ref):
+        raise CharError(f"{run}: CLK->Q at {LOW:g} ns low {ref} is not that at {2 * LOW:g} ns {longer}: "
+                        f"LOW is too short for this corner")
+
+    def ok(x: float, name: str) -> bool:
+        hi_, lo_ = (HIGH, x) if which == "low" else (x, LOW)
+        got = _pulse_train(job, hi_, lo_, run, name)
+        return got is not None and all(got[k] <= PULSE_PUSHOUT * ref[k] for k in ref)
+
+    lo, hi = PULSE_WINDOW
+    if ok(lo, "lo.sp"):
+        raise CharError(f"{run}: passes at {lo} ns, widen PULSE_WINDOW")
+    for i in range(PULSE_STEPS):
+        mid = (lo + hi) / 2
+        if ok(mid, f"step{i:02d}.sp"):
+            hi = mid
+        else:
+            lo = mid
+    return hi
+
+
+def run_min_period(job: Job, high: float, low: float) -> bool:
+    """True when steady clocking at both minimum pulse widths captures every edge."""
+    return _pulse_train(job, high, low, "pulse_period", "period.sp") is not None
+
+
 def _constraint_try(job: Job, kind: str, d_rise: bool, dslew: float, cslew: float,
                     offset: float | None, run: str, name: str) -> float | None:
     """One constraint trial; returns the CLK->Q delay (ns) if Q took its new value, else None.
 
-    edge(0) loads v0, edge(1) is the edge under test.
-    setup: D goes v0 -> v1 at edge(1) - offset (None: 3 ns before); Q must become v1.
-    hold:  D goes v0 -> v1 5 ns before edge(1) and back to v0 at edge(1) + offset
+    The DC point holds v0 (Q = D = v0); edge(0) is the edge under test.
+    setup: D goes v0 -> v1 at edge(0) - offset (None: 3 ns before); Q must become v1.
+    hold:  D goes v0 -> v1 5 ns before edge(0) and back to v0 at edge(0) + offset
            (None: never); Q must become v1 and still be v1 at the end.
     "D rising" is the D edge at the offset.
     """
     vdd, vddh = _thr(job)
-    e = edge(1)
-    clk = _clk(vdd, cslew, [edge(0), e], [edge(0) + HIGH])
+    e = edge(0)
+    clk = _clk(vdd, cslew, [e])
     if kind == "setup":
         v0 = 0 if d_rise else vdd
         v1 = vdd - v0
@@ -494,7 +563,7 @@ def _constraint_try(job: Job, kind: str, d_rise: bool, dslew: float, cslew: floa
     body = f"VC clk 0 {clk}\nVD d 0 {d}\n"
     body += _delay_meas("q", "q", q_rises, e - _ramp(cslew), vdd, vddh)
     body += f".meas tran vq_end FIND v(q) AT={tstop - 0.05:g}n\n"
-    m = _run(job, run, name, body, tstop, TSTEP_OTHER, PIN_LOAD)
+    m = _run(job, run, name, body, tstop, TSTEP_OTHER, PIN_LOAD, d0=int(v0 > 0))
     if "d_q" not in m or "vq_end" not in m:
         return None
     ok_end = m["vq_end"] > 0.9 * vddh if q_rises else m["vq_end"] < 0.1 * vddh
@@ -534,7 +603,7 @@ def _task(args):
 
 # --- characterise + write --------------------------------------------------------------
 def characterise(job: Job, log=print) -> dict:
-    tasks = {}
+    tasks = {("pulse", w): ("run_min_pulse", job, (w,)) for w in ("low", "high")}
     for kind in ("setup", "hold"):
         for d_rise in (True, False):
             for ds in CONSTRAINT_SLEWS:
@@ -561,6 +630,14 @@ def characterise(job: Job, log=print) -> dict:
                 raise
             log(f"{job.cell} {job.corner}: arc {i} of {n} done ({' '.join(map(str, k))}) "
                 f"[{time.monotonic() - t0:.0f} s]", flush=True)
+    for w in ("low", "high"):    # written rounded up to 10 ps
+        res[("pulse", w)] = math.ceil(res[("pulse", w)] * 100 - 1e-6) / 100
+    high, low = res[("pulse", "high")], res[("pulse", "low")]
+    if not run_min_period(job, high, low):
+        raise CharError(f"{job.corner}: clocking at both minimum pulse widths ({high:g} / {low:g} ns) "
+                        f"does not capture every edge")
+    log(f"{job.cell} {job.corner}: min pulse width high {high:g} ns, low {low:g} ns; "
+        f"min period {high + low:g} ns", flush=True)
     return res
 
 
@@ -592,17 +669,36 @@ def liberty_text(job: Job, res: dict, area: float) -> str:
     nd = f"{len(SLEWS)}x{len(LOADS)}"
     nc = f"{len(CONSTRAINT_SLEWS)}x{len(CONSTRAINT_SLEWS)}"
     T = lambda key: [[res[("timing", s, l)][key] for l in LOADS] for s in SLEWS]  # noqa: E731
-    clk = {s: res[("clk", s)] for s in SLEWS}
-    # Q internal energy: event minus CLK's own edge energy minus the rising load's C*V^2
-    def qpow(ev: str) -> list[list[float]]:
-        return [[res[("timing", s, l)][ev] - clk[s]["r"] - l * c.vddh ** 2 for l in LOADS] for s in SLEWS]
     cap, leak = res[("cap",)], res[("leak",)]
+
+    def net(r: dict, ev: str, state: tuple[int, int]) -> float:
+        """Event energy (pJ) less the DC leakage of the state (CLK, D) over its window."""
+        return r[ev] - sum(leak[state]) * r[f"w_{ev}"] * 1e-9     # pW * ns = 1e-9 pJ
+    clk = {s: {"r": net(res[("clk", s)], "r", (1, 0)), "f": net(res[("clk", s)], "f", (0, 0))}
+           for s in SLEWS}
+
+    # Q internal energy: event minus CLK's own rise energy minus the rising output's C*V^2
+    def qpow(ev: str, state: tuple[int, int]) -> list[list[float]]:
+        return [[net(res[("timing", s, l)], ev, state) - clk[s]["r"] - l * c.vddh ** 2 for l in LOADS]
+                for s in SLEWS]
+    mpw_high, mpw_low = res[("pulse", "high")], res[("pulse", "low")]
     con = lambda kind, rise: [[res[("con", kind, rise, ds, cs)] for cs in CONSTRAINT_SLEWS]  # noqa: E731
                               for ds in CONSTRAINT_SLEWS]
     dpin, cpin, qpin, qbpin = cfg["data"], cfg["clock"], cfg["q"], cfg["qb"]
     out = [f"""/* {name}: plexbit sequential cells at corner {job.corner}
    ({c.mos}, VDD={c.vdd:g} V, VDDH={c.vddh:g} V, {c.temp:g} C).
-   Generated by plexbit.views.liberty from {Path(job.netlist).name}; do not edit. */
+   Generated by plexbit.views.liberty from {Path(job.netlist).name}; do not edit.
+   Clock history: every arc is measured on the first (constraints, pin capacitance) or
+   first and second (delays, power) rising CLK edges after a DC point with CLK high that
+   holds the previous value (a long idle); CLK {_f(HIGH)} ns high, {_f(LOW)} ns low.  Steady
+   clocking at min_pulse_width_low / _high stays within {round((PULSE_PUSHOUT - 1) * 100)} % of these delays.
+   Loads: both outputs carry the table's load (index_2).
+   Energy: a window's energy is what VDD and VDDH deliver in it less the DC leakage of
+   its state times its length; windows tile the clock (a CLK rise window runs from 0.2 ns
+   + half the CLK ramp before the rise to as long before the fall, a fall window from there
+   to as long before the next rise).  CLK rise_power / fall_power: rise / fall window with
+   Q unchanged.  Q rise_power / fall_power: the rise window of the edge where Q rises /
+   falls, less CLK rise_power, less load * VDDH^2 (the output that rises); QB has none. */
 library ({name}) {{
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
@@ -711,6 +807,9 @@ library ({name}) {{
       capacitance : {_f(ccap)};
       rise_capacitance : {_f(cap['cr'])};
       fall_capacitance : {_f(cap['cf'])};
+      min_pulse_width_high : {_f(mpw_high)};
+      min_pulse_width_low : {_f(mpw_low)};
+      min_period : {_f(mpw_high + mpw_low)};
       internal_power () {{
 """)
     out.append(_tbl("rise_power", f"POWER_{len(SLEWS)}", SLEWS, None, [[clk[s]["r"] for s in SLEWS]], i + "  "))
@@ -735,12 +834,28 @@ library ({name}) {{
         out.append(f"{i}}}\n")
         if pin == qpin:
             out.append(f'{i}internal_power () {{\n{i}  related_pin : "{cpin}";\n')
-            out.append(_tbl("rise_power", f"POWER_{nd}", SLEWS, LOADS, qpow("e2"), i + "  "))
-            out.append(_tbl("fall_power", f"POWER_{nd}", SLEWS, LOADS, qpow("e3"), i + "  "))
+            out.append(_tbl("rise_power", f"POWER_{nd}", SLEWS, LOADS, qpow("e2", (1, 1)), i + "  "))
+            out.append(_tbl("fall_power", f"POWER_{nd}", SLEWS, LOADS, qpow("e3", (1, 0)), i + "  "))
             out.append(f"{i}}}\n")
         out.append("    }\n")
     out.append("  }\n}\n")
     return "".join(out)
+
+
+def pulse_limits_markdown(files: dict[str, Path], cell: str = "plx_lblc") -> str:
+    """The README's table of CLK pulse limits, read from Liberty files (corner -> path)."""
+    rows = ["| corner | min_pulse_width_high (ns) | min_pulse_width_low (ns) | min_period (ns) |",
+            "|---|---|---|---|"]
+    for corner, path in files.items():
+        cells = read_liberty(path).find("cell", cell)
+        clk = cells[0].find("pin", CELLS[cell]["clock"]) if cells else []
+        if not clk:
+            raise CharError(f"{path}: no {cell} clock pin")
+        vals = [clk[0].attr(a) for a in ("min_pulse_width_high", "min_pulse_width_low", "min_period")]
+        if None in vals:
+            raise CharError(f"{path}: {cell} has no pulse limits")
+        rows.append(f"| {corner} | " + " | ".join(vals) + " |")
+    return "\n".join(rows)
 
 
 def out_path(out: str | None, corner: str) -> Path:
