@@ -7,7 +7,8 @@ Sign-off, each step must pass or the run exits non-zero with a one-line reason:
   placement  every plx slice on rails of its own nets, its VDDH strap on the VDDH grid, no VDD/VSS
              grid via stack on it; plx_fill in the gaps (6_final.odb)
   sta        OpenSTA on the kit Liberty + ours: CLK->Q/QB arcs and a D setup check on every plx
-             instance, check_setup clean, no negative slack
+             instance, check_setup clean, no negative slack, no pulse width / period
+             below a cell's min_pulse_width / min_period
   drc        the kit's run_drc.py --no_density on 6_final.gds: zero items in the .lyrdb
   lvs        the kit's run_lvs.py --run_mode=deep against OpenROAD's write_cdl -include_fillers
              (kit stdcell CDL + plx CDL as masters): the match message in the log and every
@@ -111,6 +112,9 @@ report_checks -path_delay min -digits 3
 puts "CHECK_SETUP_BEGIN"
 check_setup -verbose
 puts "CHECK_SETUP_END"
+puts "PULSE_BEGIN"
+report_check_types -min_pulse_width -min_period -violators
+puts "PULSE_END"
 foreach inst [get_cells -filter "ref_name == {PLX_CELL}" *] {{
   set n [get_full_name $inst]
   report_checks -through [get_pins $n/Q] -digits 3
@@ -125,6 +129,10 @@ report_worst_slack -min -digits 3
     setup = text.split("CHECK_SETUP_BEGIN")[-1].split("CHECK_SETUP_END")[0].strip()
     if setup:
         raise SignoffError(f"sta: check_setup: {setup.splitlines()[0]}")
+    pulse = text.split("PULSE_BEGIN")[-1].split("PULSE_END")[0]
+    if "VIOLATED" in pulse:
+        raise SignoffError(f"sta: clock pulse width or period below a cell's minimum: "
+                           f"{[l for l in pulse.splitlines() if 'VIOLATED' in l][0].strip()}")
     arcs = re.findall(r"^PLXARC (\S+) (\S+) (\S+) (\d+)$", text, re.M)
     if not arcs:
         raise SignoffError(f"sta: no {PLX_CELL} instance in 6_final.v")

@@ -46,7 +46,8 @@ class CosimError(RuntimeError):
 # --- stimulus ---------------------------------------------------------------------------
 @dataclasses.dataclass(frozen=True)
 class Stimulus:
-    """CLK starts high, falls at T/2 and rises at k*T (k = 1..n); D takes bits[k-1] at k*T - T/4."""
+    """CLK starts high, falls at HIGH_NS and rises at k*T (k = 1..n), as plexbit.sim.bench_lblc
+    drives it; D takes bits[k-1] at k*T - T/4."""
     bits: tuple[int, ...]
     period: float = PERIOD_NS
     edge: float = EDGE_NS
@@ -69,7 +70,7 @@ class Stimulus:
         for k in range(len(self.bits) + 1):
             if k:
                 out.append((k * T, 1))
-            out.append((k * T + T / 2, 0))
+            out.append((k * T + bench_lblc.HIGH_NS, 0))
         return out
 
     def d_ramps(self) -> list[tuple[float, int]]:
