@@ -14,7 +14,7 @@ update:
 	$(PY) -m plexbit.build --timing --update
 
 test:
-	$(PY) -m pytest -v -p no:cacheprovider --junitxml=build/ladder.xml tests
+	$(PY) -m pytest -v -p no:cacheprovider --durations=20 --junitxml=build/ladder.xml tests
 
 clean:
 	rm -rf build

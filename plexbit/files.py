@@ -18,7 +18,7 @@ def write_atomic(path: Path, text: str) -> Path:
 def replace_block(text: str, name: str, body: str) -> str:
     """text with the lines between <!-- name --> and <!-- /name --> replaced by body."""
     import re
-    pat = re.compile(rf"(<!-- {re.escape(name)} -->\n)(.*?)(\n<!-- /{re.escape(name)} -->)", re.S)
+    pat = re.compile(rf"(<!-- {re.escape(name)} -->\n)(.*?)(<!-- /{re.escape(name)} -->)", re.S)
     if not pat.search(text):
         raise ValueError(f"no <!-- {name} --> block")
-    return pat.sub(lambda m: m.group(1) + body.strip("\n") + m.group(3), text)
+    return pat.sub(lambda m: m.group(1) + body.strip("\n") + "\n" + m.group(3), text)

@@ -1,7 +1,7 @@
 current_design plx_demo
 
 # a configuration clock: 50 MHz, 5 ns high, so that the low time (15 ns) meets plx_lblc's
-# min_pulse_width_low at every Liberty corner (slow: 13.6 ns, the leakage-biased precharge)
+# min_pulse_width_low at every Liberty corner (slow: 13.8 ns, the leakage-biased precharge)
 set clk_period 20.0
 set clk_high 5.0
 set clk_io_pct 0.2

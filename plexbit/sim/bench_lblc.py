@@ -29,7 +29,7 @@ DEFAULT_NETLIST = REPO / "cells" / CELL / f"{CELL}.cdl"
 SEED = 1
 PERIOD_NS = 20.0        # 50 MHz: a slow I/O-side clock; the cell settles in a few ns
 HIGH_NS = 5.0           # CLK high time: the low time (15 ns) is above the slow corner's
-                        # min_pulse_width_low (13.6 ns: the leakage-biased precharge is slow there)
+                        # min_pulse_width_low (13.8 ns: the leakage-biased precharge is slow there)
 EDGE_NS = 0.1           # clock / data rise and fall time
 LOAD_FF = 5.0           # load on Q and on QB
 THIN_LIMIT = 1.32       # 1.2 V + 10 %: thin-oxide limit across any two terminals

@@ -17,8 +17,9 @@ plexbit/tech.py CORNERS:
   * leakage per supply in the four static states (CLK, D) with Q = D (holds released,
     after microseconds of standing still)
   * min_pulse_width_low / _high of CLK (bisection over trains of PULSE_CYCLES steady
-    cycles: every edge captures, CLK->Q within PULSE_PUSHOUT of the tables), min_period
-    their sum (checked by one more train)
+    cycles at the slowest CLK transition, D changing the largest setup time before each
+    edge: every edge captures, CLK->Q within PULSE_PUSHOUT of the tables; run once the
+    setup bisections are done), min_period their sum (checked by one more train)
 
 Each run is one ngspice process with one thread in build/charlib/<cell>/<corner>/<run>/;
 runs go to a pool of os.cpu_count() workers.  Nothing depends on wall time, so the
@@ -73,8 +74,13 @@ LOW = 20.0                                  # ns, CLK low time
 PERIOD = HIGH + LOW
 PULSE_CYCLES = 6                            # clock cycles of a pulse-width train
 PULSE_PUSHOUT = 1.05                        # a legal pulse keeps CLK->Q within 5 % of the tables
-PULSE_WINDOW = (0.2, LOW)                   # ns, searched CLK low / high time
+PULSE_WINDOW = (0.2, LOW)                   # ns, searched CLK low / high time (the floor is
+                                            # never below the CLK ramps: see run_min_pulse)
 PULSE_STEPS = 8                             # window / 2**8 = 0.08 ns
+PULSE_SLEW = SLEWS[-1]                      # pulse limits hold up to the slowest CLK of the
+                                            # tables: a slow ramp eats into a short low phase
+PULSE_D_LEAD_MIN = 0.1                      # ns: D in a pulse train changes the tables' largest
+                                            # setup time before each edge, never less than this
 LEAK_STATES = ((0, 0), (0, 1), (1, 0), (1, 1))  # (CLK, D) held, Q = D: DC leakage points
 TSTEP_TIMING = 5e-3                         # ns, max step of delay/power runs
 TSTEP_OTHER = 20e-3                         # ns, max step of bisection/cap/leak runs
@@ -467,19 +473,17 @@ def run_leakage(job: Job) -> dict:
     return out
 
 
-def _pulse_train(job: Job, high: float, low: float, run: str, name: str) -> dict | None:
+def _pulse_train(job: Job, high: float, low: float, d_lead: float, run: str, name: str) -> dict | None:
     """PULSE_CYCLES cycles of `high` / `low` from the DC point holding Q = 0, D alternating
-    (edge k captures 1 - k % 2... starting with 1).  Returns the last rising and the last
-    falling CLK->Q delays (ns), or None when an edge did not capture D."""
+    (1, 0, 1, ...) and changing d_lead before each rising edge.  Returns the last rising
+    and the last falling CLK->Q delays (ns), or None when an edge did not capture D."""
     vdd, vddh = _thr(job)
-    slew = SLEWS[1]
+    slew = PULSE_SLEW
     rises = [FIRST_FALL + low + k * (high + low) for k in range(PULSE_CYCLES)]
     clk = _pwl(vdd, [(FIRST_FALL, 0.0, slew)] + sorted(
         [(t, vdd, slew) for t in rises] + [(t + high, 0.0, slew) for t in rises]))
     bits = [1 - k % 2 for k in range(PULSE_CYCLES)]
-    # D changes 3 ns before its edge, or half-way into the previous cycle when that is shorter
-    lead = min(3.0, (high + low) / 2)
-    d = _pwl(0, [(t - lead, vdd * b, DATA_SLEW) for t, b in zip(rises, bits)])
+    d = _pwl(0, [(t - d_lead, vdd * b, DATA_SLEW) for t, b in zip(rises, bits)])
     r = _ramp(slew)
     tstop = rises[-1] + high + low
     body = f"VC clk 0 {clk}\nVD d 0 {d}\n"
@@ -499,12 +503,16 @@ def _pulse_train(job: Job, high: float, low: float, run: str, name: str) -> dict
     return {"r": m["d_r"] * 1e9, "f": m["d_f"] * 1e9}
 
 
-def run_min_pulse(job: Job, which: str) -> float:
+def run_min_pulse(job: Job, which: str, d_lead: float) -> float:
     """Smallest CLK low (which="low") or high ("high") time, ns, at which PULSE_CYCLES of steady
-    clocking capture every edge with CLK->Q within PULSE_PUSHOUT of the characterisation clock's."""
+    clocking capture every edge with CLK->Q within PULSE_PUSHOUT of the characterisation clock's.
+
+    D changes d_lead (the tables' largest setup time) before each edge: a D change late in
+    a short low phase disturbs a precharge still under way (at fast with 2.7 ns low, setup
+    grew from 0.3 to 1 ns), so the limit must leave room for it."""
     run = f"pulse_{which}"
-    ref = _pulse_train(job, HIGH, LOW, run, "ref.sp")
-    longer = _pulse_train(job, HIGH, 2 * LOW, run, "ref_longer.sp")
+    ref = _pulse_train(job, HIGH, LOW, d_lead, run, "ref.sp")
+    longer = _pulse_train(job, HIGH, 2 * LOW, d_lead, run, "ref_longer.sp")
     if ref is None or longer is None:
         raise CharError(f"{run}: steady clocking at {HIGH:g}/{LOW:g} ns does not capture D "
                         f"(see {Path(job.root) / run})")
@@ -514,24 +522,20 @@ def run_min_pulse(job: Job, which: str) -> float:
 
     def ok(x: float, name: str) -> bool:
         hi_, lo_ = (HIGH, x) if which == "low" else (x, LOW)
-        got = _pulse_train(job, hi_, lo_, run, name)
+        got = _pulse_train(job, hi_, lo_, d_lead, run, name)
         return got is not None and all(got[k] <= PULSE_PUSHOUT * ref[k] for k in ref)
 
-    lo, hi = PULSE_WINDOW
+    # a pulse (50 % to 50 %) is at least as long as its own ramps: that is the floor, and a
+    # floor that already passes is the limit
+    lo, hi = max(PULSE_WINDOW[0], _ramp(PULSE_SLEW) + 0.01), PULSE_WINDOW[1]
     if ok(lo, "lo.sp"):
-        raise CharError(f"{run}: passes at {lo} ns, widen PULSE_WINDOW")
-    for i in range(PULSE_STEPS):
-        mid = (lo + hi) / 2
-        if ok(mid, f"step{i:02d}.sp"):
-            hi = mid
-        else:
-            lo = mid
-    return hi
+        return lo
+    return _bisect(ok, lo, hi, PULSE_STEPS)
 
 
-def run_min_period(job: Job, high: float, low: float) -> bool:
+def run_min_period(job: Job, high: float, low: float, d_lead: float) -> bool:
     """True when steady clocking at both minimum pulse widths captures every edge."""
-    return _pulse_train(job, high, low, "pulse_period", "period.sp") is not None
+    return _pulse_train(job, high, low, d_lead, "pulse_period", "period.sp") is not None
 
 
 def _constraint_try(job: Job, kind: str, d_rise: bool, dslew: float, cslew: float,
@@ -587,7 +591,13 @@ def run_constraint(job: Job, kind: str, d_rise: bool, dslew: float, cslew: float
         raise CharError(f"{run}: passes at {lo} ns, widen CONSTRAINT_WINDOW")
     if not ok(hi, "hi.sp"):
         raise CharError(f"{run}: fails at {hi} ns, widen CONSTRAINT_WINDOW")
-    for i in range(BISECT_STEPS):
+    return _bisect(ok, lo, hi, BISECT_STEPS)
+
+
+def _bisect(ok, lo: float, hi: float, steps: int) -> float:
+    """Smallest passing value to (hi - lo) / 2**steps, lo failing and hi passing;
+    ok(x, deck name) runs one trial."""
+    for i in range(steps):
         mid = (lo + hi) / 2
         if ok(mid, f"step{i:02d}.sp"):
             hi = mid
@@ -603,7 +613,7 @@ def _task(args):
 
 # --- characterise + write --------------------------------------------------------------
 def characterise(job: Job, log=print) -> dict:
-    tasks = {("pulse", w): ("run_min_pulse", job, (w,)) for w in ("low", "high")}
+    tasks = {}
     for kind in ("setup", "hold"):
         for d_rise in (True, False):
             for ds in CONSTRAINT_SLEWS:
@@ -615,25 +625,37 @@ def characterise(job: Job, log=print) -> dict:
         tasks[("clk", s)] = ("run_clock_energy", job, (s,))
     tasks[("cap",)] = ("run_pincap", job, ())
     tasks[("leak",)] = ("run_leakage", job, ())
-    n = len(tasks)
+    n = len(tasks) + 2
+    n_setup = sum(1 for k in tasks if k[:2] == ("con", "setup"))
     res = {}
     t0 = time.monotonic()
     with cf.ProcessPoolExecutor(max_workers=os.cpu_count() or 1) as pool:
         futs = {pool.submit(_task, v): k for k, v in tasks.items()}  # long bisections first
-        for i, f in enumerate(cf.as_completed(futs), 1):
-            k = futs[f]
-            try:
-                res[k] = f.result()
-            except CharError:
-                for g in futs:
-                    g.cancel()
-                raise
-            log(f"{job.cell} {job.corner}: arc {i} of {n} done ({' '.join(map(str, k))}) "
-                f"[{time.monotonic() - t0:.0f} s]", flush=True)
+        pending = set(futs)
+        while pending:
+            done, pending = cf.wait(pending, return_when=cf.FIRST_COMPLETED)
+            for f in done:
+                k = futs[f]
+                try:
+                    res[k] = f.result()
+                except CharError:
+                    for g in futs:
+                        g.cancel()
+                    raise
+                log(f"{job.cell} {job.corner}: arc {len(res)} of {n} done ({' '.join(map(str, k))}) "
+                    f"[{time.monotonic() - t0:.0f} s]", flush=True)
+                if k[:2] == ("con", "setup") and sum(1 for r in res if r[:2] == ("con", "setup")) == n_setup:
+                    # the pulse limits leave room for a D change at the largest setup time
+                    lead = max(PULSE_D_LEAD_MIN, max(v for r, v in res.items() if r[:2] == ("con", "setup")))
+                    res[("pulse", "d_lead")] = lead
+                    for w in ("low", "high"):
+                        g = pool.submit(_task, ("run_min_pulse", job, (w, lead)))
+                        futs[g] = ("pulse", w)
+                        pending.add(g)
     for w in ("low", "high"):    # written rounded up to 10 ps
         res[("pulse", w)] = math.ceil(res[("pulse", w)] * 100 - 1e-6) / 100
     high, low = res[("pulse", "high")], res[("pulse", "low")]
-    if not run_min_period(job, high, low):
+    if not run_min_period(job, high, low, res[("pulse", "d_lead")]):
         raise CharError(f"{job.corner}: clocking at both minimum pulse widths ({high:g} / {low:g} ns) "
                         f"does not capture every edge")
     log(f"{job.cell} {job.corner}: min pulse width high {high:g} ns, low {low:g} ns; "
@@ -691,7 +713,9 @@ def liberty_text(job: Job, res: dict, area: float) -> str:
    Clock history: every arc is measured on the first (constraints, pin capacitance) or
    first and second (delays, power) rising CLK edges after a DC point with CLK high that
    holds the previous value (a long idle); CLK {_f(HIGH)} ns high, {_f(LOW)} ns low.  Steady
-   clocking at min_pulse_width_low / _high stays within {round((PULSE_PUSHOUT - 1) * 100)} % of these delays.
+   clocking at min_pulse_width_low / _high with the tables' slowest CLK transition
+   ({_f(PULSE_SLEW)} ns), D changing the largest setup time before each edge, stays within
+   {round((PULSE_PUSHOUT - 1) * 100)} % of these delays.
    Loads: both outputs carry the table's load (index_2).
    Energy: a window's energy is what VDD and VDDH deliver in it less the DC leakage of
    its state times its length; windows tile the clock (a CLK rise window runs from 0.2 ns

@@ -12,10 +12,10 @@ module plx_lblc (D, CLK, Q, QB);
   not (QB, iq);
 
   specify
-    (CLK => Q) = (791, 1041);
-    (CLK => QB) = (814, 1012);
-    $setup(posedge D, posedge CLK, 175);
-    $setup(negedge D, posedge CLK, 71);
+    (CLK => Q) = (796, 1045);
+    (CLK => QB) = (817, 1017);
+    $setup(posedge D, posedge CLK, 176);
+    $setup(negedge D, posedge CLK, 72);
     $hold(posedge CLK, posedge D, 0);
     $hold(posedge CLK, negedge D, 0);
   endspecify

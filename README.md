@@ -130,15 +130,84 @@ Liberty corners (`plexbit/tech.py` CORNERS), characterised by
 `plexbit/views/liberty.py` from the kpex-extracted plx_lblc with ngspice:
 `plx_typ_1p20V_3p30V_25C.lib` (mos_tt), `plx_slow_1p08V_3p00V_125C.lib`
 (mos_ss) and `plx_fast_1p32V_3p60V_m40C.lib` (mos_ff), the kit's own three. Per file: CLK->Q and CLK->QB delay and transition tables (4 CLK
-slews x 4 loads), setup and hold of D (3 x 3 slews, bisection to 0.24 ps),
+slews x 4 loads, both outputs loaded alike), setup and hold of D (3 x 3 slews, bisection to 2 ps),
 pin capacitances, internal power, leakage per supply in the four static
-states (DC points: the leakage-biased nodes settle over microseconds),
+states, CLK's `min_pulse_width_high`, `min_pulse_width_low` and `min_period`,
 pg_pins and a voltage map for VDD and VDDH. The Verilog model's specify
-delays come from the typical file. Every deck's DC point holds the VCTRL pair
-at VBIAS, where a long idle leaves it, and `plexbit/signoff/pex.py` writes the
+delays come from the typical file. `plexbit/signoff/pex.py` writes the
 extracted netlist in one canonical order (kpex's own order changes from run to
 run, and ngspice's answers with it): a fresh extraction and characterisation
 reproduce the committed files exactly, which is what CI checks (within 1 %).
+
+What each file assumes, also written in its header:
+- **Clock history.** Every arc is measured on the first edges after a long idle
+  with CLK high holding the previous value, with CLK 10 ns high and 20 ns low.
+  The leakage-biased precharge is slow at the slow corner: with 10 ns low it
+  does not finish and CLK->Q creeps up from edge to edge (1.5 to 2.5 ns). So each
+  file states the CLK-low time at which steady clocking (6 cycles at the
+  slowest CLK transition of the tables, whose ramps eat most of a pulse, D
+  toggling and changing the tables' largest setup time before each edge: a
+  late D change disturbs a precharge still under way, and at the fast corner
+  with 2.7 ns low the setup time grew from 0.3 to 1 ns) still captures every
+  edge within 5 % of the tables (`min_pulse_width_low`,
+  likewise `min_pulse_width_high`; `min_period` is their sum, checked by one
+  more train; `make update` copies them here from the files, a test compares):
+
+<!-- pulse-limits -->
+| corner | min_pulse_width_high (ns) | min_pulse_width_low (ns) | min_period (ns) |
+|---|---|---|---|
+| typ | 1.01 | 5.76 | 6.77 |
+| slow | 1.24 | 13.77 | 15.01 |
+| fast | 1.01 | 3.46 | 4.47 |
+<!-- /pulse-limits -->
+
+  OpenSTA reports a clock below them (a test tries 10 ps either side), and the
+  routed block's sign-off runs those checks: its configuration clock is 50 MHz
+  with 5 ns high, legal at every corner.
+- **Energy.** A window's energy is what VDD and VDDH deliver in it, less the
+  DC leakage of its state times its length; windows tile the clock (a CLK-rise
+  window runs from just before the rise to just before the fall, a fall window
+  from there to just before the next rise, so the precharge falls in the fall
+  window). CLK `rise_power`/`fall_power` are those windows with Q unchanged; Q's
+  `rise_power`/`fall_power` are the rise window of an edge that moves Q, less
+  CLK's rise energy and less load x VDDH^2 of the output that rises; QB has
+  none. A tool that adds CLK power per edge, Q power per toggle and C V^2 / 2 per
+  output toggle counts every joule once.
+- **Leakage.** DC points found with the latches held, then released, and read
+  after 2 us of standing still (held, the sources supplied the thin-oxide gate
+  leakage that VDD must, and VDD read 11-32 % low).
+
+### Liberty truth: a second, independent path
+
+`plexbit/signoff/libtruth.py` checks every committed Liberty file against the
+same extracted netlist with code of its own: its own Liberty reader (units,
+templates, thresholds, slew derate, operating conditions), its own decks and
+measurements; from the rest of plexbit it takes only the kit locator, the model
+include line, the corner table and the cell declaration
+(`plexbit/cells/declare.py`). It clocks the cell with a legal clock of its own
+at the file's `min_pulse_width_low`, after warm-up cycles from a plain DC point,
+so a table that holds only after a long idle fails it. Any new flop declared in
+`declare.py` is checked without new code.
+
+| Liberty entry | how the independent bench checks it | tolerance |
+|---|---|---|
+| cell_rise, cell_fall, rise_transition, fall_transition of every arc | a clock train per (slew, load) point at the four table corners and the middle | 10 % or 5 ps |
+| rise_constraint, fall_constraint of setup_rising and hold_rising | its own bisection at the first and last table point (pass: Q takes D within 1.10 x its settled delay and keeps it) | 25 % or 25 ps |
+| min_pulse_width_low / _high, min_period | its own bisection over steady clock trains at the slowest tabulated CLK transition, D changing the file's largest setup time before each edge; a train at min_period | 25 % or 25 ps |
+| capacitance, rise_ and fall_capacitance of every input | charge drawn from the driving source | 30 % |
+| leakage_power of every `when` state and related_pg_pin | the state clocked in, CLK parked, microseconds of standing still | factor 1.6 |
+| internal_power of every arc (one point) | the energy convention above, in its own windows, CLK low twice the minimum (energy depends on the clock; the convention is a clock whose precharge completes) | 30 % |
+| related_pin, timing_type, timing_sense, function, ff, related_power_pin / related_ground_pin, voltage_map, operating conditions | the declaration, the file name's corner and a functional simulation (which edge captures; both output edges on one clock edge make the arc non_unate) | exact |
+
+A miss whose value matches the counterpart (rise/fall, Q/QB, setup/hold) is
+reported SWAPPED. `scripts/liberty_damage.py` writes damaged copies of the
+typical file into `tests/cases/liberty/` (committed; CI checks they are
+current), and each must fail: a delay table halved, a transition table doubled,
+cell_rise and cell_fall swapped, the Q and QB pins swapped (their timing tables
+alone lie 3-7 % apart, inside the 10 % tolerance, so the damage swaps the whole
+pins), setup and hold swapped, rising_edge made falling_edge, non_unate made
+positive_unate, the smallest leakage written for every state, a pin capacitance
+doubled, and D's related_power_pin made VDDH.
 
 ## Layout: drawn, not copied
 
@@ -180,10 +249,13 @@ Metal1 against every cell of the kit's stdcell and io GDS finds no equal
    flips the kit's sg13g2_dfrbp_1 (both extracted).
 8. `test_20_block`: the routed block `block/plx_demo` (below).
 9. `test_30_liberty`: Liberty regenerated from a fresh extraction within 1 %
-   (or 0.5 ps) of the committed files at every corner, one arc re-simulated
-   from the extracted netlist within 5 % (or 2 ps), a halved delay caught,
-   the Verilog model regenerated equal, both files read by OpenSTA, Yosys and
-   Icarus.
+   (or 0.5 ps) of the committed files at every corner (the gate tried just
+   inside and just past each limit), a halved delay caught, the Verilog model
+   regenerated equal, the files read by OpenSTA (pulse limits 10 ps either
+   side), Yosys and Icarus.
+10. `test_31_libtruth_gates`, `test_32_libtruth`: the independent bench's
+   gates just inside and just past each limit; then every committed corner
+   file passes it and every damaged copy fails it.
 
 ## The routed block
 
@@ -221,13 +293,13 @@ kit's DCVS level shifter, the reference the paper sets the LBLC against:
 <!-- lblc-compare -->
 | corner | cell | area (um^2) | CLK->Q rise / fall (ps) | E per Q transition VDD / VDDH / total (fJ) | E per idle cycle (fJ) | leakage VDD / VDDH (pA) | wrong Q |
 |---|---|---|---|---|---|---|---|
-| typ | plx_lblc (kpex 2.5D extracted) | 310.3 | 662 / 752 | 24.6 / 232.1 / 256.7 | 138.4 | 228.1 / 35.3 | 0 of 32 |
-| typ | sg13g2_dlhq_1 + sg13g2_LevelUp | 126.0 | 788 / 827 | 53.5 / 376.9 / 430.4 | 16.7 | 1263.2 / 0.9 | 0 of 32 |
+| typ | plx_lblc (kpex 2.5D extracted) | 310.3 | 665 / 755 | 24.6 / 233.6 / 258.2 | 139.8 | 262.9 / 35.4 | 0 of 32 |
+| typ | sg13g2_dlhq_1 + sg13g2_LevelUp | 126.0 | 788 / 827 | 53.5 / 376.9 / 430.3 | 16.7 | 1263.2 / 0.9 | 0 of 32 |
 | typ | sg13g2_dfrbpq_1 + sg13g2_LevelUp | 144.2 | 790 / 818 | 63.1 / 376.9 / 440.1 | 25.7 | 999.9 / 0.9 | 0 of 32 |
-| slow | plx_lblc (kpex 2.5D extracted) | 310.3 | 1990 / 2143 | 20.7 / 239.0 / 259.7 | 75.4 | 754.1 / 302.4 | 0 of 32 |
-| slow | sg13g2_dlhq_1 + sg13g2_LevelUp | 126.0 | 1701 / 1555 | 42.3 / 348.3 / 390.6 | 13.4 | 3399.7 / 66.5 | 0 of 32 |
+| slow | plx_lblc (kpex 2.5D extracted) | 310.3 | 1283 / 1436 | 20.5 / 192.6 / 213.1 | 99.2 | 831.2 / 304.9 | 0 of 32 |
+| slow | sg13g2_dlhq_1 + sg13g2_LevelUp | 126.0 | 1701 / 1555 | 42.3 / 348.3 / 390.5 | 13.3 | 3399.7 / 66.5 | 0 of 32 |
 | slow | sg13g2_dfrbpq_1 + sg13g2_LevelUp | 144.2 | 1703 / 1541 | 49.9 / 348.3 / 398.1 | 20.6 | 3869.0 / 66.5 | 0 of 32 |
-| fast | plx_lblc (kpex 2.5D extracted) | 310.3 | 410 / 475 | 29.6 / 286.1 / 315.7 | 171.8 | 590.5 / 13.2 | 0 of 32 |
+| fast | plx_lblc (kpex 2.5D extracted) | 310.3 | 411 / 476 | 29.6 / 287.0 / 316.6 | 172.7 | 691.4 / 13.2 | 0 of 32 |
 | fast | sg13g2_dlhq_1 + sg13g2_LevelUp | 126.0 | 442 / 548 | 68.1 / 443.1 / 511.3 | 21.3 | 1307.0 / 4.0 | 0 of 32 |
 | fast | sg13g2_dfrbpq_1 + sg13g2_LevelUp | 144.2 | 444 / 545 | 80.8 / 443.5 / 524.3 | 32.7 | 1642.2 / 4.0 | 0 of 32 |
 <!-- /lblc-compare -->
