@@ -113,9 +113,9 @@ CLK high, or stores in plx_cfg_dice_hv.
 |---|---|
 | tech: kit layers, rules drawn to, the slice numbers | `plexbit/tech.py`, `plexbit/kit.py` |
 | layout: devices on the routing grid, slice frame, placer, grid router | `plexbit/layout/` |
-| cells: one generator a cell; hand-written schematics | `plexbit/cells/`, `cells/<cell>/<cell>.cdl` |
+| cells: one generator a cell; hand-written schematics; each cell's pins, supplies and function declared once | `plexbit/cells/`, `cells/<cell>/<cell>.cdl`, `plexbit/cells/declare.py` |
 | views: LEF, Liberty, Verilog, and their checks | `plexbit/views/` |
-| sign-off: kit DRC and LVS runners, own slice deck, XOR, kpex extraction, abutment | `plexbit/signoff/` |
+| sign-off: kit DRC and LVS runners, own slice deck, XOR, kpex extraction, abutment; the independent Liberty bench | `plexbit/signoff/`, `plexbit/signoff/libtruth/` |
 | simulation: ngspice decks, benches, bias study | `plexbit/sim/` |
 | block: OpenROAD-flow-scripts design and its sign-off | `block/plx_demo/`, `plexbit/block/` |
 | tests: the ladder, numbered by level | `tests/` |
@@ -179,7 +179,7 @@ What each file assumes, also written in its header:
 
 ### Liberty truth: a second, independent path
 
-`plexbit/signoff/libtruth.py` checks every committed Liberty file against the
+`plexbit/signoff/libtruth/` checks every committed Liberty file against the
 same extracted netlist with code of its own: its own Liberty reader (units,
 templates, thresholds, slew derate, operating conditions), its own decks and
 measurements; from the rest of plexbit it takes only the kit locator, the model
@@ -195,7 +195,7 @@ so a table that holds only after a long idle fails it. Any new flop declared in
 | rise_constraint, fall_constraint of setup_rising and hold_rising | its own bisection at the first and last table point (pass: Q takes D within 1.10 x its settled delay and keeps it) | 25 % or 25 ps |
 | min_pulse_width_low / _high, min_period | its own bisection over steady clock trains at the slowest tabulated CLK transition, D changing the file's largest setup time before each edge; a train at min_period | 25 % or 25 ps |
 | capacitance, rise_ and fall_capacitance of every input | charge drawn from the driving source | 30 % |
-| leakage_power of every `when` state and related_pg_pin | the state clocked in, CLK parked, microseconds of standing still | factor 1.6 |
+| leakage_power of every `when` state and related_pg_pin | the state clocked in, CLK parked for 2 ms (the bias nodes settle over up to 0.5 ms at -40 C) | factor 1.6 |
 | internal_power of every arc (one point) | the energy convention above, in its own windows, CLK low twice the minimum (energy depends on the clock; the convention is a clock whose precharge completes) | 30 % |
 | related_pin, timing_type, timing_sense, function, ff, related_power_pin / related_ground_pin, voltage_map, operating conditions | the declaration, the file name's corner and a functional simulation (which edge captures; both output edges on one clock edge make the arc non_unate) | exact |
 
