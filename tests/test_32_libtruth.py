@@ -25,7 +25,9 @@ DAMAGES = {
     "typ_rise_fall_swapped": (("timing", "SWAPPED", "Q cell_rise"), {"timing"}),
     # Q's and QB's tables differ by 3-7 %: the functions and the power groups tell
     "typ_q_qb_swapped": (("structure", "SWAPPED", "pins Q/QB function"), {"structure", "timing", "internal_power"}),
-    "typ_setup_hold_swapped": (("constraints", "SWAPPED", "D setup_rising"), {"constraints"}),
+    # the pulse-width trains change D the file's largest setup time before each edge: a
+    # setup table that holds the (negative) hold times makes every train miss too
+    "typ_setup_hold_swapped": (("constraints", "SWAPPED", "D setup_rising"), {"constraints", "pulse_width"}),
     "typ_falling_edge": (("structure", "MISS", "pin Q timing_type"), {"structure"}),
     "typ_positive_unate": (("structure", "MISS", "pin Q timing_sense"), {"structure"}),
     "typ_leakage_min": (("leakage", "MISS", "leakage_power"), {"leakage"}),
