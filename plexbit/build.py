@@ -94,12 +94,13 @@ def timing_views(out: Path, canvases: dict[str, Canvas]) -> list[Path]:
     print("[build] plx_lblc: extraction (kpex 2.5D)", flush=True)
     netlist = pex.extract(gds, SCHEMATIC, "plx_lblc", out / "pex" / "plx_lblc")
     cv = canvases["plx_lblc"]
+    print(f"[build] plx_lblc: Liberty at {', '.join(tech.CORNERS)} (one pool)", flush=True)
+    jobs = [liberty.prepare(netlist, "plx_lblc", corner) for corner in tech.CORNERS]
+    res = liberty.characterise_all(jobs)
     written = []
-    for i, corner in enumerate(tech.CORNERS, 1):
-        print(f"[build {i}/{len(tech.CORNERS)}] plx_lblc: Liberty {corner}", flush=True)
-        job = liberty.prepare(netlist, "plx_lblc", corner)
-        text = liberty.liberty_text(job, liberty.characterise(job), round(cv.width * cv.height, 4))
-        written.append(write_atomic(out / "libs.ref" / LIB / "lib" / f"{liberty.lib_name(corner)}.lib", text))
+    for job in jobs:
+        text = liberty.liberty_text(job, res[job.corner], round(cv.width * cv.height, 4))
+        written.append(write_atomic(out / "libs.ref" / LIB / "lib" / f"{liberty.lib_name(job.corner)}.lib", text))
     typ = out / "libs.ref" / LIB / "lib" / f"{liberty.lib_name('typ')}.lib"
     vtext = verilog.model_text(liberty.read_liberty(typ), "plx_lblc", typ.name)
     written.append(write_atomic(out / "libs.ref" / LIB / "verilog" / f"{LIB}.v", vtext))

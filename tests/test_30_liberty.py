@@ -23,14 +23,22 @@ def committed(corner: str):
     return LIBDIR / f"{liberty.lib_name(corner)}.lib"
 
 
-@pytest.mark.parametrize("corner", list(tech.CORNERS))
-def test_liberty_regenerates_within_1pct(extracted, library, corner):
-    job = liberty.prepare(extracted, "plx_lblc", corner)
+@pytest.fixture(scope="module")
+def regenerated(extracted, library):
+    """Every corner characterised afresh from the extraction, in one pool."""
+    jobs = [liberty.prepare(extracted, "plx_lblc", c) for c in tech.CORNERS]
+    res = liberty.characterise_all(jobs)
     cv = library["canvases"]["plx_lblc"]
-    text = liberty.liberty_text(job, liberty.characterise(job), round(cv.width * cv.height, 4))
-    new = BUILD / "libcheck" / f"{liberty.lib_name(corner)}.lib"
-    liberty.write_atomic(new, text)
-    misses = libcheck.compare(liberty.read_liberty(new), liberty.read_liberty(committed(corner)))
+    out = {}
+    for job in jobs:
+        text = liberty.liberty_text(job, res[job.corner], round(cv.width * cv.height, 4))
+        out[job.corner] = liberty.write_atomic(BUILD / "libcheck" / f"{liberty.lib_name(job.corner)}.lib", text)
+    return out
+
+
+@pytest.mark.parametrize("corner", list(tech.CORNERS))
+def test_liberty_regenerates_within_1pct(regenerated, corner):
+    misses = libcheck.compare(liberty.read_liberty(regenerated[corner]), liberty.read_liberty(committed(corner)))
     assert not misses, misses[:5]
 
 

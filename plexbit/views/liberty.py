@@ -38,6 +38,7 @@ from __future__ import annotations
 import argparse
 import concurrent.futures as cf
 import dataclasses
+import itertools
 import math
 import os
 import re
@@ -612,7 +613,8 @@ def _task(args):
 
 
 # --- characterise + write --------------------------------------------------------------
-def characterise(job: Job, log=print) -> dict:
+def _tasks(job: Job) -> dict[tuple, tuple]:
+    """The runs of one corner that need nothing else first: key -> (function, job, args)."""
     tasks = {}
     for kind in ("setup", "hold"):
         for d_rise in (True, False):
@@ -625,42 +627,77 @@ def characterise(job: Job, log=print) -> dict:
         tasks[("clk", s)] = ("run_clock_energy", job, (s,))
     tasks[("cap",)] = ("run_pincap", job, ())
     tasks[("leak",)] = ("run_leakage", job, ())
-    n = len(tasks) + 2
-    n_setup = sum(1 for k in tasks if k[:2] == ("con", "setup"))
-    res = {}
-    t0 = time.monotonic()
-    with cf.ProcessPoolExecutor(max_workers=os.cpu_count() or 1) as pool:
-        futs = {pool.submit(_task, v): k for k, v in tasks.items()}  # long bisections first
-        pending = set(futs)
-        while pending:
-            done, pending = cf.wait(pending, return_when=cf.FIRST_COMPLETED)
-            for f in done:
-                k = futs[f]
-                try:
-                    res[k] = f.result()
-                except CharError:
-                    for g in futs:
-                        g.cancel()
-                    raise
-                log(f"{job.cell} {job.corner}: arc {len(res)} of {n} done ({' '.join(map(str, k))}) "
-                    f"[{time.monotonic() - t0:.0f} s]", flush=True)
-                if k[:2] == ("con", "setup") and sum(1 for r in res if r[:2] == ("con", "setup")) == n_setup:
-                    # the pulse limits leave room for a D change at the largest setup time
-                    lead = max(PULSE_D_LEAD_MIN, max(v for r, v in res.items() if r[:2] == ("con", "setup")))
-                    res[("pulse", "d_lead")] = lead
-                    for w in ("low", "high"):
-                        g = pool.submit(_task, ("run_min_pulse", job, (w, lead)))
-                        futs[g] = ("pulse", w)
-                        pending.add(g)
-    for w in ("low", "high"):    # written rounded up to 10 ps
-        res[("pulse", w)] = math.ceil(res[("pulse", w)] * 100 - 1e-6) / 100
-    high, low = res[("pulse", "high")], res[("pulse", "low")]
-    if not run_min_period(job, high, low, res[("pulse", "d_lead")]):
+    return tasks
+
+
+# Scheduling: the pulse-width searches are long chains of one run after another and wait
+# for the setup bisections (they need the largest setup time); they go to the pool as
+# soon as they may, then the bisections, then the single runs.
+_PRIORITY = {"pulse": 0, "period": 0, "con": 1}
+
+
+def _followups(job: Job, res: dict, key: tuple) -> list[tuple[tuple, tuple]]:
+    """Runs that `key`'s result makes possible: the pulse searches once every setup is
+    known, the min_period train once both pulse limits are."""
+    if key[:2] == ("con", "setup") and all(k in res for k in _tasks(job) if k[:2] == ("con", "setup")):
+        # the pulse limits leave room for a D change at the largest setup time
+        lead = max(PULSE_D_LEAD_MIN, max(v for k, v in res.items() if k[:2] == ("con", "setup")))
+        res[("pulse", "d_lead")] = lead
+        return [(("pulse", w), ("run_min_pulse", job, (w, lead))) for w in ("low", "high")]
+    if key[0] == "pulse" and ("pulse", "low") in res and ("pulse", "high") in res:
+        for w in ("low", "high"):    # written rounded up to 10 ps
+            res[("pulse", w)] = math.ceil(res[("pulse", w)] * 100 - 1e-6) / 100
+        high, low = res[("pulse", "high")], res[("pulse", "low")]
+        return [(("period",), ("run_min_period", job, (high, low, res[("pulse", "d_lead")])))]
+    if key == ("period",) and not res[key]:
+        high, low = res[("pulse", "high")], res[("pulse", "low")]
         raise CharError(f"{job.corner}: clocking at both minimum pulse widths ({high:g} / {low:g} ns) "
                         f"does not capture every edge")
-    log(f"{job.cell} {job.corner}: min pulse width high {high:g} ns, low {low:g} ns; "
-        f"min period {high + low:g} ns", flush=True)
+    return []
+
+
+def characterise_all(jobs: list[Job], log=print) -> dict[str, dict]:
+    """Characterise several corners in one pool of os.cpu_count() workers (the long serial
+    searches of one corner overlap the others' runs); corner -> results."""
+    res = {j.corner: {} for j in jobs}
+    n = {j.corner: len(_tasks(j)) + 3 for j in jobs}           # + pulse low, high, period
+    done_count = {j.corner: 0 for j in jobs}
+    order = itertools.count()
+    queue = [(_PRIORITY.get(k[0], 2), next(order), j, k, t)      # (priority, order, job, key, task)
+             for j in jobs for k, t in _tasks(j).items()]
+    t0 = time.monotonic()
+    workers = os.cpu_count() or 1
+    with cf.ProcessPoolExecutor(max_workers=workers) as pool:
+        running: dict = {}
+        while queue or running:
+            queue.sort(key=lambda q: q[:2])
+            while queue and len(running) < workers:
+                _, _, j, k, t = queue.pop(0)
+                running[pool.submit(_task, t)] = (j, k)
+            finished, _ = cf.wait(running, return_when=cf.FIRST_COMPLETED)
+            for f in finished:
+                j, k = running.pop(f)
+                try:
+                    res[j.corner][k] = f.result()
+                    later = _followups(j, res[j.corner], k)
+                except CharError:
+                    for g in running:
+                        g.cancel()
+                    raise
+                queue += [(_PRIORITY[k2[0]], next(order), j, k2, t2) for k2, t2 in later]
+                done_count[j.corner] += 1
+                log(f"{j.cell} {j.corner}: arc {done_count[j.corner]} of {n[j.corner]} done "
+                    f"({' '.join(map(str, k))}) [{time.monotonic() - t0:.0f} s]", flush=True)
+    for j in jobs:
+        r = res[j.corner]
+        log(f"{j.cell} {j.corner}: min pulse width high {r[('pulse', 'high')]:g} ns, "
+            f"low {r[('pulse', 'low')]:g} ns; min period {r[('pulse', 'high')] + r[('pulse', 'low')]:g} ns",
+            flush=True)
     return res
+
+
+def characterise(job: Job, log=print) -> dict:
+    return characterise_all([job], log)[job.corner]
 
 
 def _f(x: float) -> str:
@@ -904,13 +941,13 @@ def main(argv=None) -> int:
         print("error: --corner all needs --out to be a folder", file=sys.stderr)
         return 2
     try:
-        for corner in corners:
-            t0 = time.monotonic()
-            job = prepare(a.netlist, a.cell, corner)
-            res = characterise(job)
-            path = out_path(a.out, corner)
-            write_atomic(path, liberty_text(job, res, a.area))
-            print(f"{a.cell} {corner}: wrote {path} in {time.monotonic() - t0:.0f} s", flush=True)
+        t0 = time.monotonic()
+        jobs = [prepare(a.netlist, a.cell, corner) for corner in corners]
+        res = characterise_all(jobs)
+        for job in jobs:
+            path = out_path(a.out, job.corner)
+            write_atomic(path, liberty_text(job, res[job.corner], a.area))
+            print(f"{a.cell} {job.corner}: wrote {path} ({time.monotonic() - t0:.0f} s)", flush=True)
     except (CharError, kit.NoKit, spice.SpiceError) as e:
         print(f"error: {e}", file=sys.stderr)
         return 1
