@@ -2,6 +2,7 @@
 from __future__ import annotations
 
 import os
+import re
 from pathlib import Path
 
 
@@ -17,7 +18,6 @@ def write_atomic(path: Path, text: str) -> Path:
 
 def replace_block(text: str, name: str, body: str) -> str:
     """text with the lines between <!-- name --> and <!-- /name --> replaced by body."""
-    import re
     pat = re.compile(rf"(<!-- {re.escape(name)} -->\n)(.*?)(<!-- /{re.escape(name)} -->)", re.S)
     if not pat.search(text):
         raise ValueError(f"no <!-- {name} --> block")

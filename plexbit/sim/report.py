@@ -29,7 +29,7 @@ from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from plexbit import kit, tech
-from plexbit.files import write_atomic
+from plexbit.files import replace_block, write_atomic
 from plexbit.sim import bench_lblc, spice
 
 REPO = Path(__file__).resolve().parents[2]
@@ -278,9 +278,10 @@ def table_of(report: str) -> str:
 
 def readme_with(readme: str, report: str) -> str:
     """README text with its lblc-compare block replaced by the report's table."""
-    if not README_BLOCK.search(readme):
-        raise ReportError("README has no <!-- lblc-compare --> block")
-    return README_BLOCK.sub(lambda m: m.group(1) + "\n" + table_of(report) + "\n" + m.group(3), readme)
+    try:
+        return replace_block(readme, "lblc-compare", table_of(report))
+    except ValueError as e:
+        raise ReportError(f"README has {e}") from None
 
 
 def main(argv: list[str] | None = None) -> int:

@@ -481,8 +481,7 @@ def _pulse_train(job: Job, high: float, low: float, d_lead: float, run: str, nam
     vdd, vddh = _thr(job)
     slew = PULSE_SLEW
     rises = [FIRST_FALL + low + k * (high + low) for k in range(PULSE_CYCLES)]
-    clk = _pwl(vdd, [(FIRST_FALL, 0.0, slew)] + sorted(
-        [(t, vdd, slew) for t in rises] + [(t + high, 0.0, slew) for t in rises]))
+    clk = _clk(vdd, slew, rises, high)
     bits = [1 - k % 2 for k in range(PULSE_CYCLES)]
     d = _pwl(0, [(t - d_lead, vdd * b, DATA_SLEW) for t, b in zip(rises, bits)])
     r = _ramp(slew)
