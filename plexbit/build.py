@@ -2,8 +2,9 @@
 
     python -m plexbit.build [--cells plx_lblc,plx_fill_1] [--out build] [--timing] [--update]
 
-Writes build/cells/gds/<cell>.gds, build/cells/gds/plx.gds, and the library
-views build/libs.ref/plx/{lef,cdl}/. --timing adds the extracted plx_lblc's
+The cells are those declared in cells/<cell>/cell.yaml (plexbit.cells.declare), each
+drawn by its declared generator. Writes build/cells/gds/<cell>.gds,
+build/cells/gds/plx.gds, and the library views build/libs.ref/plx/{lef,cdl}/. --timing adds the extracted plx_lblc's
 Liberty per corner, the Verilog model and build/reports/ (lblc_compare.md,
 lc_margins.md, qcrit.md); --update copies what was built over the committed copies (libs.ref/, reports/,
 the README's comparison table). GDS is never committed.
@@ -15,45 +16,41 @@ import sys
 from pathlib import Path
 
 from plexbit import kit
+from plexbit.cells import declare
 from plexbit.files import write_atomic
-from plexbit.cells.plx_fill import WIDTHS, plx_fill
-from plexbit.cells.plx_lblc import SCHEMATIC, plx_lblc
 from plexbit.layout.geom import Canvas, new_layout, write_gds
 from plexbit.layout.netlist import read_subckt
 from plexbit.views import lef
 
 ROOT = Path(__file__).resolve().parents[1]
 LIB = "plx"
+CDL_HEAD = "* plexbit plx library: schematic netlists (hand-written; see cells/<cell>/)\n"
+# drain/source diffusion length from the gate edge to the far end of a contact row
+DIFF_LEN = 0.34
 
 
-def _lblc_antenna() -> dict:
-    _, devs = read_subckt(SCHEMATIC, "plx_lblc")
-    gate = lambda n: round(sum(d.w * d.l for d in devs if d.g == n), 4)
-    diff = lambda n: round(sum(d.w * 0.34 for d in devs for t in (d.d, d.s) if t == n), 4)
-    return {"D": ("GATE", gate("D") or diff("D")), "CLK": ("GATE", gate("CLK")),
-            "Q": ("DIFF", diff("Q")), "QB": ("DIFF", diff("QB"))}
+def antenna(cell: declare.Cell) -> dict[str, tuple[str, float]]:
+    """LEF antenna table of the signal pins from the schematic's devices: an input gives
+    the gate area it drives and an output its drain/source area.  An input that drives no
+    gate (a pass gate's terminal) gives its diffusion area, under the GATE model as the
+    committed LEF has always written it."""
+    _, devs = read_subckt(cell.schematic, cell.name)
+    gate = lambda n: round(sum(d.w * d.l for d in devs if d.g == n), 4)  # noqa: E731
+    diff = lambda n: round(sum(d.w * DIFF_LEN for d in devs for t in (d.d, d.s) if t == n), 4)  # noqa: E731
+    return {p: ("GATE", gate(p) or diff(p)) if cell.pins[p].direction == "input" else ("DIFF", diff(p))
+            for p in cell.signals}
 
 
-def generators():
-    """cell name -> (canvas factory, antenna table, schematic CDL text or file)."""
-    gens = {"plx_lblc": (lambda: plx_lblc(), _lblc_antenna)}
-    for n in WIDTHS:
-        gens[f"plx_fill_{n}"] = ((lambda n=n: plx_fill(n)), dict)
-    return gens
-
-
-def fill_cdl(n: int) -> str:
-    return f".SUBCKT plx_fill_{n} VDD VSS\n* no devices: rails, taps and wells only\n.ENDS\n"
+def generators() -> dict[str, declare.Cell]:
+    """Every cell of the library, in library order: cells/<cell>/cell.yaml declares each
+    (its generator, schematic and pins)."""
+    return dict(declare.CELLS)
 
 
 def library_cdl(names: list[str]) -> str:
-    parts = ["* plexbit plx library: schematic netlists (hand-written; see cells/<cell>/)\n"]
-    for name in names:
-        if name == "plx_lblc":
-            parts.append(SCHEMATIC.read_text())
-        elif name.startswith("plx_fill_"):
-            parts.append(fill_cdl(int(name.rsplit("_", 1)[1])))
-    return "\n".join(parts)
+    """The library CDL: the schematics of the named cells, each file once, in their order."""
+    files = list(dict.fromkeys(declare.cell(n).schematic for n in names))
+    return "\n".join([CDL_HEAD] + [f.read_text() for f in files])
 
 
 def build(out: Path, names: list[str] | None = None) -> dict[str, Canvas]:
@@ -66,14 +63,14 @@ def build(out: Path, names: list[str] | None = None) -> dict[str, Canvas]:
     merged = new_layout()
     for i, name in enumerate(names, 1):
         print(f"[build {i}/{len(names)}] {name}: layout", flush=True)
-        cv = gens[name][0]()
+        cv = gens[name].make()
         canvases[name] = cv
         ly = new_layout()
         cv.write(ly)
         write_gds(ly, out / "cells" / "gds" / f"{name}.gds")
         cv.write(merged)
     write_gds(merged, out / "cells" / "gds" / f"{LIB}.gds")
-    lib_lef = lef.library([(canvases[n], gens[n][1]()) for n in names])
+    lib_lef = lef.library([(canvases[n], gens[n], antenna(gens[n])) for n in names])
     write_atomic(out / "libs.ref" / LIB / "lef" / f"{LIB}.lef", lib_lef)
     write_atomic(out / "libs.ref" / LIB / "cdl" / f"{LIB}.cdl", library_cdl(names))
     print(f"[build] {len(names)} cells -> {out}", flush=True)
@@ -92,7 +89,7 @@ def timing_views(out: Path, canvases: dict[str, Canvas]) -> list[Path]:
 
     gds = out / "cells" / "gds" / "plx_lblc.gds"
     print("[build] plx_lblc: extraction (kpex 2.5D)", flush=True)
-    netlist = pex.extract(gds, SCHEMATIC, "plx_lblc", out / "pex" / "plx_lblc")
+    netlist = pex.extract(gds, declare.cell("plx_lblc").schematic, "plx_lblc", out / "pex" / "plx_lblc")
     cv = canvases["plx_lblc"]
     print(f"[build] plx_lblc: Liberty at {', '.join(tech.CORNERS)} (one pool)", flush=True)
     jobs = [liberty.prepare(netlist, "plx_lblc", corner) for corner in tech.CORNERS]

@@ -24,6 +24,10 @@ LAYERS = {
     "ThickGateOx": (44, 0),
     "Via3": (49, 0),
     "Metal4": (50, 0),
+    "Via4": (66, 0),
+    "Metal5": (67, 0),
+    "TopVia1": (125, 0),
+    "TopMetal1": (126, 0),
     "prBoundary": (189, 4),
 }
 PIN_DATATYPE = 2     # <layer>/2: pin shapes
@@ -68,7 +72,7 @@ SLICE = {
     "guard_width": (0.48, "um", "P+ Activ guard strip with contacts on VSS between lv and hv regions; the kit's 0.30 rail tap within one width step of the slice edges"),
     "kit_nwell_reach": (0.39, "um", "kit cells draw NWell this far past their VDD rail edge into a neighbour"),
     "kit_nwell_side": (0.24, "um", "kit cells draw NWell this far past their left/right edge"),
-    "dice_pair_sep": (5.00, "um", "minimum distance between DICE sensitive node pairs (deck comes with the DICE issue)"),
+    "dice_pair_sep": (5.00, "um", "DICE storage pairs: every drain/source diffusion of X1 to every one of X3, and of X2 to X4, by net, Euclidean, in each placed instance; own deck"),
 }
 
 

@@ -36,18 +36,23 @@ def library(pdk):
 @pytest.fixture(scope="session")
 def extracted(library) -> Path:
     """plx_lblc extracted once (kpex 2.5D) for every test that simulates the layout."""
+    from plexbit.cells import declare
     from plexbit.signoff import pex
-    return pex.extract(library["gds"] / "plx_lblc.gds", ROOT / "cells" / "plx_lblc" / "plx_lblc.cdl",
+    return pex.extract(library["gds"] / "plx_lblc.gds", declare.cell("plx_lblc").schematic,
                        "plx_lblc", BUILD / "pex" / "plx_lblc")
 
 
-def damaged_gds(kind: str, folder: Path) -> Path:
-    """plx_lblc with one named damage (plexbit.cells.plx_lblc.DAMAGES), as folder/<kind>/plx_lblc.gds."""
-    from plexbit.cells.plx_lblc import plx_lblc
+def damaged_gds(kind: str, folder: Path, cell: str = "plx_lblc") -> Path:
+    """The cell drawn by its declared generator with one of the generator's named damages
+    (its DAMAGES, the one list of them), as folder/<kind>/<cell>.gds."""
+    from plexbit.cells import declare
     from plexbit.layout.geom import new_layout, write_gds
-    path = folder / kind / "plx_lblc.gds"
+    declared = declare.cell(cell)
+    if kind not in declared.damages:
+        raise ValueError(f"{cell}: unknown damage {kind!r} (known: {', '.join(declared.damages) or 'none'})")
+    path = folder / kind / f"{cell}.gds"
     ly = new_layout()
-    plx_lblc(damage=kind).write(ly)
+    declared.make(damage=kind).write(ly)
     write_gds(ly, path)
     return path
 

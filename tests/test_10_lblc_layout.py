@@ -1,8 +1,9 @@
-"""Level 1: plx_lblc and plx_fill layouts: kit DRC, own slice deck, kit LVS, abutment, own-layout XOR."""
+"""Level 1: plx_lblc, plx_fill and plx_cfg_dice_hv layouts: kit DRC, own slice deck, kit LVS, abutment, own-layout XOR."""
 import pytest
 
 from plexbit import tech
 from plexbit.build import generators
+from plexbit.cells import declare
 from plexbit.signoff import abut, drc, lvs, slice_deck, xor
 
 from conftest import BUILD, ncpu, run_dir
@@ -10,7 +11,7 @@ from conftest import BUILD, ncpu, run_dir
 CELLS = list(generators())
 # cells with devices; a filler has none (its rails and taps are checked by DRC, the deck
 # and the routed block's LVS, where it is a sub-circuit)
-LVS_CELLS = [c for c in CELLS if not c.startswith("plx_fill_")]
+LVS_CELLS = [c for c in CELLS if declare.cell(c).kind != "fill"]
 
 
 @pytest.mark.parametrize("cell", CELLS)
@@ -59,6 +60,18 @@ def test_abutment_drc(abutment):
 
 def test_abutment_slice_deck(abutment):
     assert not slice_deck.check(abutment, abut.TOP)
+
+
+def test_abutment_deck_lists_every_dice(abutment):
+    """The DICE pairs are measured in every placed DICE, in all four orientations."""
+    from plexbit.signoff import dice_pairs
+    insts = dice_pairs.check(abutment, abut.TOP)
+    assert len(insts) == 2 * len(abut.DICE_SLOTS), [i.name for i in insts]
+    assert {i.name.rsplit(" ", 1)[1] for i in insts} == {"r0", "m90", "m0", "r180"}
+    report = dice_pairs.markdown([(abut.TOP, insts)])
+    for i in insts:
+        assert None not in i.separations.values() and not i.items, (i.name, i.separations, i.items)
+        assert i.name in report
 
 
 def test_own_layout_xor(library):

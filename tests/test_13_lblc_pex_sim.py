@@ -14,9 +14,9 @@ from plexbit import tech
 from plexbit.signoff import pex
 from plexbit.sim import cosim
 
-from conftest import BUILD, ROOT, damaged_gds, ncpu
+from conftest import BUILD, damaged_gds, ncpu
 
-SCHEMATIC = ROOT / "cells" / "plx_lblc" / "plx_lblc.cdl"
+SCHEMATIC = cosim.DECLARED.schematic
 # connectivity damages that change what the cell does, and the corner that shows it. With
 # VBIAS cut the precharge pMOS gates float up to VDDH (off): at 25 C the cross-coupled pair
 # still holds OUT/OUTB for 32 cycles; at 125 C the nMOS leakage VBIAS is there to match wins.

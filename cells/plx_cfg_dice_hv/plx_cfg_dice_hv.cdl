@@ -36,8 +36,8 @@ MA_X3 X3 WL BL VSS sg13_hv_nmos m=1 w=800.00n l=450.00n ng=1
 MA_X4 X4 WL BLB VSS sg13_hv_nmos m=1 w=800.00n l=450.00n ng=1
 *
 * --- output buffers: Q = !X2 (= X1), QB = !X3
-MP_Q Q X2 VDDH VDDH sg13_hv_pmos m=1 w=800.00n l=400.00n ng=1
+MP_Q Q X2 VDDH VDDH sg13_hv_pmos m=1 w=700.00n l=400.00n ng=1
 MN_Q Q X2 VSS VSS sg13_hv_nmos m=1 w=600.00n l=450.00n ng=1
-MP_QB QB X3 VDDH VDDH sg13_hv_pmos m=1 w=800.00n l=400.00n ng=1
+MP_QB QB X3 VDDH VDDH sg13_hv_pmos m=1 w=700.00n l=400.00n ng=1
 MN_QB QB X3 VSS VSS sg13_hv_nmos m=1 w=600.00n l=450.00n ng=1
 .ENDS

@@ -1,51 +1,190 @@
-"""Each cell declared once: its ports in netlist order, the supply of every signal pin,
-and what it does. Benches, views and checks read this; none repeats it.
+"""Each cell declared once, in cells/<cell>/cell.yaml beside its schematic: its generator,
+its ports in .SUBCKT order, every pin's direction, use and supply, what it does (flop,
+latch, fill) and the internal nets that benches and damages address by name.  Build,
+views, benches, libtruth and the tests read the declaration through this module; none
+repeats it.
 
-A new sequential slice adds one entry here (beside its generator and its schematic).
+    python -m plexbit.cells.declare [--cells DIR]     # load and list; exit 2 on a bad file
+
+Only folders with a cell.yaml are cells of the library.  Library order (LEF, CDL, GDS):
+cells by name, fillers last, a filler's variants as declared.
 """
 from __future__ import annotations
 
+import argparse
 import dataclasses
+import functools
+import importlib
+import sys
+from pathlib import Path
+from typing import ClassVar
+
+from plexbit.cells.cellyaml import DECLARATION, ROOT, Pin, read, rel
+
+CELLS_DIR = ROOT / "cells"
+__all__ = ["Cell", "Flop", "Latch", "Fill", "Pin", "CELLS", "DECLARATION", "cell", "discover", "load"]
 
 
-@dataclasses.dataclass(frozen=True)
-class Flop:
-    """An edge-triggered D flop: Q takes D on the `edge` of `clock`; QB is its complement."""
+@dataclasses.dataclass(frozen=True, kw_only=True)
+class Cell:
+    """What every declared cell has; Flop, Latch and Fill add what the cell does."""
     name: str
     ports: tuple[str, ...]          # .SUBCKT port order of the schematic and the extraction
-    supplies: dict[str, str]        # signal pin -> the supply pin it swings to (related_power_pin)
-    ground: str
+    pins: dict[str, Pin]
+    internal: tuple[str, ...] = ()  # schematic nets addressed by name (benches, damages)
+    generator: str = ""             # "module:function"
+    args: tuple = ()                # positional arguments of the generator (a filler's width)
+    schematic: Path | None = None
+    kind: ClassVar[str] = "cell"
+
+    def _where(self, *, use: str | None = None, direction: str | None = None) -> tuple[str, ...]:
+        return tuple(p for p in self.ports if (use is None or self.pins[p].use == use)
+                     and (direction is None or self.pins[p].direction == direction))
+
+    @property
+    def signals(self) -> tuple[str, ...]:
+        return self._where(use="signal")
+
+    @property
+    def inputs(self) -> tuple[str, ...]:
+        """Signal inputs, in port order."""
+        return self._where(use="signal", direction="input")
+
+    @property
+    def outputs(self) -> tuple[str, ...]:
+        """Signal outputs, in port order."""
+        return self._where(use="signal", direction="output")
+
+    @property
+    def powers(self) -> tuple[str, ...]:
+        """Power pins, in port order."""
+        return self._where(use="power")
+
+    @property
+    def ground(self) -> str:
+        return self._where(use="ground")[0]
+
+    @property
+    def supplies(self) -> dict[str, str]:
+        """Signal pin -> the supply pin it swings to."""
+        return {p: self.pins[p].supply for p in self.signals}
+
+    def _module(self):
+        module = self.generator.split(":")[0]
+        try:
+            return importlib.import_module(module)
+        except ModuleNotFoundError as e:
+            if e.name != module:     # the generator is there but imports something missing
+                raise
+            raise ValueError(f"{self.name}: generator module {module} not found") from None
+
+    def generator_function(self):
+        func = self.generator.split(":")[1]
+        fn = getattr(self._module(), func, None)
+        if not callable(fn):
+            raise ValueError(f"{self.name}: generator {self.generator} is not a function")
+        return fn
+
+    @property
+    def damages(self) -> dict[str, str]:
+        """The generator's named damages (its module's DAMAGES: name -> what it breaks)."""
+        return dict(getattr(self._module(), "DAMAGES", {}))
+
+    def make(self, **kw):
+        """The cell's layout canvas from its generator (kw: e.g. damage=, which it checks)."""
+        return self.generator_function()(*self.args, **kw)
+
+
+@dataclasses.dataclass(frozen=True, kw_only=True)
+class Flop(Cell):
+    """An edge-triggered D flop: Q takes D on the `edge` of `clock`; QB is its complement."""
     data: str
     clock: str
     q: str
     qb: str
     edge: str = "rising"
-
-    @property
-    def inputs(self) -> tuple[str, ...]:
-        return (self.data, self.clock)
-
-    @property
-    def outputs(self) -> tuple[str, ...]:
-        return (self.q, self.qb)
-
-    @property
-    def powers(self) -> tuple[str, ...]:
-        """Power pins, in port order."""
-        return tuple(p for p in self.ports if p in set(self.supplies.values()))
+    kind: ClassVar[str] = "flop"
 
 
-CELLS: dict[str, Flop] = {
-    "plx_lblc": Flop(
-        name="plx_lblc",
-        ports=("D", "CLK", "Q", "QB", "VDD", "VDDH", "VSS"),
-        supplies={"D": "VDD", "CLK": "VDD", "Q": "VDDH", "QB": "VDDH"},
-        ground="VSS", data="D", clock="CLK", q="Q", qb="QB",
-    ),
-}
+@dataclasses.dataclass(frozen=True, kw_only=True)
+class Latch(Cell):
+    """A D latch: Q follows D while `enable` is at `level` and holds otherwise; QB = !Q."""
+    enable: str
+    level: str
+    data: str
+    q: str
+    qb: str
+    kind: ClassVar[str] = "latch"
 
 
-def cell(name: str) -> Flop:
-    if name not in CELLS:
-        raise KeyError(f"unknown cell '{name}' (known: {', '.join(CELLS)})")
-    return CELLS[name]
+@dataclasses.dataclass(frozen=True, kw_only=True)
+class Fill(Cell):
+    """One width of a filler: `family`_`width`, `width` CoreSite steps wide."""
+    family: str
+    width: int
+    kind: ClassVar[str] = "fill"
+
+
+KINDS = {c.kind: c for c in (Flop, Latch, Fill)}
+
+
+def load(path: Path) -> list[Cell]:
+    """The cells one cell.yaml declares (a filler: one per variant).  ValueError on bad input."""
+    return [KINDS[kind](**fields) for kind, fields in read(path)]
+
+
+def discover(cells_dir: Path = CELLS_DIR) -> dict[str, Cell]:
+    """Every cell declared under cells_dir/<cell>/cell.yaml, in library order."""
+    decls = []
+    for path in sorted(Path(cells_dir).glob(f"*/{DECLARATION}")):
+        cells = load(path)
+        family = cells[0].family if isinstance(cells[0], Fill) else cells[0].name
+        if family != path.parent.name:
+            raise ValueError(f"{rel(path)}: name {family} is not its folder's name {path.parent.name}")
+        decls.append((isinstance(cells[0], Fill), family, path, cells))
+    out: dict[str, Cell] = {}
+    where: dict[str, Path] = {}
+    for _, _, path, cells in sorted(decls, key=lambda d: d[:2]):
+        for c in cells:
+            if c.name in out:     # e.g. a filler's variant named like another cell
+                raise ValueError(f"{rel(path)}: cell {c.name} is declared in {rel(where[c.name])} too")
+            out[c.name], where[c.name] = c, path
+    return out
+
+
+@functools.cache
+def _library() -> dict[str, Cell]:
+    return discover()
+
+
+def __getattr__(name: str):
+    # CELLS is read on first use, so that a bad cell.yaml is an error where it is used
+    # (a command's one-line message), not at import
+    if name == "CELLS":
+        return _library()
+    raise AttributeError(f"module {__name__!r} has no attribute {name!r}")
+
+
+def cell(name: str) -> Cell:
+    cells = _library()
+    if name not in cells:
+        raise KeyError(f"unknown cell '{name}' (known: {', '.join(cells)})")
+    return cells[name]
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m plexbit.cells.declare", description=__doc__.splitlines()[0])
+    ap.add_argument("--cells", type=Path, default=CELLS_DIR, help="folder of <cell>/cell.yaml (default cells/)")
+    a = ap.parse_args(argv)
+    try:
+        cells = discover(a.cells)
+    except ValueError as e:
+        print(f"error: {e}", file=sys.stderr)
+        return 2
+    for c in cells.values():
+        print(f"{c.name}: {c.kind}, ports {' '.join(c.ports)}, generator {c.generator}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

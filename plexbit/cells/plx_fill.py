@@ -3,15 +3,14 @@
 Rails, tap strips and the 1.2 V NWell run through it unbroken, so a row of
 slices and kit cells stays continuous across any gap the placer leaves. The
 one-step filler has no P+ tap: in the kit's rail-tap profile its pSD would be
-under the minimum area (see plexbit.layout.slice).
+under the minimum area (see plexbit.layout.slice). The widths the library has are
+declared in cells/plx_fill/cell.yaml (variants).
 """
 from __future__ import annotations
 
 from plexbit import tech
 from plexbit.layout.geom import Canvas
 from plexbit.layout.slice import frame
-
-WIDTHS = (1, 2, 4, 8)
 
 
 def plx_fill(n: int) -> Canvas:

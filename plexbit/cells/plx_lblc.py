@@ -10,8 +10,9 @@ Floor plan (unflipped; rails in the kit order VSS, VDD, VSS, VDD from y=0):
     row 0  (0-3.78)      3.3 V nMOS band: cascodes, MOS capacitors, SR latch
                          nMOS; VDDH strap on Metal3 across the slice.
 
-Device sizes come from the hand-written schematic (cells/plx_lblc/plx_lblc.cdl);
-this module only says where each device goes.
+Device sizes come from the hand-written schematic (cells/plx_lblc/plx_lblc.cdl),
+pins from the declaration (cells/plx_lblc/cell.yaml); this module only says where each
+device goes.
 """
 from __future__ import annotations
 
@@ -20,6 +21,7 @@ import math
 from pathlib import Path
 
 from plexbit import tech
+from plexbit.cells import declare
 from plexbit.layout import devices as dv
 from plexbit.layout.geom import Canvas, Rect
 from plexbit.layout.netlist import read_subckt
@@ -27,11 +29,11 @@ from plexbit.layout.place import band_width, place_band
 from plexbit.layout.router import Grid, Net, Router
 from plexbit.layout.slice import frame
 
-ROOT = Path(__file__).resolve().parents[2]
-SCHEMATIC = ROOT / "cells" / "plx_lblc" / "plx_lblc.cdl"
+DECLARED = declare.cell("plx_lblc")
+SCHEMATIC = DECLARED.schematic
 ROWS = 3
 LV_ROWS = {2}
-SIGNAL_PINS = ("D", "CLK", "Q", "QB")
+SIGNAL_PINS = DECLARED.signals
 
 # Bands: first contact row, gate side, widest channel that fits, device order.
 # The order puts devices that share a source/drain net next to each other.

@@ -40,21 +40,59 @@ _ERROR = re.compile(r"^M\(E B\('(.*)'\)\)$")
 _WHAT = {"N": "net", "P": "pin", "D": "device", "X": "circuit"}
 
 
+def _layout_pins(lines: list[str]) -> dict[str, list[str]]:
+    """Circuit -> its pin names in order, from the layout section J(...) of a .lvsdb. The
+    cross-reference counts pins from 0 in this order."""
+    pins: dict[str, list[str]] = {}
+    cur = None
+    for ln in lines:
+        if ln.startswith(("H(", "Z(")):
+            break
+        c = re.match(r"^ X\((\S+)$", ln)
+        if c:
+            cur = pins.setdefault(c.group(1), [])
+            continue
+        p = re.match(r"^  P\(\d+(?: I\((.*?)\))?", ln)
+        if p and cur is not None:
+            cur.append(p.group(1) or "")
+    return pins
+
+
+def _internal_nets(cell: str) -> set[str]:
+    """Nets a cell's declaration names on purpose (labelled in its layout, so KLayout makes
+    them pins of the layout circuit that the schematic has no port for)."""
+    from plexbit.cells import declare
+    try:
+        return set(declare.cell(cell).internal)
+    except (KeyError, ValueError):
+        return set()
+
+
 def read_xref(lvsdb: Path) -> Verdict:
     """Parse the Z(...) cross-reference section of a KLayout .lvsdb (short format): every
-    entry must have the comparer's status 1 (match), and no pair may carry an error."""
+    entry must have the comparer's status 1 (match), and no pair may carry an error.
+
+    KLayout gives status 1 to a pin it could not pair on the top circuit, too. Such an
+    unpaired pin is a mismatch here, unless it is a layout pin whose name the cell's
+    declaration lists among its internal nets (the DICE's labelled X1..X4)."""
     v = Verdict(match=True)
     lines = lvsdb.read_text().splitlines()
     try:
         start = next(i for i, ln in enumerate(lines) if ln.startswith("Z("))
     except StopIteration:
         return Verdict(False, ["no cross-reference in the lvsdb"])
+    layout_pins = _layout_pins(lines)
+    circuit, allowed = None, set()
     for ln in lines[start + 1:]:
         err = _ERROR.match(ln.strip())
         if err:
             v.match = False
             v.reasons.append(err.group(1).replace("\\'", "'"))
             continue
+        opener = re.match(r"^ X\((\S+) (\S+) (\S+)$", ln)
+        if opener:
+            circuit = opener.group(1)
+            allowed = _internal_nets(circuit)
         m = _ENTRY.match(ln.strip())
         if not m:
             continue
@@ -62,6 +100,12 @@ def read_xref(lvsdb: Path) -> Verdict:
         if len(args) < 3 or args[2] != "1":
             v.match = False
             v.reasons.append(f"{_WHAT[kind]} {' '.join(args)} unpaired or mismatched")
+        elif kind == "P" and "()" in args[:2]:
+            names = layout_pins.get(circuit or "", [])
+            name = names[int(args[0])] if args[0] != "()" and int(args[0]) < len(names) else None
+            if name is None or name not in allowed:
+                v.match = False
+                v.reasons.append(f"pin {name or ' '.join(args)} of {circuit} unpaired")
         elif kind == "P":
             v.pins += 1
         elif kind == "D":

@@ -1,5 +1,9 @@
 """plexbit's own deck: the slice numbers the kit's deck cannot see.
 
+Two checks: the lv-to-hv NWell gap (here) and the DICE node-pair separation per
+placed plx_cfg_dice_hv (plexbit/signoff/dice_pairs.py); check() returns the items
+of both.
+
 lv-to-hv NWell spacing by net. The kit's NW.b1 (1.80 um between NWells on
 different nets) traces nets through transistor channels, so in a CMOS cell
 every well looks like one net and the rule never fires. Here an NWell's net
@@ -18,6 +22,7 @@ from pathlib import Path
 import klayout.db as db
 
 from plexbit import tech
+from plexbit.signoff import dice_pairs
 
 SUPPLIES = ("VDD", "VDDH")
 
@@ -72,11 +77,11 @@ def check(gds: Path, top: str, gap: float = tech.LV_HV_WELL_GAP) -> list[str]:
         overlap = wells["VDD"] & wells["VDDH"]
         if not overlap.is_empty():
             misses.append(f"VDD and VDDH NWells touch at {overlap.bbox().to_dtype(ly.dbu)}")
-    return misses
+    return misses + dice_pairs.items(dice_pairs.check(gds, top))
 
 
 def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(description="plexbit slice deck (lv-to-hv NWell gap by net)")
+    ap = argparse.ArgumentParser(description="plexbit slice deck (lv-to-hv NWell gap by net, DICE node pairs per instance)")
     ap.add_argument("gds", type=Path)
     ap.add_argument("top")
     a = ap.parse_args(argv)

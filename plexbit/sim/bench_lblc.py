@@ -20,12 +20,14 @@ from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from plexbit import kit
+from plexbit.cells import declare
 from plexbit.sim import spice
 
-CELL = "plx_lblc"
-PORTS = ["D", "CLK", "Q", "QB", "VDD", "VDDH", "VSS"]
+DECLARED = declare.cell("plx_lblc")      # cells/plx_lblc/cell.yaml
+CELL = DECLARED.name
+PORTS = list(DECLARED.ports)
 REPO = Path(__file__).resolve().parents[2]
-DEFAULT_NETLIST = REPO / "cells" / CELL / f"{CELL}.cdl"
+DEFAULT_NETLIST = DECLARED.schematic
 SEED = 1
 PERIOD_NS = 20.0        # 50 MHz: a slow I/O-side clock; the cell settles in a few ns
 HIGH_NS = 5.0           # CLK high time: the low time (15 ns) is above the slow corner's
@@ -37,6 +39,15 @@ THIN_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 # Corners beyond typ/slow that the cell must also pass (nominal supplies).
 EXTENDED = [("mos_ff", -40.0), ("mos_fs", 125.0), ("mos_fs", -40.0),
             ("mos_sf", 125.0), ("mos_sf", -40.0)]
+
+
+def inner(net: str) -> str:
+    """ngspice name of a declared internal net of the bench's instance X1: a net the
+    declaration does not list (renamed in the schematic?) fails here, not as a hold that
+    ngspice drops."""
+    if net not in DECLARED.internal:
+        raise KeyError(f"{CELL}: {net} is not a declared internal net ({' '.join(DECLARED.internal)})")
+    return f"x1.{net.lower()}"
 
 
 def data_bits(n_edges: int) -> list[int]:
@@ -64,9 +75,9 @@ def initial_state(c: spice.Corner, d0: int, vbias: float | None) -> dict[str, fl
     first DC pass.  Everything else, VBIAS included, is the DC solution.  vbias=None leaves
     the pair to the DC solution too (typ and hot corners solve it; a cut bias path shows).
     """
-    held = {"x1.in": c.vdd * d0, "x1.inb": c.vdd * (1 - d0), "q": c.vddh * d0, "qb": c.vddh * (1 - d0)}
+    held = {inner("IN"): c.vdd * d0, inner("INB"): c.vdd * (1 - d0), "q": c.vddh * d0, "qb": c.vddh * (1 - d0)}
     if vbias is not None:
-        held.update({"x1.vctrl": vbias, "x1.vctrlb": vbias})
+        held.update({inner("VCTRL"): vbias, inner("VCTRLB"): vbias})
     return held
 
 
@@ -99,8 +110,8 @@ def deck_text(netlist: str, c: spice.Corner, bits: list[int], probe_nodes: list[
     pins = {"vdd", "vddh", "vss", "d", "clk", "q", "qb"}
     internal = [f"v(x1.{p})" for p in probe_nodes if p not in pins]
     external = [f"v({p})" for p in probe_nodes if p in pins and p not in ("vss",)]
-    vecs = ["v(clk)", "v(d)", "v(q)", "v(qb)", "i(vvdd)", "i(vvddh)", "v(x1.vbias)",
-            "v(x1.out)", "v(x1.outb)", "v(x1.vctrl)", "v(x1.vctrlb)"]
+    vecs = ["v(clk)", "v(d)", "v(q)", "v(qb)", "i(vvdd)", "i(vvddh)"]
+    vecs += [f"v({inner(n)})" for n in ("VBIAS", "OUT", "OUTB", "VCTRL", "VCTRLB")]
     vecs += [v for v in external + internal if v not in vecs]
     return f"""* plx_lblc functional bench, corner {c.name}
 {spice.header(c)}{netlist}

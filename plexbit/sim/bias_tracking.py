@@ -27,11 +27,12 @@ from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from plexbit import kit
+from plexbit.cells import declare
 from plexbit.files import write_atomic
 from plexbit.sim import spice
 
 REPO = Path(__file__).resolve().parents[2]
-CDL = REPO / "cells" / "plx_lblc" / "plx_lblc.cdl"
+CDL = declare.cell("plx_lblc").schematic
 REPORT = REPO / "reports" / "bias_tracking.md"
 MOS = ("mos_tt", "mos_ss", "mos_ff", "mos_sf", "mos_fs")
 TEMPS = (-40.0, 27.0, 125.0)

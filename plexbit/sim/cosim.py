@@ -23,11 +23,13 @@ from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from plexbit import kit, tech
+from plexbit.cells import declare
 from plexbit.files import write_atomic
 from plexbit.sim import bench_lblc, spice
 
-CELL = bench_lblc.CELL
-PORTS = bench_lblc.PORTS
+DECLARED = declare.cell("plx_lblc")     # cells/plx_lblc/cell.yaml
+CELL = DECLARED.name
+PORTS = list(DECLARED.ports)
 REPO = Path(__file__).resolve().parents[2]
 BUILD = REPO / "build" / "cosim"
 SEED = 2024             # stimulus seed (fixed); bench_lblc keeps its own seed 1

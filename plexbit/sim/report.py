@@ -219,7 +219,7 @@ def extract_plx() -> Path:
     gds = REPO / "build" / "cells" / "gds" / "plx_lblc.gds"
     if not gds.is_file():
         raise ReportError(f"no {gds.relative_to(REPO)} (run python -m plexbit.build)")
-    return pex.extract(gds, REPO / "cells" / "plx_lblc" / "plx_lblc.cdl", "plx_lblc", BUILD / "pex")
+    return pex.extract(gds, bench_lblc.DECLARED.schematic, "plx_lblc", BUILD / "pex")
 
 
 def collect(netlist: Path | None = None) -> dict:

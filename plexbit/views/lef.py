@@ -1,21 +1,24 @@
 """LEF abstracts of the slices: pins on their drawn shapes, every other metal as OBS.
 
-Written from the generator's canvas (which knows the nets); checked against
-the GDS by plexbit.views.lefcheck, which knows nothing of the canvas.
+Written from the generator's canvas (which knows the nets) and the cell's declaration
+(cells/<cell>/cell.yaml: each pin's direction and use); checked against the GDS by
+plexbit.views.lefcheck, which knows nothing of the canvas.
 """
 from __future__ import annotations
 
 import klayout.db as db
 
 from plexbit import tech
+from plexbit.cells.declare import Cell
 from plexbit.layout.geom import Canvas
+from plexbit.layout.slice import rail_net
 
 ROUTING = ("Metal1", "Metal2", "Metal3")
 # cut layers go into OBS too: the router drops its own vias on a pin or a rail, and one
 # beside a cell's via must keep Via1/Via2 spacing
 OBS_LAYERS = ("Metal1", "Via1", "Metal2", "Via2", "Metal3")
-DIRECTION = {"D": "INPUT", "CLK": "INPUT", "Q": "OUTPUT", "QB": "OUTPUT"}
-USE = {"VDD": "POWER", "VDDH": "POWER", "VSS": "GROUND"}
+# the kit-row Metal1 rails (plexbit.layout.slice.frame): the pins a neighbour abuts
+RAILS = (rail_net(0), rail_net(1))
 
 
 def _f(v: float) -> str:
@@ -38,9 +41,12 @@ def _region(rects) -> db.Region:
     return r
 
 
-def macro(cv: Canvas, antenna: dict[str, tuple[str, float]] | None = None) -> str:
+def macro(cv: Canvas, cell: Cell, antenna: dict[str, tuple[str, float]] | None = None) -> str:
     """One MACRO block. antenna: pin -> ("GATE" | "DIFF", area um2)."""
     antenna = antenna or {}
+    undeclared = sorted(set(cv.pins) - set(cell.pins))
+    if undeclared:
+        raise ValueError(f"{cv.name}: pin {undeclared[0]} drawn but not declared in its cell.yaml")
     out = [f"MACRO {cv.name}",
            "  CLASS CORE ;",
            "  ORIGIN 0 0 ;",
@@ -49,12 +55,12 @@ def macro(cv: Canvas, antenna: dict[str, tuple[str, float]] | None = None) -> st
            "  SYMMETRY X Y ;",
            f"  SITE {tech.SITE} ;"]
     pin_regions: dict[str, db.Region] = {}
-    for net in sorted(cv.pins, key=lambda n: (n in USE, n)):
+    # signal pins first, then supplies; by name within each
+    for net in sorted(cv.pins, key=lambda n: (cell.pins[n].use != "signal", n)):
         shapes = cv.pins[net]
-        direction = DIRECTION.get(net, "INOUT")
-        use = USE.get(net, "SIGNAL")
-        out += [f"  PIN {net}", f"    DIRECTION {direction} ;", f"    USE {use} ;"]
-        if net in ("VDD", "VSS"):
+        pin = cell.pins[net]
+        out += [f"  PIN {net}", f"    DIRECTION {pin.direction.upper()} ;", f"    USE {pin.use.upper()} ;"]
+        if net in RAILS:
             out.append("    SHAPE ABUTMENT ;")
         if net in antenna:
             kind, area = antenna[net]
@@ -85,6 +91,7 @@ def macro(cv: Canvas, antenna: dict[str, tuple[str, float]] | None = None) -> st
     return "\n".join(out)
 
 
-def library(cells: list[tuple[Canvas, dict]]) -> str:
+def library(cells: list[tuple[Canvas, Cell, dict]]) -> str:
+    """The library LEF: one MACRO per (canvas, declaration, antenna table)."""
     head = ["VERSION 5.7 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', ""]
-    return "\n".join(head) + "\n".join(macro(cv, ant) for cv, ant in cells) + "END LIBRARY\n"
+    return "\n".join(head) + "\n".join(macro(cv, c, ant) for cv, c, ant in cells) + "END LIBRARY\n"

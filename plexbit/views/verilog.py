@@ -37,14 +37,12 @@ def _table(t: lib.Group, name: str) -> float:
 
 
 def model_text(library: lib.Group, cell: str, source: str) -> str:
-    cfg = lib.CELLS.get(cell)
-    if cfg is None:
-        raise lib.CharError(f"unknown cell '{cell}' (known: {', '.join(lib.CELLS)})")
+    cfg = lib.flop(cell)      # the declaration: cells/<cell>/cell.yaml
     cells = library.find("cell", cell)
     if not cells:
         raise lib.CharError(f"cell '{cell}' not in library {library.name}")
     c = cells[0]
-    d, clk, q, qb = cfg["data"], cfg["clock"], cfg["q"], cfg["qb"]
+    d, clk, q, qb = cfg.data, cfg.clock, cfg.q, cfg.qb
     pins = {p.name: p for p in c.find("pin")}
     for p in (d, clk, q, qb):
         if p not in pins:

@@ -1,6 +1,285 @@
 VERSION 5.7 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;
+MACRO plx_cfg_dice_hv
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN plx_cfg_dice_hv 0 0 ;
+  SIZE 13.92 BY 7.56 ;
+  SYMMETRY X Y ;
+  SITE CoreSite ;
+  PIN BL
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+    ANTENNAGATEAREA 0.5440 ;
+    PORT
+      LAYER Metal2 ;
+        RECT 1.095 0.49 1.305 1.19 ;
+        RECT 8.775 0.49 8.985 1.19 ;
+    END
+  END BL
+  PIN BLB
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+    ANTENNAGATEAREA 0.5440 ;
+    PORT
+      LAYER Metal2 ;
+        RECT 4.935 0.91 5.145 1.61 ;
+        RECT 12.615 0.91 12.825 1.61 ;
+    END
+  END BLB
+  PIN Q
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.4420 ;
+    PORT
+      LAYER Metal2 ;
+        RECT 5.895 0.695 6.105 5.185 ;
+    END
+  END Q
+  PIN QB
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.4420 ;
+    PORT
+      LAYER Metal2 ;
+        RECT 7.815 0.695 8.025 5.185 ;
+    END
+  END QB
+  PIN WL
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+    ANTENNAGATEAREA 1.4400 ;
+    PORT
+      LAYER Metal2 ;
+        RECT 1.575 1.75 1.785 2.45 ;
+        RECT 4.455 1.75 4.665 2.45 ;
+        RECT 9.255 1.75 9.465 2.45 ;
+        RECT 12.135 1.75 12.345 2.45 ;
+    END
+  END WL
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 3.56 13.92 4 ;
+    END
+  END VDD
+  PIN VDDH
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER Metal3 ;
+        RECT 0 6.51 13.92 6.93 ;
+    END
+  END VDDH
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 13.92 0.22 ;
+        RECT 0 7.34 13.92 7.78 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 2.08 0.565 2.24 0.735 ;
+      RECT 3.04 0.565 3.2 0.695 ;
+      RECT 4 0.565 4.16 0.735 ;
+      RECT 5.92 0.565 6.08 0.695 ;
+      RECT 6.88 0.565 7.04 0.695 ;
+      RECT 7.84 0.565 8 0.695 ;
+      RECT 9.76 0.565 9.92 0.735 ;
+      RECT 10.72 0.565 10.88 0.695 ;
+      RECT 11.68 0.565 11.84 0.735 ;
+      RECT 1.095 0.695 1.305 0.985 ;
+      RECT 3.015 0.695 3.225 0.985 ;
+      RECT 5.895 0.695 6.105 0.985 ;
+      RECT 6.855 0.695 7.065 0.985 ;
+      RECT 7.815 0.695 8.025 0.985 ;
+      RECT 8.775 0.695 8.985 0.985 ;
+      RECT 10.695 0.695 10.905 0.985 ;
+      RECT 4.96 0.725 5.12 1.115 ;
+      RECT 12.64 0.725 12.8 1.115 ;
+      RECT 2.055 0.735 2.265 1.405 ;
+      RECT 3.975 0.735 4.185 1.405 ;
+      RECT 9.735 0.735 9.945 1.405 ;
+      RECT 11.655 0.735 11.865 1.405 ;
+      RECT 1.12 0.985 1.28 1.405 ;
+      RECT 3.04 0.985 3.2 1.145 ;
+      RECT 5.92 0.985 6.08 1.145 ;
+      RECT 6.88 0.985 7.04 1.145 ;
+      RECT 7.84 0.985 8 1.145 ;
+      RECT 8.8 0.985 8.96 1.405 ;
+      RECT 10.72 0.985 10.88 1.145 ;
+      RECT 4.935 1.115 5.145 1.405 ;
+      RECT 12.615 1.115 12.825 1.405 ;
+      RECT 2.51 1.5 2.77 1.86 ;
+      RECT 3.47 1.5 3.73 1.86 ;
+      RECT 6.35 1.5 6.61 1.86 ;
+      RECT 7.31 1.5 7.57 1.86 ;
+      RECT 10.19 1.5 10.45 1.575 ;
+      RECT 11.15 1.5 11.41 1.86 ;
+      RECT 10.695 1.535 10.905 1.575 ;
+      RECT 10.19 1.575 10.905 1.785 ;
+      RECT 10.19 1.785 10.45 1.86 ;
+      RECT 10.695 1.785 10.905 1.825 ;
+      RECT 1.55 1.92 1.81 2.28 ;
+      RECT 4.43 1.92 4.69 2.28 ;
+      RECT 9.23 1.92 9.49 2.28 ;
+      RECT 12.11 1.92 12.37 2.28 ;
+      RECT 2.99 4.22 10.93 4.38 ;
+      RECT 3.975 4.38 4.185 4.76 ;
+      RECT 6.855 4.38 7.065 4.765 ;
+      RECT 9.735 4.38 9.945 4.76 ;
+      RECT 3.04 4.75 3.2 4.935 ;
+      RECT 4.96 4.75 5.12 4.895 ;
+      RECT 5.92 4.75 6.08 4.895 ;
+      RECT 7.84 4.75 8 4.895 ;
+      RECT 8.8 4.75 8.96 4.935 ;
+      RECT 10.72 4.75 10.88 4.895 ;
+      RECT 4 4.76 4.16 5.33 ;
+      RECT 9.76 4.76 9.92 5.33 ;
+      RECT 6.88 4.765 7.04 5.33 ;
+      RECT 2.055 4.895 2.265 4.935 ;
+      RECT 4.935 4.895 5.145 5.185 ;
+      RECT 5.895 4.895 6.105 5.185 ;
+      RECT 7.815 4.895 8.025 5.185 ;
+      RECT 10.695 4.895 10.905 5.185 ;
+      RECT 2.055 4.935 3.225 5.145 ;
+      RECT 8.295 4.935 8.985 5.145 ;
+      RECT 2.055 5.145 2.265 5.185 ;
+      RECT 3.04 5.145 3.2 5.33 ;
+      RECT 8.295 5.145 8.505 5.775 ;
+      RECT 8.8 5.145 8.96 5.33 ;
+      RECT 4.96 5.185 5.12 5.33 ;
+      RECT 5.92 5.185 6.08 5.33 ;
+      RECT 7.84 5.185 8 5.33 ;
+      RECT 10.72 5.185 10.88 5.33 ;
+      RECT 3.47 5.28 3.73 5.64 ;
+      RECT 4.43 5.28 4.69 5.64 ;
+      RECT 9.23 5.28 9.49 5.64 ;
+      RECT 10.19 5.28 10.45 5.64 ;
+      RECT 6.35 5.7 6.61 5.775 ;
+      RECT 7.31 5.7 7.57 5.775 ;
+      RECT 4.935 5.735 5.145 5.775 ;
+      RECT 4.935 5.775 6.61 5.985 ;
+      RECT 7.31 5.775 8.505 5.985 ;
+      RECT 4.935 5.985 5.145 6.025 ;
+      RECT 6.35 5.985 6.61 6.06 ;
+      RECT 7.31 5.985 7.57 6.06 ;
+    LAYER Via1 ;
+      RECT 3.025 -0.095 3.215 0.095 ;
+      RECT 6.865 -0.095 7.055 0.095 ;
+      RECT 10.705 -0.095 10.895 0.095 ;
+      RECT 1.105 0.745 1.295 0.935 ;
+      RECT 3.025 0.745 3.215 0.935 ;
+      RECT 5.905 0.745 6.095 0.935 ;
+      RECT 6.865 0.745 7.055 0.935 ;
+      RECT 7.825 0.745 8.015 0.935 ;
+      RECT 8.785 0.745 8.975 0.935 ;
+      RECT 10.705 0.745 10.895 0.935 ;
+      RECT 2.065 1.165 2.255 1.355 ;
+      RECT 3.985 1.165 4.175 1.355 ;
+      RECT 4.945 1.165 5.135 1.355 ;
+      RECT 9.745 1.165 9.935 1.355 ;
+      RECT 11.665 1.165 11.855 1.355 ;
+      RECT 12.625 1.165 12.815 1.355 ;
+      RECT 2.545 1.585 2.735 1.775 ;
+      RECT 3.505 1.585 3.695 1.775 ;
+      RECT 6.385 1.585 6.575 1.775 ;
+      RECT 7.345 1.585 7.535 1.775 ;
+      RECT 10.705 1.585 10.895 1.775 ;
+      RECT 11.185 1.585 11.375 1.775 ;
+      RECT 1.585 2.005 1.775 2.195 ;
+      RECT 4.465 2.005 4.655 2.195 ;
+      RECT 9.265 2.005 9.455 2.195 ;
+      RECT 12.145 2.005 12.335 2.195 ;
+      RECT 6.865 4.525 7.055 4.715 ;
+      RECT 2.065 4.945 2.255 5.135 ;
+      RECT 4.945 4.945 5.135 5.135 ;
+      RECT 5.905 4.945 6.095 5.135 ;
+      RECT 7.825 4.945 8.015 5.135 ;
+      RECT 10.705 4.945 10.895 5.135 ;
+      RECT 3.505 5.365 3.695 5.555 ;
+      RECT 4.465 5.365 4.655 5.555 ;
+      RECT 9.265 5.365 9.455 5.555 ;
+      RECT 10.225 5.365 10.415 5.555 ;
+      RECT 4.945 5.785 5.135 5.975 ;
+      RECT 6.385 5.785 6.575 5.975 ;
+      RECT 7.345 5.785 7.535 5.975 ;
+      RECT 2.545 7.465 2.735 7.655 ;
+    LAYER Metal2 ;
+      RECT 3.015 -0.145 3.225 4.095 ;
+      RECT 6.855 -0.145 7.065 0.985 ;
+      RECT 10.695 -0.145 10.905 0.985 ;
+      RECT 2.055 1.115 2.265 5.605 ;
+      RECT 2.535 1.115 2.745 1.825 ;
+      RECT 3.975 1.115 4.185 3.675 ;
+      RECT 9.735 1.115 9.945 3.675 ;
+      RECT 11.655 1.115 11.865 2.415 ;
+      RECT 11.175 1.33 11.385 2.03 ;
+      RECT 3.495 1.535 3.705 2.665 ;
+      RECT 6.375 1.535 6.585 6.025 ;
+      RECT 7.335 1.535 7.545 6.025 ;
+      RECT 10.695 1.535 10.905 2.415 ;
+      RECT 10.695 2.415 11.865 2.625 ;
+      RECT 10.695 2.625 10.905 5.185 ;
+      RECT 3.975 3.675 4.665 3.885 ;
+      RECT 9.735 3.675 10.425 3.885 ;
+      RECT 4.455 3.885 4.665 4.515 ;
+      RECT 10.215 3.885 10.425 5.605 ;
+      RECT 2.535 4.095 3.225 4.305 ;
+      RECT 2.535 4.305 2.745 7.705 ;
+      RECT 6.855 4.475 7.065 6.865 ;
+      RECT 4.455 4.515 5.145 4.725 ;
+      RECT 4.935 4.725 5.145 6.025 ;
+      RECT 3.495 4.895 3.705 5.605 ;
+      RECT 4.455 5.11 4.665 5.81 ;
+      RECT 9.255 5.11 9.465 5.81 ;
+    LAYER Via2 ;
+      RECT 1.105 0.745 1.295 0.935 ;
+      RECT 8.785 0.745 8.975 0.935 ;
+      RECT 2.545 1.165 2.735 1.355 ;
+      RECT 3.985 1.165 4.175 1.355 ;
+      RECT 4.945 1.165 5.135 1.355 ;
+      RECT 12.625 1.165 12.815 1.355 ;
+      RECT 2.065 1.585 2.255 1.775 ;
+      RECT 11.185 1.585 11.375 1.775 ;
+      RECT 1.585 2.005 1.775 2.195 ;
+      RECT 4.465 2.005 4.655 2.195 ;
+      RECT 9.265 2.005 9.455 2.195 ;
+      RECT 12.145 2.005 12.335 2.195 ;
+      RECT 3.505 2.425 3.695 2.615 ;
+      RECT 7.345 2.425 7.535 2.615 ;
+      RECT 9.745 2.425 9.935 2.615 ;
+      RECT 3.505 4.945 3.695 5.135 ;
+      RECT 10.705 4.945 10.895 5.135 ;
+      RECT 2.065 5.365 2.255 5.555 ;
+      RECT 4.465 5.365 4.655 5.555 ;
+      RECT 6.385 5.365 6.575 5.555 ;
+      RECT 9.265 5.365 9.455 5.555 ;
+      RECT 6.865 6.625 7.055 6.815 ;
+    LAYER Metal3 ;
+      RECT 1.055 0.735 9.025 0.945 ;
+      RECT 2.495 1.155 4.225 1.365 ;
+      RECT 4.895 1.155 12.865 1.365 ;
+      RECT 2.015 1.575 11.425 1.785 ;
+      RECT 1.535 1.995 12.385 2.205 ;
+      RECT 3.455 2.415 9.985 2.625 ;
+      RECT 3.455 4.935 10.945 5.145 ;
+      RECT 2.015 5.355 4.705 5.565 ;
+      RECT 6.335 5.355 9.505 5.565 ;
+  END
+END plx_cfg_dice_hv
+
 MACRO plx_lblc
   CLASS CORE ;
   ORIGIN 0 0 ;

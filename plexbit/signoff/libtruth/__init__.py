@@ -5,12 +5,13 @@
 
 A second path beside plexbit.views.liberty: its own Liberty reader, decks and
 measurements; from the rest of plexbit it takes the cell declaration
-(plexbit.cells.declare), the corners (plexbit.tech), the kit (plexbit.kit), the kit's
-model lines (plexbit.sim.spice.model_lines) and write_atomic.  The corner is the one the
-FILE NAME carries (plx_typ_1p20V_3p30V_25C.lib: typ).  Every value is judged relative
-to OUR measurement (gates in .gates); a value that misses but matches the measured
-counterpart (cell_rise/cell_fall, rise/fall_transition, Q/QB, setup/hold,
-rise/fall_constraint, rise/fall_power) better and within the gate is SWAPPED.
+(cells/<cell>/cell.yaml, read by plexbit.cells.declare), the corners (plexbit.tech),
+the kit (plexbit.kit), the kit's model lines (plexbit.sim.spice.model_lines) and
+write_atomic.  The corner is the one the FILE NAME carries (plx_typ_1p20V_3p30V_25C.lib:
+typ).  Every value is judged relative to OUR measurement (gates in .gates); a value
+that misses but matches the measured counterpart (cell_rise/cell_fall,
+rise/fall_transition, Q/QB, setup/hold, rise/fall_constraint, rise/fall_power) better
+and within the gate is SWAPPED.
 
 Clock history (checks 2, 3): CLK low for the file's min_pulse_width_low (20 ns if it
 gives none), high 10 ns, three warm-up edges before any measured one, every run from a
@@ -88,10 +89,14 @@ class BadInput(ValueError):
 
 
 def flop_of(cell: str) -> declare.Flop:
+    """The cell's declaration (cells/<cell>/cell.yaml); this bench checks flops."""
     try:
-        return declare.cell(cell)
-    except KeyError as e:
+        found = declare.cell(cell)
+    except (KeyError, ValueError) as e:
         raise BadInput(e.args[0]) from None
+    if not isinstance(found, declare.Flop):
+        raise BadInput(f"{cell} is declared a {found.kind}, not a flop")
+    return found
 
 
 def check_netlist(netlist: Path, flop: declare.Flop) -> None:

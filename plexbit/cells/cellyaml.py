@@ -1,0 +1,255 @@
+"""Read and check one cells/<cell>/cell.yaml: the fields of every cell it declares, or a
+ValueError whose one-line message names the file and what is wrong.
+
+plexbit.cells.declare makes the cells from these fields; this module knows the format:
+
+    name, generator ("package.module:function"), schematic (a file beside cell.yaml),
+    ports (the .SUBCKT order), pins (every port: direction input/output/inout, use
+    signal/power/ground, and for a signal the power pin it swings to), internal (schematic
+    nets addressed by name; optional), kind and what the kind needs:
+      flop:  edge (rising/falling), clock, data, q, qb
+      latch: enable, level (high/low: the enable level at which it is transparent), data, q, qb
+      fill:  variants (widths in steps: <name>_<width> each, one .SUBCKT each)
+"""
+from __future__ import annotations
+
+import dataclasses
+import re
+from pathlib import Path
+
+import yaml
+
+ROOT = Path(__file__).resolve().parents[2]
+DECLARATION = "cell.yaml"
+DIRECTIONS = ("input", "output", "inout")
+USES = ("signal", "power", "ground")
+COMMON_KEYS = {"name", "generator", "schematic", "ports", "pins", "kind", "internal"}
+KIND_KEYS = {"flop": {"edge", "clock", "data", "q", "qb"},
+             "latch": {"enable", "level", "data", "q", "qb"},
+             "fill": {"variants"}}
+EDGES = ("rising", "falling")
+LEVELS = ("high", "low")
+_NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*\Z")
+_GENERATOR = re.compile(r"[A-Za-z_][\w.]*:[A-Za-z_]\w*\Z")
+
+
+@dataclasses.dataclass(frozen=True)
+class Pin:
+    name: str
+    direction: str             # input | output | inout
+    use: str                   # signal | power | ground
+    supply: str | None = None  # signal pins: the power pin it swings to (related_power_pin)
+
+
+class _UniqueKeys(yaml.SafeLoader):
+    """A safe loader that refuses a key given twice (yaml keeps the last one silently)."""
+
+
+def _mapping(loader, node, deep=False):
+    seen = set()
+    for key_node, _ in node.value:
+        key = loader.construct_object(key_node, deep=deep)
+        if key in seen:
+            raise yaml.constructor.ConstructorError(None, None, f"key {key!r} given twice",
+                                                    key_node.start_mark)
+        seen.add(key)
+    return loader.construct_mapping(node, deep)
+
+
+_UniqueKeys.add_constructor(yaml.resolver.BaseResolver.DEFAULT_MAPPING_TAG, _mapping)
+
+
+def rel(path: Path) -> str:
+    """path as the messages show it: from the repository root when inside it."""
+    try:
+        return str(Path(path).resolve().relative_to(ROOT))
+    except ValueError:
+        return str(path)
+
+
+def subckt(path: Path, name: str) -> tuple[list[str], set[str]] | None:
+    """(ports, nets of its devices) of .SUBCKT name in a CDL file; None if it has none."""
+    lines: list[str] = []
+    for raw in Path(path).read_text(errors="replace").splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+    ports, nets = None, set()
+    for ln in lines:
+        t = [x for x in ln.split() if "=" not in x]
+        if not t or t[0].startswith("*"):
+            continue
+        if ports is None:
+            if t[0].upper() == ".SUBCKT" and len(t) > 1 and t[1] == name:
+                ports = t[2:]
+            continue
+        if t[0].upper() == ".ENDS":
+            break
+        # a MOS has four nets then its model; other elements end in a value or a subcircuit
+        nets.update(t[1:5] if t[0][0].upper() == "M" else t[1:-1])
+    return None if ports is None else (ports, nets)
+
+
+class _Reader:
+    """Checks one parsed cell.yaml; every complaint is one line naming the file."""
+
+    def __init__(self, path: Path, data):
+        self.path = Path(path)
+        self.where = rel(path)
+        if not isinstance(data, dict):
+            self.fail("not a mapping of keys (name, generator, schematic, ports, pins, kind, ...)")
+        self.d = data
+
+    def fail(self, msg: str):
+        raise ValueError(f"{self.where}: {msg}")
+
+    def name(self, value, what: str) -> str:
+        if not isinstance(value, str) or not _NAME.match(value):
+            self.fail(f"{what}: {value!r} is not a name (quote names yaml reads as numbers or yes/no/on/off)")
+        return value
+
+    def names(self, key: str, required: bool = True) -> tuple[str, ...]:
+        value = self.d.get(key, None if required else [])
+        if not isinstance(value, list) or (required and not value):
+            self.fail(f"{key}: expected a list of names, got {value!r}")
+        out = tuple(self.name(v, key) for v in value)
+        dup = sorted({v for v in out if out.count(v) > 1})
+        if dup:
+            self.fail(f"{key}: {', '.join(dup)} given twice")
+        return out
+
+    def keys(self) -> str:
+        if "kind" not in self.d:
+            self.fail("missing key 'kind'")
+        kind = self.d["kind"]
+        if not isinstance(kind, str) or kind not in KIND_KEYS:
+            self.fail(f"kind: {kind!r} is not one of {', '.join(KIND_KEYS)}")
+        allowed = COMMON_KEYS | KIND_KEYS[kind]
+        unknown = sorted(str(k) for k in self.d if k not in allowed)
+        if unknown:
+            self.fail(f"unknown key {unknown[0]!r} for kind {kind} (known: {', '.join(sorted(allowed))})")
+        missing = sorted((COMMON_KEYS - {"internal"} | KIND_KEYS[kind]) - set(self.d))
+        if missing:
+            self.fail(f"missing key {missing[0]!r}")
+        return kind
+
+    def pins(self, ports: tuple[str, ...]) -> dict[str, Pin]:
+        raw = self.d["pins"]
+        if not isinstance(raw, dict):
+            self.fail("pins: expected a mapping pin -> {direction, use, supply}")
+        for p in raw:
+            self.name(p, "pins")
+            if p not in ports:
+                self.fail(f"pin {p} is not in the port list {' '.join(ports)}")
+        for p in ports:
+            if p not in raw:
+                self.fail(f"port {p} has no entry under pins")
+        pins = {}
+        for p in ports:
+            spec = raw[p]
+            if not isinstance(spec, dict) or set(spec) - {"direction", "use", "supply"}:
+                self.fail(f"pin {p}: expected {{direction, use[, supply]}}, got {spec!r}")
+            direction, use, supply = spec.get("direction"), spec.get("use"), spec.get("supply")
+            if direction not in DIRECTIONS:
+                self.fail(f"pin {p}: direction {direction!r} is not one of {', '.join(DIRECTIONS)}")
+            if use not in USES:
+                self.fail(f"pin {p}: use {use!r} is not one of {', '.join(USES)}")
+            if use != "signal" and direction != "inout":
+                self.fail(f"pin {p}: a {use} pin must be inout")
+            if use != "signal" and supply is not None:
+                self.fail(f"pin {p}: only signal pins have a supply")
+            if supply is not None:
+                self.name(supply, f"pin {p}: supply")
+            pins[p] = Pin(p, direction, use, supply)
+        for p, pin in pins.items():
+            if pin.use == "signal" and pin.supply is None:
+                self.fail(f"pin {p}: a signal pin needs a supply (the power pin it swings to)")
+            if pin.use == "signal" and (pin.supply not in pins or pins[pin.supply].use != "power"):
+                self.fail(f"pin {p}: supply {pin.supply!r} is not a power pin of the cell")
+        grounds = [p for p in ports if pins[p].use == "ground"]
+        if len(grounds) != 1:
+            self.fail(f"one ground pin expected, found {len(grounds)} ({' '.join(grounds) or 'none'})")
+        return pins
+
+    def pin_of(self, key: str, pins: dict[str, Pin], direction: str) -> str:
+        p = self.name(self.d[key], key)
+        if p not in pins or pins[p].use != "signal" or pins[p].direction != direction:
+            self.fail(f"{key}: {p} is not a signal {direction} pin")
+        return p
+
+    def schematic(self, name: str, cells: list[str], ports: tuple[str, ...],
+                  internal: tuple[str, ...]) -> Path:
+        file = self.d["schematic"]
+        if not isinstance(file, str) or Path(file).name != file:
+            self.fail(f"schematic: {file!r} is not a file name beside {DECLARATION}")
+        path = self.path.parent / file
+        if not path.is_file():
+            self.fail(f"schematic {file} not found beside {DECLARATION}")
+        for cell in cells:
+            found = subckt(path, cell)
+            if found is None:
+                self.fail(f"{file} has no .SUBCKT {cell}")
+            sch_ports, nets = found
+            extra = [p for p in ports if p not in sch_ports]
+            if extra:
+                self.fail(f"port {extra[0]} is not in the schematic's .SUBCKT {cell} {' '.join(sch_ports)}")
+            if tuple(sch_ports) != ports:
+                self.fail(f"ports {' '.join(ports)} are not the schematic's .SUBCKT {cell} order {' '.join(sch_ports)}")
+            absent = [n for n in internal if n not in nets]
+            if absent:
+                self.fail(f"internal net {absent[0]} is on no device of {file} ({name})")
+            shared = [n for n in internal if n in ports]
+            if shared:
+                self.fail(f"internal net {shared[0]} is a port")
+        return path
+
+    def cells(self) -> list[tuple[str, dict]]:
+        """(kind, fields) of every cell the file declares."""
+        kind = self.keys()
+        name = self.name(self.d["name"], "name")
+        gen = self.d["generator"]
+        if not isinstance(gen, str) or not _GENERATOR.match(gen):
+            self.fail(f"generator: {gen!r} is not 'package.module:function'")
+        ports = self.names("ports")
+        pins = self.pins(ports)
+        internal = self.names("internal", required=False)
+        common = dict(ports=ports, pins=pins, internal=internal, generator=gen)
+        if kind == "fill":
+            widths = self.d["variants"]
+            if (not isinstance(widths, list) or not widths
+                    or not all(type(w) is int and w >= 1 for w in widths) or len(set(widths)) != len(widths)):
+                self.fail(f"variants: expected distinct widths in steps (integers >= 1), got {widths!r}")
+            names = [f"{name}_{w}" for w in widths]
+            sch = self.schematic(name, names, ports, internal)
+            return [("fill", dict(name=n, family=name, width=w, args=(w,), schematic=sch, **common))
+                    for n, w in zip(names, widths)]
+        sch = self.schematic(name, [name], ports, internal)
+        q, qb = self.pin_of("q", pins, "output"), self.pin_of("qb", pins, "output")
+        data = self.pin_of("data", pins, "input")
+        if kind == "flop":
+            edge = self.d["edge"]
+            if edge not in EDGES:
+                self.fail(f"edge: {edge!r} is not one of {', '.join(EDGES)}")
+            return [("flop", dict(name=name, schematic=sch, data=data, clock=self.pin_of("clock", pins, "input"),
+                                  q=q, qb=qb, edge=edge, **common))]
+        level = self.d["level"]
+        if level not in LEVELS:
+            self.fail(f"level: {level!r} is not one of {', '.join(LEVELS)} (the enable level that makes it transparent)")
+        return [("latch", dict(name=name, schematic=sch, data=data, enable=self.pin_of("enable", pins, "input"),
+                               level=level, q=q, qb=qb, **common))]
+
+
+def read(path: Path) -> list[tuple[str, dict]]:
+    """(kind, fields) of the cells one cell.yaml declares (a filler: one per variant)."""
+    path = Path(path)
+    try:
+        data = yaml.load(path.read_text(), Loader=_UniqueKeys)
+    except OSError as e:
+        raise ValueError(f"{rel(path)}: cannot read ({e.strerror})") from None
+    except yaml.YAMLError as e:
+        mark = getattr(e, "problem_mark", None)
+        at = f" at line {mark.line + 1}" if mark else ""
+        why = getattr(e, "problem", None) or str(e).splitlines()[0]
+        raise ValueError(f"{rel(path)}: malformed yaml{at}: {why}") from None
+    return _Reader(path, data).cells()

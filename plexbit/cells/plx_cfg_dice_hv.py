@@ -1,0 +1,214 @@
+"""plx_cfg_dice_hv: a 3.3 V DICE configuration bit, two kit rows high, all devices sg13_hv.
+
+Floor plan (unflipped; rails VSS, VDD, VSS from y=0; VDD only passes through):
+
+    row 1  (3.78-7.56)  N+ tap strip on VDDH just above the VDD rail, then the hv pMOS
+                        band in one VDDH NWell: X1 X2 pull-ups | Q QB buffers | X3 X4
+                        pull-ups; VDDH strap on Metal3 across the slice.
+    row 0  (0-3.78)     hv nMOS band: BL-X1-VSS-X2-BLB | Q-VSS-QB | BL-X3-VSS-X4-BLB
+
+The two halves that store the bit twice (X1/X2 on the left, X3/X4 on the right) sit
+on either side of the output buffers, which keeps every diffusion of X1 at least
+dice_pair_sep (tech.py) from every diffusion of X3, and X2 from X4: one particle
+track does not reach both nodes of a pair. The NWell keeps 0.24 + lv_hv_well_gap from
+the left and right edges (a kit neighbour's VDD NWell reaches 0.24 past its edge) and
+more than NW.b1 / 2 from the top edge, so that two cells may meet top to top.
+
+Device sizes come from the hand-written schematic (cells/plx_cfg_dice_hv/); this module
+only says where each device goes.
+"""
+from __future__ import annotations
+
+import math
+from pathlib import Path
+
+from plexbit import tech
+from plexbit.layout import devices as dv
+from plexbit.layout.geom import Canvas, Label, Rect
+from plexbit.layout.netlist import read_subckt
+from plexbit.layout.place import band_width, place_band
+from plexbit.layout.router import WIRE, Grid, Net, Router
+from plexbit.layout.slice import frame
+
+CELL = "plx_cfg_dice_hv"
+ROOT = Path(__file__).resolve().parents[2]
+SCHEMATIC = ROOT / "cells" / CELL / f"{CELL}.cdl"
+ROWS = 2
+SIGNAL_PINS = ("BL", "BLB", "WL", "Q", "QB")
+STORAGE = ("X1", "X2", "X3", "X4")
+
+# Bands: first contact row, device order (neighbours that share a net share diffusion).
+BANDS = {
+    "hvn": dict(j0=2, lift=0.015, order=["MA_X1", "MN_X1", "MN_X2", "MA_X2", "MN_Q", "MN_QB",
+                                         "MA_X3", "MN_X3", "MN_X4", "MA_X4"]),
+    "hvp": dict(j0=12, lift=0.0, order=["MP_X1", "MP_X2", "MP_Q", "MP_QB", "MP_X3", "MP_X4"]),
+}
+# "pair_near" draws the two halves side by side: X1 then sits next to X3
+NEAR_ORDER = {
+    "hvn": ["MA_X1", "MN_X1", "MN_X2", "MA_X2", "MA_X4", "MN_X4", "MN_X3", "MA_X3", "MN_Q", "MN_QB"],
+    "hvp": ["MP_X1", "MP_X2", "MP_X3", "MP_X4", "MP_Q", "MP_QB"],
+}
+HV_MARGIN_COLS = 2        # first nMOS contact column: ThickGateOx stays 0.5 um inside the slice
+TGO_EDGE = 0.5
+TGO_FROM_BOTTOM = tech.RULES["TGO.e"] / 2   # two cells may meet bottom to bottom
+# hv NWell to the left/right slice edge: a kit neighbour's VDD NWell reaches kit_nwell_side
+# past its edge, and our deck wants lv_hv_well_gap from it (more than the kit's NW.b1)
+WELL_MARGIN = tech.slice_value("kit_nwell_side") + tech.LV_HV_WELL_GAP
+# hv NWell to the top edge: a cell mirrored above meets us top to top; their VDDH wells
+# (separate straps until the block's grid joins them) keep NW.b1 between them
+WELL_TOP_MARGIN = tech.RULES["NW.b1"] / 2
+WELL_ENC = tech.RULES["NW.c1"]    # NWell over thick-oxide Activ (P+ devices and the N+ tap)
+TAP_Y = 4.30              # N+ tap strip centre: its Metal1 keeps M1.e (0.22, wide rail) from the VDD rail
+TAP_H = 0.30
+TGO_OVER_HEADS = 0.27     # ThickGateOx past the pMOS gate heads
+
+# Damaged copies; each must be caught by the check named.
+DAMAGES = {
+    "pair_4p99": "an X3 diffusion drawn 4.99 um from the nearest X1 diffusion (own deck: fails)",
+    "pair_5p00": "the same at exactly 5.00 um (own deck: passes)",
+    "pair_near": "the X1/X2 and X3/X4 halves drawn side by side (own deck)",
+    "contact": "the only contact of X2's pull-down gate removed (LVS)",
+    "x2_cut": "X2 cut between its pull-up and its pull-down (LVS)",
+    "swap_bl": "BL and BLB swapped at the access devices (LVS)",
+}
+PAIR_DAMAGES = {"pair_4p99": 4.99, "pair_5p00": 5.00}
+
+
+def _devices(damage: str | None) -> list[dv.Mos]:
+    _, devs = read_subckt(SCHEMATIC, CELL)
+    by = {d.name: d for d in devs}
+    if damage == "contact":
+        by["MN_X1"].gate_contact = False          # MN_X1's gate is X2 (from the X2 node)
+    elif damage == "x2_cut":
+        by["MP_X2"].d = "X2_CUT"                  # the pull-up drives a stub, not X2
+    elif damage == "swap_bl":
+        for n in ("MA_X1", "MA_X2", "MA_X3", "MA_X4"):
+            by[n].s = {"BL": "BLB", "BLB": "BL"}[by[n].s]
+    return devs
+
+
+def _band(devs: list[dv.Mos], order: list[str]) -> list[dv.Mos]:
+    by = {d.name: d for d in devs}
+    missing = sorted(set(by) - {n for o in BANDS.values() for n in o["order"]})
+    if missing:
+        raise ValueError(f"{CELL}: schematic devices without a place: {', '.join(missing)}")
+    return [by[n] for n in order]
+
+
+def _pmos_cols(width_cols: int, band_cols: int) -> int:
+    """First pMOS contact column: the NWell (WELL_ENC past the Activ, 0.15 past the
+    contact column) keeps WELL_MARGIN from the left edge; the caller checks the right."""
+    return math.ceil((WELL_MARGIN + WELL_ENC + 0.15 - dv.X0) / dv.COL - 1e-9)
+
+
+def _tap_strip(cv: Canvas, placed) -> list[Rect]:
+    """An N+ Activ strip on VDDH under the pMOS band, joined to the pMOS source straps
+    (VDDH) by Metal1 fingers: the well tie costs no columns."""
+    acts = [p.activ for p in placed]
+    x0, x1 = min(a.x0 for a in acts), max(a.x1 for a in acts)
+    cv.rect("Activ", x0, TAP_Y - TAP_H / 2, x1, TAP_Y + TAP_H / 2)
+    cols = [k for k in range(200) if x0 + 0.15 - 1e-6 <= dv.col(k) <= x1 - 0.15 + 1e-6]
+    for k in cols:
+        cv.centred("Cont", dv.col(k), TAP_Y, dv.CNT, dv.CNT)
+    xs = [dv.col(k) for k in cols]
+    strip = cv.rect("Metal1", xs[0] - dv.CNT / 2 - dv.M1_END, TAP_Y - dv.CNT / 2,
+                    xs[-1] + dv.CNT / 2 + dv.M1_END, TAP_Y + dv.CNT / 2, "VDDH")
+    fingers = []
+    for p in placed:
+        for s in p.pins.get("VDDH", []):
+            # as wide as a routed wire: a via pad on the finger then leaves no notch
+            xc = (s.x0 + s.x1) / 2
+            fingers.append(cv.rect("Metal1", xc - WIRE / 2, TAP_Y, xc + WIRE / 2, s.y0 + 0.01, "VDDH"))
+    return [strip] + fingers
+
+
+def _pair_damage(cv: Canvas, placed, at: float) -> None:
+    """Extend X3's first pMOS diffusion to the left until it is `at` um from X1's."""
+    p1 = next(p for p in placed if p.mos.name == "MP_X1")
+    p3 = next(p for p in placed if p.mos.name == "MP_X3")
+    x1_right = p1.activ.x0 + 0.15 + dv.COL - p1.mos.l / 2     # X1 side: contact column to gate
+    cv.rect("Activ", x1_right + at, p3.activ.y0, p3.activ.x0 + 0.01, p3.activ.y1)
+
+
+def _well_and_oxide(cv: Canvas, nmos, pmos, tap: list[Rect]) -> None:
+    acts = [p.activ for p in pmos]
+    y_top = max(a.y1 for a in acts) + WELL_ENC
+    well = [min(a.x0 for a in acts) - WELL_ENC, TAP_Y - TAP_H / 2 - WELL_ENC,
+            max(a.x1 for a in acts) + WELL_ENC, y_top]
+    if well[0] < WELL_MARGIN - 1e-6 or well[2] > cv.width - WELL_MARGIN + 1e-6:
+        raise ValueError(f"{CELL}: hv NWell breaks the slice edge margin")
+    if well[3] > cv.height - WELL_TOP_MARGIN + 1e-6:
+        raise ValueError(f"{CELL}: hv NWell {cv.height - well[3]:.3f} um from the top edge")
+    cv.rect("NWell", *well, "VDDH")
+    hv = [p.activ for p in nmos + pmos]
+    y0 = min(a.y0 for a in hv) - tech.RULES["TGO.a"]
+    if y0 < TGO_FROM_BOTTOM - 1e-9:
+        raise ValueError(f"{CELL}: ThickGateOx at y={y0:.3f}, below {TGO_FROM_BOTTOM}")
+    heads = max(dv.row(p.gate_node[1]) for p in pmos) + dv.POLY_HEAD / 2
+    cv.rect("ThickGateOx", TGO_EDGE, y0, cv.width - TGO_EDGE, heads + TGO_OVER_HEADS)
+
+
+def _label_storage(cv: Canvas) -> None:
+    """Name X1..X4 in the layout (Metal1 text, like the pins) for the deck, LVS and kpex."""
+    for net in STORAGE:
+        m1 = [r for r in cv.rects if r.net == net and r.layer == "Metal1"]
+        if not m1:
+            raise ValueError(f"{CELL}: storage node {net} has no Metal1")
+        r = min(m1, key=lambda r: (r.y0, r.x0))
+        cv.labels.append(Label("Metal1", net, (r.x0 + r.x1) / 2, (r.y0 + r.y1) / 2))
+
+
+def plx_cfg_dice_hv(damage: str | None = None, route: bool = True) -> Canvas:
+    if damage is not None and damage not in DAMAGES:
+        raise ValueError(f"unknown damage {damage!r} (known: {', '.join(DAMAGES)})")
+    devs = _devices(damage)
+    orders = NEAR_ORDER if damage == "pair_near" else {b: s["order"] for b, s in BANDS.items()}
+    bands = {b: _band(devs, orders[b]) for b in BANDS}
+    starts = {"hvn": HV_MARGIN_COLS}
+    starts["hvp"] = _pmos_cols(0, 0)
+    ends = {b: starts[b] + band_width(bands[b]) for b in bands}
+    right = {"hvn": HV_MARGIN_COLS, "hvp": starts["hvp"]}
+    n_cols = max(ends[b] + right[b] for b in bands) + 1
+    cv = Canvas(CELL, width=n_cols * tech.STEP_W)
+    frame(cv, rows=ROWS, lv_rows=set())
+
+    placed = {}
+    for b, spec in BANDS.items():
+        placed[b], _ = place_band(cv, bands[b], starts[b], spec["j0"], True, spec["lift"])
+    tap = _tap_strip(cv, placed["hvp"])
+    _well_and_oxide(cv, placed["hvn"], placed["hvp"], tap)
+    if damage in PAIR_DAMAGES:
+        _pair_damage(cv, placed["hvp"], PAIR_DAMAGES[damage])
+
+    sy, sw = tech.slice_value("vddh_strap_y"), tech.slice_value("vddh_strap_width")
+    strap = cv.rect("Metal3", 0, sy - sw / 2, cv.width, sy + sw / 2, "VDDH")
+    cv.pin("VDDH", strap)
+
+    pins: dict[str, list] = {}
+    for band in placed.values():
+        for p in band:
+            for net, shapes in p.pins.items():
+                for s in shapes:
+                    pins.setdefault(net, []).append([s])
+    # the pMOS sources are joined to the tap in Metal1 already: one pin for all of them
+    pins["VDDH"] = [[strap], tap]
+    for net in ("VSS",):
+        pins.setdefault(net, []).extend([[r] for r in cv.pins[net]])
+    if not route:
+        return cv
+    fixed = [r for r in cv.rects if r.layer in ("Metal1", "Metal2", "Metal3")]
+    grid = Grid(cols=n_cols, rows=int(round(cv.height / dv.ROW)), fixed=fixed)
+    order = sorted(pins, key=lambda n: (n not in ("VSS", "VDDH"), len(pins[n])))
+    router = Router(grid, [Net(n, pins[n]) for n in order])
+    router.route()
+    router.draw(cv)
+
+    for net in SIGNAL_PINS:
+        shapes = [r for r in cv.rects if r.net == net and r.layer == "Metal2"] or \
+                 [r for r in cv.rects if r.net == net and r.layer == "Metal1"]
+        if not shapes:
+            raise ValueError(f"{CELL}: pin {net} has no shape")
+        for s in shapes:
+            cv.pin(net, s)
+    _label_storage(cv)
+    return cv

@@ -48,7 +48,7 @@ prints this table; a test checks that this copy is the same).
 | guard_width | 0.48 um | P+ Activ guard strip with contacts on VSS between lv and hv regions; the kit's 0.30 rail tap within one width step of the slice edges |
 | kit_nwell_reach | 0.39 um | kit cells draw NWell this far past their VDD rail edge into a neighbour |
 | kit_nwell_side | 0.24 um | kit cells draw NWell this far past their left/right edge |
-| dice_pair_sep | 5.00 um | minimum distance between DICE sensitive node pairs (deck comes with the DICE issue) |
+| dice_pair_sep | 5.00 um | DICE storage pairs: every drain/source diffusion of X1 to every one of X3, and of X2 to X4, by net, Euclidean, in each placed instance; own deck |
 <!-- /slice-table -->
 
 Slices are whole kit rows high (plx_lblc: 3 rows, 11.34 um) with rails in the
@@ -113,7 +113,7 @@ CLK high, or stores in plx_cfg_dice_hv.
 |---|---|
 | tech: kit layers, rules drawn to, the slice numbers | `plexbit/tech.py`, `plexbit/kit.py` |
 | layout: devices on the routing grid, slice frame, placer, grid router | `plexbit/layout/` |
-| cells: one generator a cell; hand-written schematics; each cell's pins, supplies and function declared once | `plexbit/cells/`, `cells/<cell>/<cell>.cdl`, `plexbit/cells/declare.py` |
+| cells: one generator a cell; its hand-written schematic and its declaration (ports, pins with direction, use and supply, function, internal nets) side by side, read by `plexbit/cells/declare.py` | `plexbit/cells/<cell>.py`, `cells/<cell>/<cell>.cdl`, `cells/<cell>/cell.yaml` |
 | views: LEF, Liberty, Verilog, and their checks | `plexbit/views/` |
 | sign-off: kit DRC and LVS runners, own slice deck, XOR, kpex extraction, abutment; the independent Liberty bench | `plexbit/signoff/`, `plexbit/signoff/libtruth/` |
 | simulation: ngspice decks, benches, bias study | `plexbit/sim/` |
@@ -184,10 +184,10 @@ same extracted netlist with code of its own: its own Liberty reader (units,
 templates, thresholds, slew derate, operating conditions), its own decks and
 measurements; from the rest of plexbit it takes only the kit locator, the model
 include line, the corner table and the cell declaration
-(`plexbit/cells/declare.py`). It clocks the cell with a legal clock of its own
+(`cells/<cell>/cell.yaml`, read by `plexbit/cells/declare.py`). It clocks the cell with a legal clock of its own
 at the file's `min_pulse_width_low`, after warm-up cycles from a plain DC point,
 so a table that holds only after a long idle fails it. Any new flop declared in
-`declare.py` is checked without new code.
+its `cell.yaml` is checked without new code.
 
 | Liberty entry | how the independent bench checks it | tolerance |
 |---|---|---|
@@ -209,6 +209,56 @@ pins), setup and hold swapped, rising_edge made falling_edge, non_unate made
 positive_unate, the smallest leakage written for every state, a pin capacitance
 doubled, and D's related_power_pin made VDDH.
 
+## Adding a slice
+
+A slice is three files, nothing else:
+
+| what | where |
+|---|---|
+| its generator: one function that draws the layout and returns its `Canvas` | `plexbit/cells/<cell>.py` |
+| its schematic: the hand-written CDL the layout is sized from and LVS compares with | `cells/<cell>/<cell>.cdl` |
+| its declaration: generator, schematic, ports, pins, what it does, internal nets | `cells/<cell>/cell.yaml` |
+
+`plexbit/cells/declare.py` reads every `cells/*/cell.yaml` (a folder without one
+is not a cell of the library). From it the build draws the cell with its
+generator, writes its LEF pins with the declared direction and use (antenna
+areas from the schematic's devices) and appends its schematic to `plx.cdl`
+(library order: cells by name, fillers last); Liberty, the Verilog model,
+libtruth, the benches and the tests' damage helpers take ports, supplies and
+function from it. The named damages stay in the generator module's `DAMAGES`
+(`declare.cell(name).damages`, `.make(damage=...)`).
+`python -m plexbit.cells.declare` lists the declared cells; a bad declaration
+stops every command with one line naming its file and what is wrong (the
+README's example below is checked against the real file).
+
+```yaml
+# cells/plx_lblc/cell.yaml
+name: plx_lblc
+generator: plexbit.cells.plx_lblc:plx_lblc     # module:function
+schematic: plx_lblc.cdl                         # beside this file
+ports: [D, CLK, Q, QB, VDD, VDDH, VSS]          # the .SUBCKT order
+pins:                                           # every port; a signal names the supply it swings to
+  D:    {direction: input,  use: signal, supply: VDD}
+  CLK:  {direction: input,  use: signal, supply: VDD}
+  Q:    {direction: output, use: signal, supply: VDDH}
+  QB:   {direction: output, use: signal, supply: VDDH}
+  VDD:  {direction: inout,  use: power}
+  VDDH: {direction: inout,  use: power}
+  VSS:  {direction: inout,  use: ground}
+kind: flop                                      # Q takes D on the rising CLK edge, QB = !Q
+edge: rising
+clock: CLK
+data: D
+q: Q
+qb: QB
+internal: [LX, IN, INB, TAIL, NA, OUT, OUTB, VCTRL, VCTRLB, VBIAS, NREF]
+```
+
+The other kinds: `kind: latch` with `enable`, `level` (the enable level at
+which it is transparent), `data`, `q`, `qb` (plx_cfg_dice_hv); `kind: fill`
+with `variants`, widths in steps (`cells/plx_fill/cell.yaml`: plx_fill_1, _2,
+_4, _8, each drawn by `plx_fill(width)`, one .SUBCKT each in `plx_fill.cdl`).
+
 ## Layout: drawn, not copied
 
 Every shape is generated here with `klayout.db` and our own layer map
@@ -224,8 +274,11 @@ Metal1 against every cell of the kit's stdcell and io GDS finds no equal
 `make test` runs `tests/` in file order; every step fails CI on a miss, and
 `.ci/run` closes with UNMET.md and a plain `ladder: N passed, M failed` line.
 
-1. `test_00_kit`, `test_01_slice_table`: the kit and tools are found (without
-   the kit the build says `nokit` and fails); the README quotes tech.py.
+1. `test_00_kit`, `test_01_slice_table`, `test_02_declaration`: the kit and
+   tools are found (without the kit the build says `nokit` and fails); the
+   README quotes tech.py; every `cells/*/cell.yaml` loads, its ports are its
+   schematic's .SUBCKT ports, every built LEF pin has the declared direction and
+   use, and bad declarations fail with a one-line message.
 2. `test_10_lblc_layout`: kit DRC (`run_drc.py --no_density`, items counted in
    the .lyrdb) on every cell and on an abutment array (slices beside
    themselves, flipped in x, beside plx_fill and kit cells including the tie

@@ -4,6 +4,8 @@ One row each. No release is cut while this list holds a row.
 
 | figure | target | measured | issue |
 |---|---|---|---|
-| energy per cycle at data activity 0.5 / 0.25 / 0.1 (clock-on-demand) | COD saves >= 40 % at 0.25 | no COD block yet (its own issue) | - |
-| plx_cfg_dice_hv, plx_rmux4_hv, plx_cap_gr and the next slices | DRC/LVS clean, extracted, abutting, routed | not built | - |
-| 8-bit x 4-mux demonstrator macro (tiler, block LEF, Verilog model) | routed, DRC/LVS clean | not built | - |
+| energy per cycle at data activity 0.5 / 0.25 / 0.1 (clock-on-demand) | COD saves >= 40 % at 0.25 | no COD block yet (its own issue) | 12 |
+| plx_cfg_dice_hv area | <= 100 um2 (3x sg13g2_dlhq_1, 30.84 um2) | 105.24 um2 (13.92 x 7.56: the hv pMOS band's 16 columns inside NWell margins of 2.24 um each side) | 6 |
+| plx_cfg_dice_hv views: Liberty typ/slow/fast, Verilog model, co-simulation, routed block fed by plx_lblc | built and checked | not built | 7 |
+| plx_rmux4_hv, plx_cap_gr and the next slices (rmux2/rmux8, cfg_shift, rdbk, TMR voter, tristate drivers, hv decap) | DRC/LVS clean, extracted, abutting, routed | not built | 10, 14 |
+| 8-bit x 4-mux demonstrator macro (tiler, block LEF, Verilog model) | routed, DRC/LVS clean | not built | 14 |
