@@ -6,7 +6,7 @@ The cells are those declared in cells/<cell>/cell.yaml (plexbit.cells.declare), 
 drawn by its declared generator. Writes build/cells/gds/<cell>.gds,
 build/cells/gds/plx.gds, and the library views build/libs.ref/plx/{lef,cdl}/. --timing adds the extracted plx_lblc's
 Liberty per corner, the Verilog model and build/reports/ (lblc_compare.md,
-lc_margins.md, qcrit.md); --update copies what was built over the committed copies (libs.ref/, reports/,
+lc_margins.md, qcrit.md, and the DICE's dice_write.md, dice_hardening.md); --update copies what was built over the committed copies (libs.ref/, reports/,
 the README's comparison table). GDS is never committed.
 """
 from __future__ import annotations
@@ -107,6 +107,28 @@ def timing_views(out: Path, canvases: dict[str, Canvas]) -> list[Path]:
     written.append(write_atomic(out / "reports" / "lc_margins.md", margins.study(netlist)[0]))
     print("[build] plx_lblc: critical charge beside sg13g2_dfrbp_1", flush=True)
     written.append(write_atomic(out / "reports" / "qcrit.md", qcrit.study(netlist)[0]))
+    return written + dice_reports(out, netlist)
+
+
+def dice_reports(out: Path, lblc_netlist: Path) -> list[Path]:
+    """Extract plx_cfg_dice_hv and write its reports: the write margin with plx_lblc as the
+    driver, and area, node-pair separation (cell and abutment array) and critical charge."""
+    from plexbit.signoff import abut, pex
+    from plexbit.sim import dice_report, write_margin
+
+    cell = dice_report.CELL
+    gds = out / "cells" / "gds" / f"{cell}.gds"
+    print(f"[build] {cell}: extraction (kpex 2.5D)", flush=True)
+    netlist = pex.extract(gds, declare.cell(cell).schematic, cell, out / "pex" / cell)
+    print(f"[build] {cell}: write margin, driven by plx_lblc, 15 PVT points + typ, slow", flush=True)
+    wtext, _ = write_margin.study(lblc_netlist, netlist)
+    written = [write_atomic(out / "reports" / "dice_write.md", wtext)]
+    print(f"[build] {cell}: abutment array, node-pair separation, critical charge", flush=True)
+    array = abut.build(out / "cells" / "gds" / f"{LIB}.gds", out / "abut" / f"{abut.TOP}.gds")
+    margin_line = "\n".join(ln for ln in wtext.splitlines() if ln.startswith("Smallest margin"))
+    text, _ = dice_report.build(gds, array, abut.TOP, netlist,
+                                f"Write, the fabric's WL over the shortest WL that writes: {margin_line}")
+    written.append(write_atomic(out / "reports" / "dice_hardening.md", text))
     return written
 
 
@@ -123,8 +145,11 @@ def update(out: Path, built: list[Path]) -> None:
     readme = ROOT / "README.md"
     text = report.readme_with(readme.read_text(), rep.read_text())
     libs = {c: ROOT / "libs.ref" / LIB / "lib" / f"{liberty.lib_name(c)}.lib" for c in tech.CORNERS}
-    write_atomic(readme, replace_block(text, "pulse-limits", liberty.pulse_limits_markdown(libs)))
-    print("[build] updated README.md (plx_lblc comparison table, CLK pulse limits)")
+    text = replace_block(text, "pulse-limits", liberty.pulse_limits_markdown(libs))
+    from plexbit.sim import dice_report
+    text = dice_report.readme_with(text, (ROOT / "reports" / "dice_hardening.md").read_text())
+    write_atomic(readme, text)
+    print("[build] updated README.md (plx_lblc comparison table, CLK pulse limits, DICE figures)")
 
 
 def main(argv=None) -> int:
@@ -138,8 +163,8 @@ def main(argv=None) -> int:
     names = a.cells.split(",") if a.cells else None
     try:
         kit.pdk_root()   # the library is drawn for this kit: refuse to build without it
-        if a.timing and names and "plx_lblc" not in names:
-            raise ValueError("--timing characterises plx_lblc: include it in --cells")
+        if a.timing and names and not {"plx_lblc", "plx_cfg_dice_hv"} <= set(names):
+            raise ValueError("--timing characterises plx_lblc and plx_cfg_dice_hv: include both in --cells")
         canvases = build(a.out, names)
         built = [a.out / "libs.ref" / LIB / v / f"{LIB}.{v}" for v in ("lef", "cdl")]
         if a.timing:

@@ -1,5 +1,6 @@
 """Level 0: the README quotes the slice numbers exactly as plexbit/tech.py holds them, and
-the plx_lblc comparison table exactly as reports/lblc_compare.md holds it."""
+the plx_lblc comparison table exactly as reports/lblc_compare.md holds it, and the DICE
+summary as reports/dice_hardening.md holds it."""
 import re
 
 from conftest import ROOT
@@ -26,3 +27,10 @@ def test_readme_quotes_the_comparison_report():
     assert block, "README has no lblc-compare block"
     committed = (ROOT / "reports" / "lblc_compare.md").read_text()
     assert block.group(2).strip() == report.table_of(committed).strip(), "run `make update`"
+
+
+def test_readme_quotes_the_dice_report():
+    from plexbit.sim import dice_report
+    readme = (ROOT / "README.md").read_text()
+    committed = (ROOT / "reports" / "dice_hardening.md").read_text()
+    assert dice_report.readme_with(readme, committed) == readme, "run `make update`"

@@ -139,15 +139,21 @@ def test_node_without_diffusion_is_an_item(tmp_path):
     assert inst.separations["X1-X3"] is None
 
 
-def test_gate_and_other_nets_are_no_diffusion_of_the_node(tmp_path):
-    """A transistor beside X1: its gate Activ and its source (another net) are closer than
-    the limit, its drain (X3) is 5.00 away: no item."""
+def three_nodes() -> tuple[db.Layout, "Sketch"]:
+    """A layout with X1, X2 and X4 drawn clear of each other; the test places X3."""
     ly = db.Layout()
     ly.dbu = 0.001
     s = Sketch(ly)
     s.node("X1", 0.3, 1.0)
     s.node("X2", 0.3, 5.0)
     s.node("X4", 0.3 + PAD + 5.3, 5.0)
+    return ly, s
+
+
+def test_gate_and_other_nets_are_no_diffusion_of_the_node(tmp_path):
+    """A transistor beside X1: its gate Activ and its source (another net) are closer than
+    the limit, its drain (X3) is 5.00 away: no item."""
+    ly, s = three_nodes()
     x3 = 0.3 + PAD + SEP                                    # X3 drain pad starts here
     s.box(db.Box(nm(x3 - 1.2), nm(1.0), nm(x3 + PAD), nm(1.0 + PAD)), "Activ")   # source | gate | drain
     s.box(db.Box(nm(x3 - 0.5), nm(0.6), nm(x3), nm(1.9)), "GatPoly")
@@ -163,12 +169,7 @@ def test_gate_and_other_nets_are_no_diffusion_of_the_node(tmp_path):
 def test_node_traced_through_poly_and_via_stack(tmp_path):
     """X3's diffusion is reached from its Metal4 label only through Metal1, a poly jumper and
     the Via1-Via3 stack; it sits 4.99 from X1, which must be seen."""
-    ly = db.Layout()
-    ly.dbu = 0.001
-    s = Sketch(ly)
-    s.node("X1", 0.3, 1.0)
-    s.node("X2", 0.3, 5.0)
-    s.node("X4", 0.3 + PAD + 5.3, 5.0)
+    ly, s = three_nodes()
     x3 = 0.3 + PAD + SEP - 0.01
     s.node(None, x3, 1.0)                                   # X3 diffusion, unlabelled pad
     s.box(db.Box(nm(x3), nm(1.4), nm(x3 + PAD), nm(3.0)), "Metal1")
@@ -303,3 +304,17 @@ def test_pair_damage(pdk, kind, sep13, fails):
     assert all("dice_pair_sep" in m for m in inst.items), inst.items
     misses = slice_deck.check(path, DICE)
     assert bool(misses) == fails, misses
+
+
+def test_committed_report_states_the_measured_separations(library):
+    """reports/dice_hardening.md's separation rows (the cell and every instance of the
+    abutment array) are what the deck measures now."""
+    from plexbit.signoff import abut
+    from report_rows import ROOT_REPORTS, differences, table_rows
+    array = abut.build(library["gds"] / "plx.gds", BUILD / "abut_report" / f"{abut.TOP}.gds")
+    fresh = dice_pairs.markdown([(DICE, dice_pairs.check(library["gds"] / f"{DICE}.gds", DICE)),
+                                 (abut.TOP, dice_pairs.check(array, abut.TOP))])
+    committed = (ROOT_REPORTS / "dice_hardening.md").read_text()
+    rows = lambda t: {k: v for k, v in table_rows(t, "").items() if k[0] in (DICE, abut.TOP) and " at (" in k[1]}  # noqa: E731
+    assert len(rows(fresh)) == 1 + len(abut.DICE_SLOTS) * 2
+    assert not differences(rows(fresh), rows(committed), {0: 0, 1: 0}), differences(rows(fresh), rows(committed), {0: 0, 1: 0})

@@ -172,6 +172,14 @@ def cell(name: str) -> Cell:
     return cells[name]
 
 
+def flop(name: str) -> "Flop":
+    """The declaration of a flop; any other kind (or an unknown name) is a one-line error."""
+    found = cell(name)
+    if not isinstance(found, Flop):
+        raise KeyError(f"{name} is declared a {found.kind}, not a flop")
+    return found
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m plexbit.cells.declare", description=__doc__.splitlines()[0])
     ap.add_argument("--cells", type=Path, default=CELLS_DIR, help="folder of <cell>/cell.yaml (default cells/)")

@@ -20,22 +20,23 @@ only says where each device goes.
 from __future__ import annotations
 
 import math
-from pathlib import Path
-
 from plexbit import tech
+from plexbit.cells import declare
 from plexbit.layout import devices as dv
 from plexbit.layout.geom import Canvas, Label, Rect
 from plexbit.layout.netlist import read_subckt
 from plexbit.layout.place import band_width, place_band
-from plexbit.layout.router import WIRE, Grid, Net, Router
+from plexbit.layout import cellroute
+from plexbit.layout.cellroute import mark_signal_pins, terminal_pins, vddh_strap
+from plexbit.layout.router import WIRE
 from plexbit.layout.slice import frame
 
 CELL = "plx_cfg_dice_hv"
-ROOT = Path(__file__).resolve().parents[2]
-SCHEMATIC = ROOT / "cells" / CELL / f"{CELL}.cdl"
+DECLARED = declare.cell(CELL)
+SCHEMATIC = DECLARED.schematic
 ROWS = 2
-SIGNAL_PINS = ("BL", "BLB", "WL", "Q", "QB")
-STORAGE = ("X1", "X2", "X3", "X4")
+SIGNAL_PINS = DECLARED.signals
+STORAGE = DECLARED.internal        # X1..X4, labelled in the layout
 
 # Bands: first contact row, device order (neighbours that share a net share diffusion).
 BANDS = {
@@ -95,7 +96,7 @@ def _band(devs: list[dv.Mos], order: list[str]) -> list[dv.Mos]:
     return [by[n] for n in order]
 
 
-def _pmos_cols(width_cols: int, band_cols: int) -> int:
+def _pmos_cols() -> int:
     """First pMOS contact column: the NWell (WELL_ENC past the Activ, 0.15 past the
     contact column) keeps WELL_MARGIN from the left edge; the caller checks the right."""
     return math.ceil((WELL_MARGIN + WELL_ENC + 0.15 - dv.X0) / dv.COL - 1e-9)
@@ -165,7 +166,7 @@ def plx_cfg_dice_hv(damage: str | None = None, route: bool = True) -> Canvas:
     orders = NEAR_ORDER if damage == "pair_near" else {b: s["order"] for b, s in BANDS.items()}
     bands = {b: _band(devs, orders[b]) for b in BANDS}
     starts = {"hvn": HV_MARGIN_COLS}
-    starts["hvp"] = _pmos_cols(0, 0)
+    starts["hvp"] = _pmos_cols()
     ends = {b: starts[b] + band_width(bands[b]) for b in bands}
     right = {"hvn": HV_MARGIN_COLS, "hvp": starts["hvp"]}
     n_cols = max(ends[b] + right[b] for b in bands) + 1
@@ -180,35 +181,14 @@ def plx_cfg_dice_hv(damage: str | None = None, route: bool = True) -> Canvas:
     if damage in PAIR_DAMAGES:
         _pair_damage(cv, placed["hvp"], PAIR_DAMAGES[damage])
 
-    sy, sw = tech.slice_value("vddh_strap_y"), tech.slice_value("vddh_strap_width")
-    strap = cv.rect("Metal3", 0, sy - sw / 2, cv.width, sy + sw / 2, "VDDH")
-    cv.pin("VDDH", strap)
-
-    pins: dict[str, list] = {}
-    for band in placed.values():
-        for p in band:
-            for net, shapes in p.pins.items():
-                for s in shapes:
-                    pins.setdefault(net, []).append([s])
+    strap = vddh_strap(cv)
+    pins = terminal_pins(placed.values())
     # the pMOS sources are joined to the tap in Metal1 already: one pin for all of them
     pins["VDDH"] = [[strap], tap]
-    for net in ("VSS",):
-        pins.setdefault(net, []).extend([[r] for r in cv.pins[net]])
+    pins.setdefault("VSS", []).extend([[r] for r in cv.pins["VSS"]])
     if not route:
         return cv
-    fixed = [r for r in cv.rects if r.layer in ("Metal1", "Metal2", "Metal3")]
-    grid = Grid(cols=n_cols, rows=int(round(cv.height / dv.ROW)), fixed=fixed)
-    order = sorted(pins, key=lambda n: (n not in ("VSS", "VDDH"), len(pins[n])))
-    router = Router(grid, [Net(n, pins[n]) for n in order])
-    router.route()
-    router.draw(cv)
-
-    for net in SIGNAL_PINS:
-        shapes = [r for r in cv.rects if r.net == net and r.layer == "Metal2"] or \
-                 [r for r in cv.rects if r.net == net and r.layer == "Metal1"]
-        if not shapes:
-            raise ValueError(f"{CELL}: pin {net} has no shape")
-        for s in shapes:
-            cv.pin(net, s)
+    cellroute.route(cv, pins, ("VSS", "VDDH"))
+    mark_signal_pins(cv, SIGNAL_PINS)
     _label_storage(cv)
     return cv

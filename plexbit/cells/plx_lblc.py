@@ -26,7 +26,8 @@ from plexbit.layout import devices as dv
 from plexbit.layout.geom import Canvas, Rect
 from plexbit.layout.netlist import read_subckt
 from plexbit.layout.place import band_width, place_band
-from plexbit.layout.router import Grid, Net, Router
+from plexbit.layout import cellroute
+from plexbit.layout.cellroute import mark_signal_pins, terminal_pins, vddh_strap
 from plexbit.layout.slice import frame
 
 DECLARED = declare.cell("plx_lblc")
@@ -228,43 +229,16 @@ def plx_lblc(schematic: Path = SCHEMATIC, name: str = "plx_lblc", route: bool = 
         raise ValueError(f"plx_lblc: ThickGateOx at y={tgo_y0:.3f}, below {TGO_FROM_BOTTOM} (TGO.e to a mirrored neighbour)")
     cv.rect("ThickGateOx", TGO_EDGE, tgo_y0, cv.width - TGO_EDGE, max(a.y1 for a in hv_act) + tech.RULES["TGO.a"] + 0.4)
 
-    # VDDH strap on Metal3 across the slice
-    sy, sw = tech.slice_value("vddh_strap_y"), tech.slice_value("vddh_strap_width")
-    strap = cv.rect("Metal3", 0, sy - sw / 2, cv.width, sy + sw / 2, "VDDH")
-    cv.pin("VDDH", strap)
+    strap = vddh_strap(cv)
 
     # route: every device terminal, the rails of each supply and the strap
-    pins: dict[str, list] = {}
-    for band in placed.values():
-        for p in band:
-            for net, shapes in p.pins.items():
-                for s in shapes:
-                    pins.setdefault(net, []).append([s])
+    pins = terminal_pins(placed.values())
     pins.setdefault("VDDH", []).extend([[t] for t in taps] + [[strap]])
     for net in ("VSS", "VDD"):
         pins.setdefault(net, []).extend([[r] for r in cv.pins[net]])
-    fixed = [r for r in cv.rects if r.layer in ("Metal1", "Metal2", "Metal3")]
-    grid = Grid(cols=n_cols, rows=int(round(cv.height / dv.ROW)), fixed=fixed)
-    order = sorted(pins, key=lambda n: (n not in ("VSS", "VDD", "VDDH"), len(pins[n])))
     if not route:
         return cv
-    router = Router(grid, [Net(n, pins[n]) for n in order])
-    try:
-        router.route()
-    except Exception:
-        if route == "debug":
-            router.draw(cv)
-            return cv
-        raise
-    router.draw(cv)
-
-    # signal pins: the net's routed Metal2 (else Metal1) shapes
-    for net in SIGNAL_PINS:
-        shapes = [r for r in cv.rects if r.net == net and r.layer == "Metal2"] or \
-                 [r for r in cv.rects if r.net == net and r.layer == "Metal1"]
-        if not shapes:
-            raise ValueError(f"plx_lblc: pin {net} has no shape")
-        for s in shapes:
-            cv.pin(net, s)
+    cellroute.route(cv, pins, ("VSS", "VDD", "VDDH"), debug=route == "debug")
+    mark_signal_pins(cv, SIGNAL_PINS)
     _damage_shapes(cv, damage)
     return cv

@@ -72,9 +72,12 @@ def read_xref(lvsdb: Path) -> Verdict:
     """Parse the Z(...) cross-reference section of a KLayout .lvsdb (short format): every
     entry must have the comparer's status 1 (match), and no pair may carry an error.
 
-    KLayout gives status 1 to a pin it could not pair on the top circuit, too. Such an
-    unpaired pin is a mismatch here, unless it is a layout pin whose name the cell's
-    declaration lists among its internal nets (the DICE's labelled X1..X4)."""
+    KLayout gives status 1 to a pin it could not pair, too. A layout pin without a
+    schematic partner is a mismatch here (a label the schematic has no port for), unless
+    its name is one the cell's declaration lists among its internal nets (the DICE's
+    labelled X1..X4). A schematic pin without a layout partner stays KLayout's call: a
+    kit cell whose output drives nothing in a block has no layout pin there, and the
+    block's nets still match; a missing top-level port is flag_missing_ports' to catch."""
     v = Verdict(match=True)
     lines = lvsdb.read_text().splitlines()
     try:
@@ -100,7 +103,7 @@ def read_xref(lvsdb: Path) -> Verdict:
         if len(args) < 3 or args[2] != "1":
             v.match = False
             v.reasons.append(f"{_WHAT[kind]} {' '.join(args)} unpaired or mismatched")
-        elif kind == "P" and "()" in args[:2]:
+        elif kind == "P" and args[1] == "()":
             names = layout_pins.get(circuit or "", [])
             name = names[int(args[0])] if args[0] != "()" and int(args[0]) < len(names) else None
             if name is None or name not in allowed:

@@ -23,6 +23,7 @@ from __future__ import annotations
 import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
+from typing import Callable
 
 from plexbit import kit
 from plexbit.sim import bench_lblc, spice
@@ -39,6 +40,7 @@ Q_MAX = 200.0                           # fC: a node not flipped by this much is
 BISECT_STEPS = 12                       # Q_MAX / 2**12 = 0.05 fC
 TARGET = 2.0
 KIT_CELL = "sg13g2_dfrbp_1"
+KIT_PORTS = ["Q", "Q_N", "CLK", "D", "RESET_B", "VDD", "VSS"]
 CELLS = {
     # cell: (instance line, {node struck: (its supply, a storage node)}, supply of Q)
     "plx_lblc": ("X1 d clk q qb vdd vddh 0 plx_lblc",
@@ -54,6 +56,25 @@ class QcritError(RuntimeError):
     pass
 
 
+def strike_source(name: str, node: str, charge_fc: float, high: bool) -> str:
+    """A strike of charge_fc as a current source line: out of a high node, into a low one."""
+    i0 = charge_fc * 1e-15 / (TAU_FALL - TAU_RISE)   # EXP pulse: charge = I0 (tau_f - tau_r)
+    a, b = (node, "0") if high else ("0", node)
+    return f"{name} {a} {b} EXP(0 {i0:.6g} {T_STRIKE}n {TAU_RISE:.3g} {T_STRIKE}n {TAU_FALL:.3g})\n"
+
+
+def bisect(flips: Callable[[float], bool], q_max: float, steps: int) -> float | None:
+    """The smallest charge (fC) for which flips() holds, to q_max / 2**steps; None: not
+    even q_max flips. Assumes a larger charge flips whatever a smaller one does."""
+    if not flips(q_max):
+        return None
+    lo, hi = 0.0, q_max
+    for _ in range(steps):
+        mid = (lo + hi) / 2
+        lo, hi = (lo, mid) if flips(mid) else (mid, hi)
+    return hi
+
+
 def _holds(cell: str, c: spice.Corner, bit: int, vbias: float | None) -> dict[str, float]:
     """Nodes held for the DC point: the cell has stored `bit`, and D = bit (plx_lblc: the
     VCTRL pair at VBIAS too, as after a long idle; ngspice finds no CLK-low DC point without)."""
@@ -66,11 +87,7 @@ def _holds(cell: str, c: spice.Corner, bit: int, vbias: float | None) -> dict[st
 def deck(cell: str, netlist: str, c: spice.Corner, clk: int, bit: int, node: str | None,
          charge_fc: float, high: bool, vbias: float | None) -> str:
     inst, nodes, _ = CELLS[cell]
-    strike = ""
-    if node is not None:
-        i0 = charge_fc * 1e-15 / (TAU_FALL - TAU_RISE)   # EXP pulse: charge = I0 (tau_f - tau_r)
-        a, b = (node, "0") if high else ("0", node)      # out of a high node, into a low one
-        strike = (f"ISTRIKE {a} {b} EXP(0 {i0:.6g} {T_STRIKE}n {TAU_RISE:.3g} {T_STRIKE}n {TAU_FALL:.3g})\n")
+    strike = "" if node is None else strike_source("ISTRIKE", node, charge_fc, high)
     t_end = T_STRIKE + STRIKE_SETTLE
     prints = " ".join(f"v({n})[0]" for n in nodes)
     return f"""* {cell} critical charge, {c.name}, CLK={clk} bit={bit} node={node} {charge_fc:g} fC
@@ -115,13 +132,7 @@ def case(args: tuple) -> dict:
         v = _run(cell, netlist, c, clk, bit, node, q, high, run_dir, vbias)["q_end"]
         return (v > vq / 2) != bool(bit)
 
-    qcrit = None
-    if flips(Q_MAX):
-        lo, hi = 0.0, Q_MAX
-        for _ in range(BISECT_STEPS):
-            mid = (lo + hi) / 2
-            lo, hi = (lo, mid) if flips(mid) else (mid, hi)
-        qcrit = hi
+    qcrit = bisect(flips, Q_MAX, BISECT_STEPS)
     return {"cell": cell, "clk": clk, "bit": bit, "node": node, "storage": storage,
             "high": high, "qcrit": qcrit}
 
@@ -137,8 +148,7 @@ def study(plx_netlist: Path, root: Path = BUILD) -> tuple[str, bool]:
     if not Path(plx_netlist).is_file():
         raise QcritError(f"no such netlist: {plx_netlist}")
     texts = {"plx_lblc": spice.load_netlist(plx_netlist, "plx_lblc", bench_lblc.PORTS),
-             KIT_CELL: spice.load_netlist(kit_netlist(root), KIT_CELL,
-                                          ["Q", "Q_N", "CLK", "D", "RESET_B", "VDD", "VSS"])}
+             KIT_CELL: spice.load_netlist(kit_netlist(root), KIT_CELL, KIT_PORTS)}
     jobs = [(cell, texts[cell], clk, bit, node, root) for cell, (_, nodes, _) in CELLS.items()
             for clk in (0, 1) for bit in (0, 1) for node in nodes]
     with ProcessPoolExecutor(spice.workers(len(jobs))) as pool:

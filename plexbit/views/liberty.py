@@ -98,11 +98,9 @@ class CharError(RuntimeError):
 def flop(cell: str) -> declare.Flop:
     """The cell's declaration (cells/<cell>/cell.yaml): this module characterises flops."""
     try:
-        c = declare.cell(cell)
+        c = declare.flop(cell)
     except (KeyError, ValueError) as e:
         raise CharError(e.args[0]) from None
-    if not isinstance(c, declare.Flop):
-        raise CharError(f"{cell} is declared a {c.kind}, not a flop")
     if c.edge != "rising":      # the benches and the timing types here are rising-edge ones
         raise CharError(f"{cell}: a {c.edge}-edge flop; this module characterises rising-edge flops")
     return c

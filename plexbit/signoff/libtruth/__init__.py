@@ -91,12 +91,9 @@ class BadInput(ValueError):
 def flop_of(cell: str) -> declare.Flop:
     """The cell's declaration (cells/<cell>/cell.yaml); this bench checks flops."""
     try:
-        found = declare.cell(cell)
+        return declare.flop(cell)
     except (KeyError, ValueError) as e:
         raise BadInput(e.args[0]) from None
-    if not isinstance(found, declare.Flop):
-        raise BadInput(f"{cell} is declared a {found.kind}, not a flop")
-    return found
 
 
 def check_netlist(netlist: Path, flop: declare.Flop) -> None:

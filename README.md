@@ -8,10 +8,12 @@ drop on every routed net, no upset protection) by 3.3 V storage built from
 synchronous level converter.
 
 Cells now: **plx_lblc** (level-converting flip-flop, 1.2 V D/CLK in, 3.3 V Q/QB
-out) and **plx_fill_1/2/4/8** (the slice filler). Coming, each with its own
-issue: plx_cfg_dice_hv, plx_rmux4_hv (and rmux2/rmux8), plx_cap_gr, cfg_shift,
-rdbk, a TMR voter, tristate drivers, hv decap, and the 8-bit x 4-mux tiler
-macro. What is not met yet stands in [UNMET.md](UNMET.md).
+out), **plx_cfg_dice_hv** (3.3 V DICE configuration bit; its Liberty, Verilog
+model and routed block come with the next issue) and **plx_fill_1/2/4/8** (the
+slice filler). Coming, each with its own issue: plx_rmux4_hv (and
+rmux2/rmux8), plx_cap_gr, cfg_shift, rdbk, a TMR voter, tristate drivers, hv
+decap, and the 8-bit x 4-mux tiler macro. What is not met yet stands in
+[UNMET.md](UNMET.md).
 
 ## Two commands
 
@@ -26,8 +28,8 @@ make test      # the sign-off ladder (what CI runs)
 `make update` refreshes what is committed from a build after a change: the
 views under `libs.ref/` (LEF, CDL, the Liberty files from extraction and
 characterisation, the Verilog model), the reports under `reports/`
-(comparison, current margins, critical charge) and the README's comparison
-table. CI regenerates them and requires equality (LEF,
+(comparison, current margins, critical charge; the DICE's write margin and
+hardening) and the README's comparison table and DICE summary. CI regenerates them and requires equality (LEF,
 CDL, Verilog) or agreement within 1 % / 0.5 ps (Liberty).
 
 ## The slice, in numbers
@@ -105,7 +107,63 @@ times the kit flop. With CLK parked high the evaluated converter holds the
 SR latch: no strike up to 200 fC on Q, QB or the 1.2 V D latch (LX, IN, INB)
 changes Q (a flipped D latch is overwritten when CLK next falls), and OUT or
 OUTB need 43 fC (3.9 times). Configuration that must ride out strikes parks
-CLK high, or stores in plx_cfg_dice_hv.
+CLK high, or stores in plx_cfg_dice_hv (below: no single-node strike up to 1 pC
+flips it).
+
+## plx_cfg_dice_hv: the configuration bit that survives a strike
+
+A dual interlocked storage cell (DICE) of `sg13_hv` devices, two kit rows high
+(13.92 x 7.56 um): pins BL, BLB, WL (3.3 V inputs), Q, QB (3.3 V outputs),
+VDD, VDDH, VSS. **VDD only passes through** on its Metal1 rail, so the cell
+sits in a row of kit cells; no device of the cell uses it (LVS finds VDD
+unconnected on both sides and drops it from both; the LEF check holds its pin on
+the rail). Four nodes X1..X4 hold the bit twice (X1,
+X3 the bit, X2, X4 its complement), each node's pMOS gated by the node before
+it and its nMOS by the node after it; WL high connects X1, X3 to BL and X2, X4
+to BLB (transparent: Q follows BL), WL low holds. Q = !X2 and QB = !X3 come
+through inverters, so a select line's load never sits on a storage node; each
+drives the gates of eight pass switches (the write bench loads them so).
+Schematic: `cells/plx_cfg_dice_hv/plx_cfg_dice_hv.cdl`; the layout labels
+X1..X4 (our deck, LVS and kpex name them; the LVS verdict accepts an unpaired
+layout pin only for a net the cell declares as internal).
+
+Floor plan: row 0 holds the hv nMOS (BL-X1-VSS-X2-BLB | the output nMOS |
+BL-X3-VSS-X4-BLB), row 1 the hv pMOS in one VDDH NWell over an N+ tap strip
+joined to the pMOS sources in Metal1; the halves that store the bit twice sit
+on either side of the output buffers. **Our slice deck measures the pairs**:
+every drain/source diffusion (Activ not under GatPoly) of X1 against every one
+of X3, and X2 against X4, traced by net from the labels, per placed instance,
+must be at least `dice_pair_sep` apart; it runs on the cell and on the
+abutment array, where DICE meets DICE flipped in x and in y (a two-row cell
+sits on even rows only, as the kit's rails alternate), beside plx_lblc,
+plx_fill and kit cells. Damages: an X3 diffusion drawn 4.99 um from X1 fails,
+the same at exactly 5.00 passes, the two halves side by side fail; LVS catches
+X2's pull-down gate without its only contact, X2 cut, and BL/BLB swapped.
+
+Strikes: double exponential (5 / 50 ps) on X1..X4, Q and QB of the extracted
+cell at typ, WL low, both bits, bisected up to 1 pC; then the same pulse on X1
+and X3 together (and X2 and X4). Write: two extracted plx_lblc drive it, one
+BL/BLB from its Q/QB (with seven more DICE on the column), one WL for one CLK
+period, at the 15 PVT points (mos_tt/ss/ff/sf/fs x -40/27/125 C, DICE
+schematic) and at typ and slow with the DICE extracted; the shortest WL that
+still writes is bisected at each point. Reports:
+[reports/dice_hardening.md](reports/dice_hardening.md) (area, separations,
+critical charge) and [reports/dice_write.md](reports/dice_write.md); `make
+update` refreshes them and this summary, a test compares:
+
+<!-- dice-figures -->
+- Area: 105.24 um^2 (13.92 x 7.56 um), 3.41 x sg13g2_dlhq_1 (30.84), 2.00 x sg13g2_dfrbp_1 (52.62); target <= 100: not met (UNMET.md).
+- Node-pair separation, plx_cfg_dice_hv (1 instance): X1-X3 >= 5.405 um, X2-X4 >= 5.405 um (limit 5.00); 0 items.
+- Node-pair separation, plx_abut (14 instances): X1-X3 >= 5.405 um, X2-X4 >= 5.405 um (limit 5.00); 0 items.
+- Single nodes: none flips the bit up to 1000 fC.
+- Pairs (charge on each node): X1+X3 bit 0: 46.33 fC (4.3 x the kit flop); X2+X4 bit 0: 32.23 fC (3.0 x the kit flop); X1+X3 bit 1: 34.91 fC (3.2 x the kit flop); X2+X4 bit 1: 45.72 fC (4.2 x the kit flop).
+- sg13g2_dfrbp_1: smallest storage-node Q_crit 10.89 fC.
+- Write, the fabric's WL over the shortest WL that writes: Smallest margin over the points: 14.22 (pass: > 1 at every point).
+<!-- /dice-figures -->
+
+The area misses its target (3x sg13g2_dlhq_1): the hv pMOS band needs 16
+columns (three diffusion chains: each pMOS has VDDH on one side) and the VDDH
+NWell keeps 0.24 + lv_hv_well_gap from either edge; UNMET.md holds the row.
 
 ## Where things are
 
@@ -114,9 +172,9 @@ CLK high, or stores in plx_cfg_dice_hv.
 | tech: kit layers, rules drawn to, the slice numbers | `plexbit/tech.py`, `plexbit/kit.py` |
 | layout: devices on the routing grid, slice frame, placer, grid router | `plexbit/layout/` |
 | cells: one generator a cell; its hand-written schematic and its declaration (ports, pins with direction, use and supply, function, internal nets) side by side, read by `plexbit/cells/declare.py` | `plexbit/cells/<cell>.py`, `cells/<cell>/<cell>.cdl`, `cells/<cell>/cell.yaml` |
-| views: LEF, Liberty, Verilog, and their checks | `plexbit/views/` |
-| sign-off: kit DRC and LVS runners, own slice deck, XOR, kpex extraction, abutment; the independent Liberty bench | `plexbit/signoff/`, `plexbit/signoff/libtruth/` |
-| simulation: ngspice decks, benches, bias study | `plexbit/sim/` |
+| views: LEF, Liberty, Verilog, areas beside the kit, and their checks | `plexbit/views/` |
+| sign-off: kit DRC and LVS runners, own slice deck (well gap; DICE pairs in `dice_pairs.py`), XOR, kpex extraction, abutment; the independent Liberty bench | `plexbit/signoff/`, `plexbit/signoff/libtruth/` |
+| simulation: ngspice decks, benches, bias study, strikes (`qcrit.py`, `qcrit_dice.py`), the DICE write margin (`write_margin.py`, `write_bench.py`), the DICE report (`dice_report.py`) | `plexbit/sim/` |
 | block: OpenROAD-flow-scripts design and its sign-off | `block/plx_demo/`, `plexbit/block/` |
 | tests: the ladder, numbered by level | `tests/` |
 
@@ -282,9 +340,11 @@ Metal1 against every cell of the kit's stdcell and io GDS finds no equal
 2. `test_10_lblc_layout`: kit DRC (`run_drc.py --no_density`, items counted in
    the .lyrdb) on every cell and on an abutment array (slices beside
    themselves, flipped in x, beside plx_fill and kit cells including the tie
-   and fill cells, stacked on kit rows and 3.3 V row on 3.3 V row); our slice
-   deck on both; kit LVS (log verdict and every pair of the .lvsdb
-   cross-reference); XOR against every kit cell.
+   and fill cells, stacked on kit rows and 3.3 V row on 3.3 V row; a column of
+   plx_cfg_dice_hv beside itself flipped in x, mirrored in y, through every
+   row pair); our slice deck on both (well gap; DICE pairs in every instance);
+   kit LVS (log verdict and every pair of the .lvsdb cross-reference); XOR
+   against every kit cell.
 3. `test_11_lblc_views`: LEF and CDL equal to the committed ones, LEF pins on
    their metal.
 4. `test_12_lblc_damage`: damaged copies, each caught by its check: an M1
@@ -300,13 +360,22 @@ Metal1 against every cell of the kit's stdcell and io GDS finds no equal
    margins of the extracted converter are >= 10 at all 15.
 7. `test_15_lblc_qcrit`: the stored bit needs at least twice the charge that
    flips the kit's sg13g2_dfrbp_1 (both extracted).
-8. `test_20_block`: the routed block `block/plx_demo` (below).
-9. `test_30_liberty`: Liberty regenerated from a fresh extraction within 1 %
+8. `test_16_dice_signoff` .. `test_19_dice_write`: plx_cfg_dice_hv's damages
+   caught by LVS (X2's only contact, X2 cut, BL/BLB swapped), X1..X4 named in
+   layout and extraction, the LVS rule for labelled internal nets, a moved LEF
+   pin, its area beside the kit (and the UNMET row while it is over target);
+   the pair deck's gate at 4.99 / 5.00 / 5.01 um on drawn cases and on the
+   cell's damages; no single-node strike up to 1 pC flips the extracted cell
+   (the gate tried at 999.9 fC, a plain latch made of it fails); the write
+   succeeds at all 17 points with the fabric's WL (the gate tried at 19.99 and
+   20.01 ns, starved access devices fail); each report's numbers regenerate.
+9. `test_20_block`: the routed block `block/plx_demo` (below).
+10. `test_30_liberty`: Liberty regenerated from a fresh extraction within 1 %
    (or 0.5 ps) of the committed files at every corner (the gate tried just
    inside and just past each limit), a halved delay caught, the Verilog model
    regenerated equal, the files read by OpenSTA (pulse limits 10 ps either
    side), Yosys and Icarus.
-10. `test_31_libtruth_gates`, `test_32_libtruth`: the independent bench's
+11. `test_31_libtruth_gates`, `test_32_libtruth`: the independent bench's
    gates just inside and just past each limit; then every committed corner
    file passes it and every damaged copy fails it.
 
