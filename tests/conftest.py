@@ -65,7 +65,7 @@ def run_dir(step: str, cell: str) -> Path:
 
 
 DICE = "plx_cfg_dice_hv"
-DICE_SCHEMATIC = ROOT / "cells" / DICE / f"{DICE}.cdl"
+DICE_SCHEMATIC = ROOT / "cells" / DICE / f"{DICE}.cdl"     # declare.cell(DICE).schematic
 
 
 @pytest.fixture(scope="session")
@@ -73,15 +73,3 @@ def extracted_dice(library) -> Path:
     """plx_cfg_dice_hv extracted once (kpex 2.5D) for every test that simulates its layout."""
     from plexbit.signoff import pex
     return pex.extract(library["gds"] / f"{DICE}.gds", DICE_SCHEMATIC, DICE, BUILD / "pex" / DICE)
-
-
-def damaged_dice_gds(kind: str, folder: Path) -> Path:
-    """plx_cfg_dice_hv with one named damage (plexbit.cells.plx_cfg_dice_hv.DAMAGES),
-    as folder/<kind>/plx_cfg_dice_hv.gds."""
-    from plexbit.cells.plx_cfg_dice_hv import plx_cfg_dice_hv
-    from plexbit.layout.geom import new_layout, write_gds
-    path = folder / kind / f"{DICE}.gds"
-    ly = new_layout()
-    plx_cfg_dice_hv(damage=kind).write(ly)
-    write_gds(ly, path)
-    return path

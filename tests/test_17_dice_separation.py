@@ -17,7 +17,7 @@ import pytest
 from plexbit import tech
 from plexbit.signoff import dice_pairs, slice_deck
 
-from conftest import BUILD, DICE, damaged_dice_gds
+from conftest import BUILD, DICE, damaged_gds
 
 SEP = tech.slice_value("dice_pair_sep")
 W, H = 14 * tech.STEP_W, 2 * tech.ROW_H     # 6.72 x 7.56, two kit rows like the DICE
@@ -296,7 +296,7 @@ def test_built_cell_passes(library):
 @pytest.mark.parametrize("kind,sep13,fails", [("pair_4p99", 4.99, True), ("pair_5p00", 5.00, False),
                                               ("pair_near", None, True)])
 def test_pair_damage(pdk, kind, sep13, fails):
-    path = damaged_dice_gds(kind, BUILD / "damage")
+    path = damaged_gds(kind, BUILD / "damage", DICE)
     inst = only(dice_pairs.check(path, DICE))
     if sep13 is not None:
         assert inst.separations["X1-X3"] == pytest.approx(sep13, abs=1e-9), inst.separations

@@ -20,7 +20,7 @@ def test_fabric_writes_dice_at_every_point(extracted, extracted_dice):
     # reports/dice_write.md states these figures: the flags equal, the shortest WL within
     # one bisection step (and the print's rounding), the margin within what that moves it
     committed = (ROOT / "reports" / "dice_write.md").read_text()
-    rows = lambda t: {k: v for k, v in table_rows(t, "").items() if " / " in k[1]}  # noqa: E731
+    rows = lambda t: {k: v for k, v in table_rows(t, "").items() if " / " in k[1] and k[0] != "point"}  # noqa: E731
     step = 20.0 / 2 ** 12 + 0.001
     diff = differences(rows(text), rows(committed), {0: 0, 3: step, 4: step, 5: 0.5})
     assert len(rows(text)) == 17 and not diff, diff

@@ -29,9 +29,10 @@ from pathlib import Path
 import klayout.db as db
 
 from plexbit import tech
+from plexbit.cells import declare
 
 DICE = "plx_cfg_dice_hv"
-NODES = ("X1", "X2", "X3", "X4")
+NODES = declare.cell(DICE).internal          # X1..X4, labelled in its layout
 PAIRS = (("X1", "X3"), ("X2", "X4"))
 # S/D Activ first; each layer connects to the next (GatPoly and Cont: gate contacts)
 STACK = ("Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5",

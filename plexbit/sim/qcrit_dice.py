@@ -31,6 +31,7 @@ from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from plexbit import kit
+from plexbit.cells import declare
 from plexbit.sim import qcrit, spice
 from plexbit.sim.study import cli
 
@@ -38,7 +39,8 @@ REPO = Path(__file__).resolve().parents[2]
 REPORT = REPO / "build" / "reports" / "dice_qcrit.md"   # the committed copy is part of dice_hardening.md
 BUILD = REPO / "build" / "qcrit_dice"
 CELL = "plx_cfg_dice_hv"
-PORTS = ["BL", "BLB", "WL", "Q", "QB", "VDD", "VDDH", "VSS"]
+DECLARED = declare.cell(CELL)
+PORTS = list(DECLARED.ports)
 INSTANCE = f"X1 bl blb wl q qb vdd vddh 0 {CELL}"
 CORNER = qcrit.CORNER
 Q_MAX = 1000.0                  # fC: a node not flipped by 1 pC is "> Q_MAX"
@@ -50,8 +52,8 @@ STRIKE_SETTLE = qcrit.STRIKE_SETTLE
 # row's recovery is measured, and must come within half the settle time (a 2x margin).
 RECOVERY_MARGIN = 2.0
 RESTORED = 0.05                 # x VDDH: a node this close to its rail has recovered
-STORAGE = ("X1", "X2", "X3", "X4")        # X1, X3 hold the bit; X2, X4 its complement
-OUTPUTS = ("Q", "QB")
+STORAGE = DECLARED.internal               # X1, X3 hold the bit; X2, X4 its complement
+OUTPUTS = (DECLARED.q, DECLARED.qb)
 PAIRS = (("X1", "X3"), ("X2", "X4"))
 WATCHED = STORAGE + OUTPUTS               # the state that must survive a strike
 # At 1 pC the struck node is driven far past a rail (-11 V, +17 V: the models' drain

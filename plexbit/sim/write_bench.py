@@ -19,10 +19,11 @@ import dataclasses
 import random
 from pathlib import Path
 
+from plexbit.cells import declare
 from plexbit.sim import bench_lblc, spice
 
 DICE = "plx_cfg_dice_hv"
-DICE_PORTS = ["BL", "BLB", "WL", "Q", "QB", "VDD", "VDDH", "VSS"]
+DICE_PORTS = list(declare.cell(DICE).ports)
 NODES = ("x1", "x2", "x3", "x4", "q", "qb")   # DICE nodes checked; level = bit for x1 x3 q
 STORAGE = NODES[:4]
 
