@@ -22,8 +22,16 @@ def test_fabric_writes_dice_at_every_point(extracted, extracted_dice):
     committed = (ROOT / "reports" / "dice_write.md").read_text()
     rows = lambda t: {k: v for k, v in table_rows(t, "").items() if " / " in k[1] and k[0] != "point"}  # noqa: E731
     step = 20.0 / 2 ** 12 + 0.001
-    diff = differences(rows(text), rows(committed), {0: 0, 3: step, 4: step, 5: 0.5})
+    diff = differences(rows(text), rows(committed), {0: 0, 3: step, 4: step, 5: 0.5, 6: 0.01})
     assert len(rows(text)) == 17 and not diff, diff
+
+
+def test_readme_quotes_the_worst_race():
+    """The README's race figure is the largest of the committed report's race column."""
+    committed = (ROOT / "reports" / "dice_write.md").read_text()
+    races = [float(v[6]) for k, v in table_rows(committed, "").items() if " / " in k[1] and k[0] != "point"]
+    quoted = re.search(r"race\s+column \(([0-9.]+) V\)", (ROOT / "README.md").read_text())
+    assert len(races) == 17 and quoted and float(quoted.group(1)) == max(races), (quoted, max(races))
 
 
 # --- the judging function on synthetic rows ----------------------------------------------

@@ -161,6 +161,14 @@ update` refreshes them and this summary, a test compares:
 - Write, the fabric's WL over the shortest WL that writes: Smallest margin over the points: 14.22 (pass: > 1 at every point).
 <!-- /dice-figures -->
 
+What the numbers rest on: the strike is an ideal current source, and the kit's
+junction models let 1 pC drive a struck node many volts past the rails, far
+beyond what its drain junctions would hold in silicon (the report gives each
+node's excursion and its recovery time, which the gate holds within half the
+read delay). The write bench lets the next frame's data reach BL on the same clock
+edge that ends WL: the storage nodes then move at most the report's race
+column (0.23 V) from their new levels.
+
 The area misses its target (3x sg13g2_dlhq_1): the hv pMOS band needs 16
 columns (three diffusion chains: each pMOS has VDDH on one side) and the VDDH
 NWell keeps 0.24 + lv_hv_well_gap from either edge; UNMET.md holds the row.
