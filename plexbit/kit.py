@@ -52,6 +52,12 @@ def spiceinit() -> Path:
     return kit_path("libs.tech", "ngspice", ".spiceinit")
 
 
+def cores() -> int:
+    """The cores this process may run on (what `nproc` says), which a CPU set or a container
+    can make fewer than the machine's: every pool, --mp and NUM_CORES is sized to it."""
+    return max(1, len(os.sched_getaffinity(0)))
+
+
 def kit_python() -> str:
     """The Python that runs the kit's run_drc.py / run_lvs.py: ours (it has klayout.db)."""
     import sys

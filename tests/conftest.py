@@ -1,7 +1,6 @@
 """Shared fixtures of the sign-off ladder. The library is built once per session into build/."""
 from __future__ import annotations
 
-import os
 from pathlib import Path
 
 import pytest
@@ -13,7 +12,7 @@ BUILD = ROOT / "build"
 
 
 def ncpu() -> int:
-    return max(1, min(os.cpu_count() or 1, 8))
+    return min(kit.cores(), 8)
 
 
 @pytest.fixture(scope="session", autouse=True)

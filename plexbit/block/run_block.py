@@ -69,7 +69,7 @@ def views() -> dict:
 
 def flow_env(v: dict) -> dict:
     env = dict(os.environ, PDK_ROOT=str(kit.pdk_root().parent), PLX_LEF=str(v["lef"]), PLX_GDS=str(v["gds"]),
-               PLX_LIB=str(v["lib"]), NUM_CORES=str(os.cpu_count() or 1))
+               PLX_LIB=str(v["lib"]), NUM_CORES=str(kit.cores()))
     env.setdefault("FLOW_HOME", "/opt/orfs/flow")
     return env
 
@@ -149,7 +149,7 @@ report_worst_slack -min -digits 3
 
 
 def check_drc() -> str:
-    counts = drc.run(results() / "6_final.gds", TOP, WORK / "drc", os.cpu_count() or 1)
+    counts = drc.run(results() / "6_final.gds", TOP, WORK / "drc", kit.cores())
     if counts:
         top = ", ".join(f"{k} x{n}" for k, n in counts.most_common(5))
         raise SignoffError(f"drc: {sum(counts.values())} violations in 6_final.gds: {top}")

@@ -6,7 +6,6 @@ under the run folder is counted, by rule.
 from __future__ import annotations
 
 import argparse
-import os
 import shutil
 import subprocess
 import sys
@@ -35,7 +34,7 @@ def run(gds: Path, top: str, run_dir: Path, mp: int | None = None, extra: list[s
     if run_dir.exists():
         shutil.rmtree(run_dir)
     run_dir.mkdir(parents=True)
-    mp = mp or max(1, min(os.cpu_count() or 1, 8))
+    mp = mp or min(kit.cores(), 8)
     cmd = [kit.kit_python(), str(script), f"--path={gds}", f"--topcell={top}", f"--run_dir={run_dir}",
            "--no_density", f"--mp={mp}"] + (extra or [])
     with open(run_dir / "drc.out", "w") as log:

@@ -216,7 +216,7 @@ def read_wrdata(path: str | Path) -> tuple[list[float], list[list[float]]]:
 
 
 def workers(n_jobs: int) -> int:
-    return max(1, min(n_jobs, os.cpu_count() or 1))
+    return max(1, min(n_jobs, kit.cores()))
 
 
 def clean_run_dir(run_dir: str | Path) -> None:

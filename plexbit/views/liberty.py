@@ -22,7 +22,7 @@ plexbit/tech.py CORNERS:
     setup bisections are done), min_period their sum (checked by one more train)
 
 Each run is one ngspice process with one thread in build/charlib/<cell>/<corner>/<run>/;
-runs go to a pool of os.cpu_count() workers.  Nothing depends on wall time, so the
+runs go to a pool of kit.cores() workers.  Nothing depends on wall time, so the
 same netlist gives the same numbers.
 
 Thresholds: delays 50 % of each pin's own supply, transitions 20-80 % (the kit's).
@@ -662,7 +662,7 @@ def _followups(job: Job, res: dict, key: tuple) -> list[tuple[tuple, tuple]]:
 
 
 def characterise_all(jobs: list[Job], log=print) -> dict[str, dict]:
-    """Characterise several corners in one pool of os.cpu_count() workers (the long serial
+    """Characterise several corners in one pool of kit.cores() workers (the long serial
     searches of one corner overlap the others' runs); corner -> results."""
     res = {j.corner: {} for j in jobs}
     n = {j.corner: len(_tasks(j)) + 3 for j in jobs}           # + pulse low, high, period
@@ -671,7 +671,7 @@ def characterise_all(jobs: list[Job], log=print) -> dict[str, dict]:
     queue = [(_PRIORITY.get(k[0], 2), next(order), j, k, t)      # (priority, order, job, key, task)
              for j in jobs for k, t in _tasks(j).items()]
     t0 = time.monotonic()
-    workers = os.cpu_count() or 1
+    workers = kit.cores()
     with cf.ProcessPoolExecutor(max_workers=workers) as pool:
         running: dict = {}
         while queue or running:

@@ -66,7 +66,6 @@ each) run at once.
 """
 from __future__ import annotations
 
-import os
 import re
 from pathlib import Path
 
@@ -123,7 +122,7 @@ def check_files(libs: list[Path], netlist: Path, cell: str = "plx_lblc",
     kit.tool("ngspice")
     check_netlist(netlist, flop)
     parsed = [(Path(p), library.load(libreader.read(Path(p)), Path(p))) for p in libs]
-    runner = Runner(Path(netlist), Path(out), jobs or os.cpu_count() or 1, say)
+    runner = Runner(Path(netlist), Path(out), jobs or kit.cores(), say)
     nh = netlist_hash(Path(netlist))
     results: dict[Path, list[Finding]] = {}
     checks: list[tuple[Path, FileCheck]] = []
