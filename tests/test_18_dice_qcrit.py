@@ -118,7 +118,8 @@ def as_plain_latch(netlist: str) -> str:
                 done.append(key)
                 line = " ".join(t)
         out.append(line)
-    assert sorted(map(str, done)) == sorted(map(str, edits)), f"devices to edit not found once each: {done}"
+    # compared as sets of keys: a frozenset's printed order depends on the hash seed
+    assert len(done) == len(edits) and set(done) == set(edits), f"devices to edit not found once each: {done}"
     return "\n".join(out) + "\n"
 
 
