@@ -6,6 +6,7 @@ from pathlib import Path
 import pytest
 
 from plexbit import kit
+from plexbit.cells import declare
 
 ROOT = Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build"
@@ -35,7 +36,6 @@ def library(pdk):
 @pytest.fixture(scope="session")
 def extracted(library) -> Path:
     """plx_lblc extracted once (kpex 2.5D) for every test that simulates the layout."""
-    from plexbit.cells import declare
     from plexbit.signoff import pex
     return pex.extract(library["gds"] / "plx_lblc.gds", declare.cell("plx_lblc").schematic,
                        "plx_lblc", BUILD / "pex" / "plx_lblc")
@@ -44,7 +44,6 @@ def extracted(library) -> Path:
 def damaged_gds(kind: str, folder: Path, cell: str = "plx_lblc") -> Path:
     """The cell drawn by its declared generator with one of the generator's named damages
     (its DAMAGES, the one list of them), as folder/<kind>/<cell>.gds."""
-    from plexbit.cells import declare
     from plexbit.layout.geom import new_layout, write_gds
     declared = declare.cell(cell)
     if kind not in declared.damages:
@@ -64,7 +63,7 @@ def run_dir(step: str, cell: str) -> Path:
 
 
 DICE = "plx_cfg_dice_hv"
-DICE_SCHEMATIC = ROOT / "cells" / DICE / f"{DICE}.cdl"     # declare.cell(DICE).schematic
+DICE_SCHEMATIC = declare.cell(DICE).schematic
 
 
 @pytest.fixture(scope="session")

@@ -3,9 +3,7 @@ figure the README or reports/ state must be what the code measures now."""
 from __future__ import annotations
 
 import re
-from pathlib import Path
 
-ROOT_REPORTS = Path(__file__).resolve().parents[1] / "reports"
 NUM = re.compile(r"^-?\d+(\.\d+)?$")
 
 

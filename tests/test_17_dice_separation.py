@@ -17,7 +17,7 @@ import pytest
 from plexbit import tech
 from plexbit.signoff import dice_pairs, slice_deck
 
-from conftest import BUILD, DICE, damaged_gds
+from conftest import BUILD, DICE, ROOT, damaged_gds
 
 SEP = tech.slice_value("dice_pair_sep")
 W, H = 14 * tech.STEP_W, 2 * tech.ROW_H     # 6.72 x 7.56, two kit rows like the DICE
@@ -310,11 +310,11 @@ def test_committed_report_states_the_measured_separations(library):
     """reports/dice_hardening.md's separation rows (the cell and every instance of the
     abutment array) are what the deck measures now."""
     from plexbit.signoff import abut
-    from report_rows import ROOT_REPORTS, differences, table_rows
+    from report_rows import differences, table_rows
     array = abut.build(library["gds"] / "plx.gds", BUILD / "abut_report" / f"{abut.TOP}.gds")
     fresh = dice_pairs.markdown([(DICE, dice_pairs.check(library["gds"] / f"{DICE}.gds", DICE)),
                                  (abut.TOP, dice_pairs.check(array, abut.TOP))])
-    committed = (ROOT_REPORTS / "dice_hardening.md").read_text()
+    committed = (ROOT / "reports" / "dice_hardening.md").read_text()
     rows = lambda t: {k: v for k, v in table_rows(t, "").items() if k[0] in (DICE, abut.TOP) and " at (" in k[1]}  # noqa: E731
     assert len(rows(fresh)) == 1 + len(abut.DICE_SLOTS) * 2
     assert not differences(rows(fresh), rows(committed), {0: 0, 1: 0}), differences(rows(fresh), rows(committed), {0: 0, 1: 0})

@@ -108,10 +108,13 @@ def _tap_strip(cv: Canvas, placed) -> list[Rect]:
     acts = [p.activ for p in placed]
     x0, x1 = min(a.x0 for a in acts), max(a.x1 for a in acts)
     cv.rect("Activ", x0, TAP_Y - TAP_H / 2, x1, TAP_Y + TAP_H / 2)
-    cols = [k for k in range(200) if x0 + 0.15 - 1e-6 <= dv.col(k) <= x1 - 0.15 + 1e-6]
-    for k in cols:
-        cv.centred("Cont", dv.col(k), TAP_Y, dv.CNT, dv.CNT)
-    xs = [dv.col(k) for k in cols]
+    # a contact on every grid column that the strip holds with its enclosure (0.15: the
+    # contact's half width plus Cnt.c)
+    pad = dv.CNT / 2 + tech.RULES["Cnt.c"]
+    first, last = math.ceil((x0 + pad - dv.X0) / dv.COL - 1e-6), math.floor((x1 - pad - dv.X0) / dv.COL + 1e-6)
+    xs = [dv.col(k) for k in range(first, last + 1)]
+    for x in xs:
+        cv.centred("Cont", x, TAP_Y, dv.CNT, dv.CNT)
     strip = cv.rect("Metal1", xs[0] - dv.CNT / 2 - dv.M1_END, TAP_Y - dv.CNT / 2,
                     xs[-1] + dv.CNT / 2 + dv.M1_END, TAP_Y + dv.CNT / 2, "VDDH")
     fingers = []
@@ -131,7 +134,7 @@ def _pair_damage(cv: Canvas, placed, at: float) -> None:
     cv.rect("Activ", x1_right + at, p3.activ.y0, p3.activ.x0 + 0.01, p3.activ.y1)
 
 
-def _well_and_oxide(cv: Canvas, nmos, pmos, tap: list[Rect]) -> None:
+def _well_and_oxide(cv: Canvas, nmos, pmos) -> None:
     acts = [p.activ for p in pmos]
     y_top = max(a.y1 for a in acts) + WELL_ENC
     well = [min(a.x0 for a in acts) - WELL_ENC, TAP_Y - TAP_H / 2 - WELL_ENC,
@@ -177,7 +180,7 @@ def plx_cfg_dice_hv(damage: str | None = None, route: bool = True) -> Canvas:
     for b, spec in BANDS.items():
         placed[b], _ = place_band(cv, bands[b], starts[b], spec["j0"], True, spec["lift"])
     tap = _tap_strip(cv, placed["hvp"])
-    _well_and_oxide(cv, placed["hvn"], placed["hvp"], tap)
+    _well_and_oxide(cv, placed["hvn"], placed["hvp"])
     if damage in PAIR_DAMAGES:
         _pair_damage(cv, placed["hvp"], PAIR_DAMAGES[damage])
 

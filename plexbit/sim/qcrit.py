@@ -20,6 +20,7 @@ Exit status: 0 plx_lblc's figure >= TARGET x the kit flop's, 1 below, 2 bad inpu
 """
 from __future__ import annotations
 
+import functools
 import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
@@ -27,7 +28,7 @@ from typing import Callable
 
 from plexbit import kit
 from plexbit.sim import bench_lblc, spice
-from plexbit.sim.study import cli
+from plexbit.sim.study import cli, smallest_passing
 
 REPO = Path(__file__).resolve().parents[2]
 REPORT = REPO / "reports" / "qcrit.md"
@@ -66,13 +67,7 @@ def strike_source(name: str, node: str, charge_fc: float, high: bool) -> str:
 def bisect(flips: Callable[[float], bool], q_max: float, steps: int) -> float | None:
     """The smallest charge (fC) for which flips() holds, to q_max / 2**steps; None: not
     even q_max flips. Assumes a larger charge flips whatever a smaller one does."""
-    if not flips(q_max):
-        return None
-    lo, hi = 0.0, q_max
-    for _ in range(steps):
-        mid = (lo + hi) / 2
-        lo, hi = (lo, mid) if flips(mid) else (mid, hi)
-    return hi
+    return smallest_passing(flips, q_max, steps) if flips(q_max) else None
 
 
 def _holds(cell: str, c: spice.Corner, bit: int, vbias: float | None) -> dict[str, float]:
@@ -143,17 +138,31 @@ def kit_netlist(root: Path) -> Path:
                        KIT_CELL, root / "pex" / KIT_CELL)
 
 
+def _cases(cell: str, text: str, root: Path) -> list[dict]:
+    """Every (CLK, bit, struck node) case of one cell, in one pool."""
+    jobs = [(cell, text, clk, bit, node, root) for clk in (0, 1) for bit in (0, 1) for node in CELLS[cell][1]]
+    with ProcessPoolExecutor(spice.workers(len(jobs))) as pool:
+        return list(pool.map(case, jobs))
+
+
+def kit_rows(root: Path) -> tuple[dict, ...]:
+    """The kit flop extracted and struck, once per process and run folder: plx_lblc's study
+    and the DICE's (plexbit.sim.qcrit_dice) both stand their cell beside the same rows."""
+    return _kit_rows(Path(root).resolve())
+
+
+@functools.cache
+def _kit_rows(root: Path) -> tuple[dict, ...]:
+    text = spice.load_netlist(kit_netlist(root), KIT_CELL, KIT_PORTS)
+    return tuple(_cases(KIT_CELL, text, root))
+
+
 def study(plx_netlist: Path, root: Path = BUILD) -> tuple[str, bool]:
     kit.pdk_root()
     if not Path(plx_netlist).is_file():
         raise QcritError(f"no such netlist: {plx_netlist}")
-    texts = {"plx_lblc": spice.load_netlist(plx_netlist, "plx_lblc", bench_lblc.PORTS),
-             KIT_CELL: spice.load_netlist(kit_netlist(root), KIT_CELL, KIT_PORTS)}
-    jobs = [(cell, texts[cell], clk, bit, node, root) for cell, (_, nodes, _) in CELLS.items()
-            for clk in (0, 1) for bit in (0, 1) for node in nodes]
-    with ProcessPoolExecutor(spice.workers(len(jobs))) as pool:
-        rows = list(pool.map(case, jobs))
-    return report(rows)
+    text = spice.load_netlist(plx_netlist, "plx_lblc", bench_lblc.PORTS)
+    return report(_cases("plx_lblc", text, root) + list(kit_rows(root)))
 
 
 def report(rows: list[dict]) -> tuple[str, bool]:

@@ -65,8 +65,7 @@ INTEGRATION = ".option method=gear\n"
 HOLDS_BIT = {"X1": True, "X3": True, "Q": True, "X2": False, "X4": False, "QB": False}
 
 
-class QcritError(RuntimeError):
-    pass
+QcritError = qcrit.QcritError
 
 
 def spice_node(net: str) -> str:
@@ -303,12 +302,8 @@ def dice_rows(netlist: Path, root: Path = BUILD) -> list[dict]:
 def study(netlist: Path, root: Path = BUILD) -> tuple[str, bool]:
     kit.pdk_root()
     text = load(netlist)
-    kit_text = spice.load_netlist(qcrit.kit_netlist(Path(root)), qcrit.KIT_CELL, qcrit.KIT_PORTS)
-    kit_jobs = [(qcrit.case, (qcrit.KIT_CELL, kit_text, clk, bit, node, root)) for clk in (0, 1)
-                for bit in (0, 1) for node in qcrit.CELLS[qcrit.KIT_CELL][1]]
-    # the kit flop's bisections go first: they are the longest
-    results = run_jobs(kit_jobs + dice_jobs(text, root))
-    kit_rows, rows = results[:len(kit_jobs)], results[len(kit_jobs):]
+    kit_rows = list(qcrit.kit_rows(qcrit.BUILD))    # the rows plx_lblc's study stands beside
+    rows = run_jobs(dice_jobs(text, root))
     path = Path(netlist).resolve()
     name = str(path.relative_to(REPO)) if path.is_relative_to(REPO) else path.name
     return report(rows, kit_rows, name, [n for n in struck_nets(text) if n not in WATCHED])

@@ -13,6 +13,16 @@ from plexbit.files import write_atomic
 from plexbit.sim import spice
 
 
+def smallest_passing(passes: Callable[[float], bool], hi: float, steps: int) -> float:
+    """The smallest x in (0, hi] for which passes(x) holds, to hi / 2**steps, for a caller
+    that knows passes(hi); assumes a larger x passes whatever a smaller one does."""
+    lo = 0.0
+    for _ in range(steps):
+        mid = (lo + hi) / 2
+        lo, hi = (lo, mid) if passes(mid) else (mid, hi)
+    return hi
+
+
 def cli(prog: str, doc: str, study: Callable[[Path], tuple[str, bool]], report: Path,
         argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog=f"python -m {prog}", description=doc.splitlines()[0])

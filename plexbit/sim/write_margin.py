@@ -29,6 +29,7 @@ from plexbit import kit
 from plexbit.files import write_atomic
 from plexbit.sim import bench_lblc, spice
 from plexbit.sim.bias_tracking import MOS, TEMPS
+from plexbit.sim.study import smallest_passing
 from plexbit.sim.write_bench import (DICE, DICE_PORTS, NODES, Bench, WriteError, measure_fabric,
                                      writes_with_pulse)
 
@@ -54,12 +55,8 @@ def shortest_pulse(bench: Bench, c: spice.Corner, new: int, edges: tuple[float, 
     ok, dc = writes_with_pulse(bench, c, new, W_MAX_NS, edges, run_dir, vbias, {})
     if not ok:
         return None
-    lo, hi = 0.0, W_MAX_NS
-    for _ in range(BISECT_STEPS):
-        mid = (lo + hi) / 2
-        ok, _ = writes_with_pulse(bench, c, new, mid, edges, run_dir, vbias, dc)
-        lo, hi = (lo, mid) if ok else (mid, hi)
-    return hi
+    return smallest_passing(lambda w: writes_with_pulse(bench, c, new, w, edges, run_dir, vbias, dc)[0],
+                            W_MAX_NS, BISECT_STEPS)
 
 
 def direction(args: tuple) -> dict:
