@@ -18,35 +18,11 @@ DECLARATIONS = sorted((ROOT / "cells").glob(f"*/{declare.DECLARATION}"))
 CELLS = list(declare.CELLS)
 PININFO = {"I": "input", "O": "output", "B": "inout"}
 
-# The latch the DICE issue adds (its generator comes with it): the loader must take it.
-DICE_YAML = """\
-name: plx_cfg_dice_hv
-generator: plexbit.cells.plx_cfg_dice_hv:plx_cfg_dice_hv
-schematic: plx_cfg_dice_hv.cdl
-ports: [BL, BLB, WL, Q, QB, VDD, VDDH, VSS]
-pins:
-  BL:   {direction: input,  use: signal, supply: VDDH}
-  BLB:  {direction: input,  use: signal, supply: VDDH}
-  WL:   {direction: input,  use: signal, supply: VDDH}
-  Q:    {direction: output, use: signal, supply: VDDH}
-  QB:   {direction: output, use: signal, supply: VDDH}
-  VDD:  {direction: inout,  use: power}
-  VDDH: {direction: inout,  use: power}
-  VSS:  {direction: inout,  use: ground}
-kind: latch
-enable: WL
-level: high
-data: BL
-q: Q
-qb: QB
-internal: [X1, X2, X3, X4]
-"""
-
 
 def _sources(cell: str) -> tuple[str, list]:
     """(declaration text, schematic files) of a cell folder, for copies in tmp_path."""
     folder = ROOT / "cells" / cell
-    text = DICE_YAML if cell == "plx_cfg_dice_hv" else (folder / declare.DECLARATION).read_text()
+    text = (folder / declare.DECLARATION).read_text()
     return text, sorted(folder.glob("*.cdl"))
 
 
@@ -151,6 +127,7 @@ def test_latch_declaration_loads(tmp_path):
     dice = cells["plx_cfg_dice_hv"]
     assert isinstance(dice, declare.Latch) and dice.kind == "latch"
     assert (dice.enable, dice.level, dice.data, dice.q, dice.qb) == ("WL", "high", "BL", "Q", "QB")
+    assert dice.data_bar == "BLB"
     assert dice.inputs == ("BL", "BLB", "WL") and dice.outputs == ("Q", "QB")
     assert dice.powers == ("VDD", "VDDH") and dice.ground == "VSS"
     assert set(dice.supplies.values()) == {"VDDH"} and dice.internal == ("X1", "X2", "X3", "X4")
@@ -232,6 +209,9 @@ BAD = [
     ("plx_fill", "variant_absent", _set("variants", [1, 3]), "has no .SUBCKT plx_fill_3"),
     ("plx_cfg_dice_hv", "level", _set("level", "rising"), "level: 'rising' is not one of"),
     ("plx_cfg_dice_hv", "enable_is_output", _set("enable", "QB"), "enable: QB is not a signal input pin"),
+    ("plx_cfg_dice_hv", "data_bar_is_data", _set("data_bar", "BL"), "data_bar: BL is the data pin itself"),
+    ("plx_cfg_dice_hv", "data_bar_is_output", _set("data_bar", "Q"), "data_bar: Q is not a signal input pin"),
+    ("plx_lblc", "data_bar_on_a_flop", _set("data_bar", "D"), "unknown key 'data_bar' for kind flop"),
     ("plx_cfg_dice_hv", "two_grounds", _set("pins", "VDD", "use", "ground"), "one ground pin expected, found 2"),
 ]
 

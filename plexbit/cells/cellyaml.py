@@ -8,7 +8,8 @@ plexbit.cells.declare makes the cells from these fields; this module knows the f
     signal/power/ground, and for a signal the power pin it swings to), internal (schematic
     nets addressed by name; optional), kind and what the kind needs:
       flop:  edge (rising/falling), clock, data, q, qb
-      latch: enable, level (high/low: the enable level at which it is transparent), data, q, qb
+      latch: enable, level (high/low: the enable level at which it is transparent), data, q, qb,
+             and optionally data_bar (an input always driven with data's complement)
       fill:  variants (widths in steps: <name>_<width> each, one .SUBCKT each)
 """
 from __future__ import annotations
@@ -25,8 +26,9 @@ DIRECTIONS = ("input", "output", "inout")
 USES = ("signal", "power", "ground")
 COMMON_KEYS = {"name", "generator", "schematic", "ports", "pins", "kind", "internal"}
 KIND_KEYS = {"flop": {"edge", "clock", "data", "q", "qb"},
-             "latch": {"enable", "level", "data", "q", "qb"},
+             "latch": {"enable", "level", "data", "q", "qb", "data_bar"},
              "fill": {"variants"}}
+OPTIONAL_KEYS = {"internal", "data_bar"}
 EDGES = ("rising", "falling")
 LEVELS = ("high", "low")
 _NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*\Z")
@@ -129,7 +131,7 @@ class _Reader:
         unknown = sorted(str(k) for k in self.d if k not in allowed)
         if unknown:
             self.fail(f"unknown key {unknown[0]!r} for kind {kind} (known: {', '.join(sorted(allowed))})")
-        missing = sorted((COMMON_KEYS - {"internal"} | KIND_KEYS[kind]) - set(self.d))
+        missing = sorted((COMMON_KEYS | KIND_KEYS[kind]) - OPTIONAL_KEYS - set(self.d))
         if missing:
             self.fail(f"missing key {missing[0]!r}")
         return kind
@@ -236,8 +238,11 @@ class _Reader:
         level = self.d["level"]
         if level not in LEVELS:
             self.fail(f"level: {level!r} is not one of {', '.join(LEVELS)} (the enable level that makes it transparent)")
+        data_bar = self.pin_of("data_bar", pins, "input") if "data_bar" in self.d else None
+        if data_bar == data:
+            self.fail(f"data_bar: {data_bar} is the data pin itself")
         return [("latch", dict(name=name, schematic=sch, data=data, enable=self.pin_of("enable", pins, "input"),
-                               level=level, q=q, qb=qb, **common))]
+                               level=level, q=q, qb=qb, data_bar=data_bar, **common))]
 
 
 def read(path: Path) -> list[tuple[str, dict]]:

@@ -108,12 +108,15 @@ class Flop(Cell):
 
 @dataclasses.dataclass(frozen=True, kw_only=True)
 class Latch(Cell):
-    """A D latch: Q follows D while `enable` is at `level` and holds otherwise; QB = !Q."""
+    """A D latch: Q follows D while `enable` is at `level` and holds otherwise; QB = !Q.
+    `data_bar`, where declared, is an input always driven with the complement of `data`
+    (a bit-line pair): benches move the two together."""
     enable: str
     level: str
     data: str
     q: str
     qb: str
+    data_bar: str | None = None
     kind: ClassVar[str] = "latch"
 
 
