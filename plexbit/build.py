@@ -4,8 +4,8 @@
 
 The cells are those declared in cells/<cell>/cell.yaml (plexbit.cells.declare), each
 drawn by its declared generator. Writes build/cells/gds/<cell>.gds,
-build/cells/gds/plx.gds, and the library views build/libs.ref/plx/{lef,cdl}/. --timing adds the extracted plx_lblc's
-Liberty per corner, the Verilog model and build/reports/ (lblc_compare.md,
+build/cells/gds/plx.gds, and the library views build/libs.ref/plx/{lef,cdl}/. --timing adds the Liberty per corner of the
+extracted plx_lblc and plx_cfg_dice_hv, the Verilog model and build/reports/ (lblc_compare.md,
 lc_margins.md, qcrit.md, and the DICE's dice_write.md, dice_hardening.md); --update copies what was built over the committed copies (libs.ref/, reports/,
 the README's comparison table). GDS is never committed.
 """
@@ -78,28 +78,33 @@ def build(out: Path, names: list[str] | None = None) -> dict[str, Canvas]:
 
 
 def timing_views(out: Path, canvases: dict[str, Canvas]) -> list[Path]:
-    """Extract plx_lblc (kpex), characterise it at every corner of tech.CORNERS, and write
-    the Liberty files, the Verilog model (delays from the typical Liberty), the
-    comparison report with the kit's latch + level shifter, the current margins and the
-    critical charge."""
+    """Extract plx_lblc and plx_cfg_dice_hv (kpex), characterise both at every corner of
+    tech.CORNERS in one pool, and write the Liberty files (one per corner, every
+    sequential cell), the Verilog model (delays from the typical Liberty), the
+    comparison report with the kit's latch + level shifter, the current margins, the
+    critical charge and the DICE's reports."""
     from plexbit import tech
     from plexbit.signoff import pex
     from plexbit.sim import margins, qcrit, report
     from plexbit.views import liberty, verilog
 
-    gds = out / "cells" / "gds" / "plx_lblc.gds"
-    print("[build] plx_lblc: extraction (kpex 2.5D)", flush=True)
-    netlist = pex.extract(gds, declare.cell("plx_lblc").schematic, "plx_lblc", out / "pex" / "plx_lblc")
-    cv = canvases["plx_lblc"]
-    print(f"[build] plx_lblc: Liberty at {', '.join(tech.CORNERS)} (one pool)", flush=True)
-    jobs = [liberty.prepare(netlist, "plx_lblc", corner) for corner in tech.CORNERS]
+    netlists = {}
+    for cell in liberty.sequential_cells():      # library order: plx_cfg_dice_hv, plx_lblc
+        print(f"[build] {cell}: extraction (kpex 2.5D)", flush=True)
+        netlists[cell] = pex.extract(out / "cells" / "gds" / f"{cell}.gds", declare.cell(cell).schematic,
+                                     cell, out / "pex" / cell)
+    print(f"[build] {', '.join(netlists)}: Liberty at {', '.join(tech.CORNERS)} (one pool)", flush=True)
+    jobs = [liberty.prepare(netlists[cell], cell, corner) for corner in tech.CORNERS for cell in netlists]
     res = liberty.characterise_all(jobs)
+    area = {cell: round(canvases[cell].width * canvases[cell].height, 4) for cell in netlists}
     written = []
-    for job in jobs:
-        text = liberty.liberty_text(job, res[job.corner], round(cv.width * cv.height, 4))
-        written.append(write_atomic(out / "libs.ref" / LIB / "lib" / f"{liberty.lib_name(job.corner)}.lib", text))
+    for corner in tech.CORNERS:
+        cells = [(j, res[(j.cell, j.corner)], area[j.cell]) for j in jobs if j.corner == corner]
+        written.append(write_atomic(out / "libs.ref" / LIB / "lib" / f"{liberty.lib_name(corner)}.lib",
+                                    liberty.library_text(corner, cells)))
+    netlist = netlists["plx_lblc"]
     typ = out / "libs.ref" / LIB / "lib" / f"{liberty.lib_name('typ')}.lib"
-    vtext = verilog.model_text(liberty.read_liberty(typ), "plx_lblc", typ.name)
+    vtext = verilog.library_text(liberty.read_liberty(typ), typ.name)
     written.append(write_atomic(out / "libs.ref" / LIB / "verilog" / f"{LIB}.v", vtext))
     print("[build] plx_lblc: comparison report (kit latch + LevelUp, every corner)", flush=True)
     written.append(write_atomic(out / "reports" / "lblc_compare.md", report.markdown(report.collect(netlist))))
@@ -107,19 +112,18 @@ def timing_views(out: Path, canvases: dict[str, Canvas]) -> list[Path]:
     written.append(write_atomic(out / "reports" / "lc_margins.md", margins.study(netlist)[0]))
     print("[build] plx_lblc: critical charge beside sg13g2_dfrbp_1", flush=True)
     written.append(write_atomic(out / "reports" / "qcrit.md", qcrit.study(netlist)[0]))
-    return written + dice_reports(out, netlist)
+    return written + dice_reports(out, netlist, netlists["plx_cfg_dice_hv"])
 
 
-def dice_reports(out: Path, lblc_netlist: Path) -> list[Path]:
-    """Extract plx_cfg_dice_hv and write its reports: the write margin with plx_lblc as the
-    driver, and area, node-pair separation (cell and abutment array) and critical charge."""
-    from plexbit.signoff import abut, pex
+def dice_reports(out: Path, lblc_netlist: Path, netlist: Path) -> list[Path]:
+    """The reports of the extracted plx_cfg_dice_hv (netlist): the write margin with
+    plx_lblc as the driver, and area, node-pair separation (cell and abutment array) and
+    critical charge."""
+    from plexbit.signoff import abut
     from plexbit.sim import dice_report, write_margin
 
     cell = dice_report.CELL
     gds = out / "cells" / "gds" / f"{cell}.gds"
-    print(f"[build] {cell}: extraction (kpex 2.5D)", flush=True)
-    netlist = pex.extract(gds, declare.cell(cell).schematic, cell, out / "pex" / cell)
     print(f"[build] {cell}: write margin, driven by plx_lblc, 15 PVT points + typ, slow", flush=True)
     wtext, _ = write_margin.study(lblc_netlist, netlist)
     written = [write_atomic(out / "reports" / "dice_write.md", wtext)]

@@ -3,9 +3,10 @@
     python scripts/liberty_damage.py           # (re)write tests/cases/liberty/<case>/<file>
     python scripts/liberty_damage.py --check   # exit 1 if the committed cases differ
 
-Each case is one text edit of libs.ref/plx/lib/plx_typ_1p20V_3p30V_25C.lib; the copy
-keeps the file name, because libtruth reads the corner from it.  Regenerate the cases
-whenever the typical file is regenerated.
+Each case is one text edit of one cell's group in libs.ref/plx/lib/plx_typ_1p20V_3p30V_25C.lib
+(the file holds every sequential cell: each damage touches only its own cell); the copy
+keeps the file name, because libtruth reads the corner from it.  Pin names come from the
+cells' declarations.  Regenerate the cases whenever the typical file is regenerated.
 """
 from __future__ import annotations
 
@@ -16,11 +17,14 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from plexbit.cells import declare  # noqa: E402
 from plexbit.files import write_atomic  # noqa: E402
 
 SOURCE = ROOT / "libs.ref" / "plx" / "lib" / "plx_typ_1p20V_3p30V_25C.lib"
 CASES = ROOT / "tests" / "cases" / "liberty"
 NUMBER = re.compile(r"-?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?")
+FLOP = declare.cell("plx_lblc")
+DICE = declare.cell("plx_cfg_dice_hv")
 
 
 class DamageError(RuntimeError):
@@ -51,6 +55,29 @@ def edit_in(text: str, span: tuple[int, int], edit) -> str:
     return text[:a] + edit(text[a:b]) + text[b:]
 
 
+def in_cell(cell: declare.Cell, damage):
+    """The damage applied to the cell's own group only."""
+    return lambda text: edit_in(text, group_span(text, rf"\bcell\s*\(\s*{cell.name}\s*\)\s*\{{"), damage)
+
+
+def in_pin(pin: str, edit):
+    return lambda text: edit_in(text, pin_span(text, pin), edit)
+
+
+def in_arc(pin: str, related: str, edit):
+    """The edit applied to the pin's timing group whose related_pin is `related`."""
+    def damage(text: str) -> str:
+        def in_p(p: str) -> str:
+            start = 0
+            while True:
+                span = group_span(p, r"\btiming\s*\(\s*\)\s*\{", start)
+                if re.search(rf'related_pin\s*:\s*"?{related}"?\s*;', p[span[0]:span[1]]):
+                    return edit_in(p, span, edit)
+                start = span[1]
+        return edit_in(text, pin_span(text, pin), in_p)
+    return damage
+
+
 def scale_values(group_text: str, factor: float) -> str:
     """Multiply every number inside the group's values ( ... ) by factor."""
     m = re.search(r"values\s*\((.*?)\);", group_text, re.S)
@@ -64,53 +91,51 @@ def table_span(text: str, name: str) -> tuple[int, int]:
     return group_span(text, rf"\b{name}\s*\(\s*\w*\s*\)\s*\{{")
 
 
-def on_q_table(name: str, factor: float):
-    def damage(text: str) -> str:
-        def in_pin(pin_text: str) -> str:
-            return edit_in(pin_text, table_span(pin_text, name), lambda t: scale_values(t, factor))
-        return edit_in(text, pin_span(text, "Q"), in_pin)
-    return damage
+def scale_table(name: str, factor: float):
+    return lambda text: edit_in(text, table_span(text, name), lambda t: scale_values(t, factor))
 
 
-def rise_fall_swapped(text: str) -> str:
-    """Q's cell_rise and cell_fall values exchanged (the group names stay)."""
-    def in_pin(p: str) -> str:
-        r, f = table_span(p, "cell_rise"), table_span(p, "cell_fall")
+def tables_swapped(first: str, second: str):
+    """The values of two tables of one group exchanged (the table names stay)."""
+    def edit(p: str) -> str:
+        r, f = table_span(p, first), table_span(p, second)
         vals = [re.search(r"values\s*\(.*?\);", p[a:b], re.S) for a, b in (r, f)]
         (ra, rb), (fa, fb) = [(s[0] + v.start(), s[0] + v.end()) for s, v in zip((r, f), vals)]
-        first, second = sorted([(ra, rb, p[fa:fb]), (fa, fb, p[ra:rb])])
-        return p[:first[0]] + first[2] + p[first[1]:second[0]] + second[2] + p[second[1]:]
-    return edit_in(text, pin_span(text, "Q"), in_pin)
+        one, two = sorted([(ra, rb, p[fa:fb]), (fa, fb, p[ra:rb])])
+        return p[:one[0]] + one[2] + p[one[1]:two[0]] + two[2] + p[two[1]:]
+    return edit
 
 
-def q_qb_swapped(text: str) -> str:
-    """The whole bodies of pins Q and QB exchanged (function, timing, internal power)."""
-    q, qb = pin_span(text, "Q"), pin_span(text, "QB")
-    body = lambda s: text[text.index("{", s[0]) + 1: s[1] - 1]  # noqa: E731
-    (a, b), (c, d) = sorted([q, qb])
-    first_head = text[a:text.index("{", a) + 1]
-    second_head = text[c:text.index("{", c) + 1]
-    first_body, second_body = body((a, b)), body((c, d))
-    return text[:a] + first_head + second_body + "}" + text[b:c] + second_head + first_body + "}" + text[d:]
-
-
-def setup_hold_swapped(text: str) -> str:
-    """D's setup_rising and hold_rising tables exchanged (their timing_type lines swap)."""
-    def in_pin(p: str) -> str:
-        return re.sub(r"timing_type\s*:\s*(setup|hold)_rising",
-                      lambda m: f"timing_type : {'hold' if m.group(1) == 'setup' else 'setup'}_rising", p)
-    return edit_in(text, pin_span(text, "D"), in_pin)
-
-
-def q_attribute(name: str, old: str, new: str):
+def pins_swapped(one: str, two: str):
+    """The whole bodies of two pins exchanged (function, timing, internal power)."""
     def damage(text: str) -> str:
-        def in_pin(p: str) -> str:
-            out, n = re.subn(rf"({name}\s*:\s*){old}\b", rf"\g<1>{new}", p)
-            if not n:
-                raise DamageError(f"no {name} : {old} on Q")
-            return out
-        return edit_in(text, pin_span(text, "Q"), in_pin)
+        (a, b), (c, d) = sorted([pin_span(text, one), pin_span(text, two)])
+        body = lambda s, e: text[text.index("{", s) + 1: e - 1]  # noqa: E731
+        first_head, second_head = text[a:text.index("{", a) + 1], text[c:text.index("{", c) + 1]
+        return (text[:a] + first_head + body(c, d) + "}" + text[b:c] + second_head + body(a, b) + "}"
+                + text[d:])
     return damage
+
+
+def replace_once(pattern: str, new: str, where: str):
+    """A regex edit that must match exactly once (else the damage would be silent)."""
+    def edit(text: str) -> str:
+        out, n = re.subn(pattern, new, text)
+        if n != 1:
+            raise DamageError(f"{where}: {pattern!r} matched {n} times, expected once")
+        return out
+    return edit
+
+
+def attribute(name: str, old: str, new: str, where: str):
+    return replace_once(rf"(\b{name}\s*:\s*)\"?{old}\"?(\s*;)", rf"\g<1>{new}\g<2>", where)
+
+
+def setup_hold_swapped(edge: str):
+    def edit(p: str) -> str:
+        return re.sub(rf"timing_type\s*:\s*(setup|hold)_{edge}",
+                      lambda m: f"timing_type : {'hold' if m.group(1) == 'setup' else 'setup'}_{edge}", p)
+    return edit
 
 
 def leakage_min(text: str) -> str:
@@ -130,43 +155,105 @@ def leakage_min(text: str) -> str:
     return "".join(out) + text[last:]
 
 
-def d_cap_doubled(text: str) -> str:
-    def in_pin(p: str) -> str:
-        out, n = re.subn(r"\b((?:rise_|fall_)?capacitance\s*:\s*)(\S+?)(\s*;)",
-                         lambda m: f"{m.group(1)}{float(m.group(2)) * 2:.6g}{m.group(3)}", p)
-        if n != 3:
-            raise DamageError(f"D has {n} capacitance attributes, expected 3")
-        return out
-    return edit_in(text, pin_span(text, "D"), in_pin)
+def leakage_scaled(factor: float):
+    """Every leakage_power value (not cell_leakage_power) times factor."""
+    def edit(text: str) -> str:
+        return re.sub(r"(leakage_power\s*\(\s*\)\s*\{[^{}]*?\bvalue\s*:\s*)(\S+?)(\s*;)",
+                      lambda m: f"{m.group(1)}{float(m.group(2)) * factor:.6g}{m.group(3)}", text)
+    return edit
 
 
-def d_power_vddh(text: str) -> str:
-    def in_pin(p: str) -> str:
-        out, n = re.subn(r"(related_power_pin\s*:\s*)VDD\b", r"\g<1>VDDH", p)
-        if n != 1:
-            raise DamageError("D has no related_power_pin : VDD")
-        return out
-    return edit_in(text, pin_span(text, "D"), in_pin)
+def cap_doubled(text: str) -> str:
+    out, n = re.subn(r"\b((?:rise_|fall_)?capacitance\s*:\s*)(\S+?)(\s*;)",
+                     lambda m: f"{m.group(1)}{float(m.group(2)) * 2:.6g}{m.group(3)}", text)
+    if n != 3:
+        raise DamageError(f"{n} capacitance attributes, expected 3")
+    return out
 
 
+def min_pulse_scaled(factor: float):
+    return replace_once(r"(\bmin_pulse_width_high\s*:\s*)(\S+?)(\s*;)",
+                        lambda m: f"{m.group(1)}{float(m.group(2)) * factor:.6g}{m.group(3)}", "min_pulse_width_high")
+
+
+def functions_swapped(text: str) -> str:
+    """The Q and QB function lines exchanged (nothing else)."""
+    q, qb = DICE.q, DICE.qb
+    fq = re.search(r'function\s*:\s*"?(\w+)"?\s*;', text[slice(*pin_span(text, q))]).group(1)
+    fqb = re.search(r'function\s*:\s*"?(\w+)"?\s*;', text[slice(*pin_span(text, qb))]).group(1)
+    text = in_pin(q, attribute("function", fq, f'"{fqb}"', q))(text)
+    return in_pin(qb, attribute("function", fqb, f'"{fq}"', qb))(text)
+
+
+def blb_like_bl(text: str) -> str:
+    """data_bar's timing groups replaced by data's (the pair exchange forgotten)."""
+    def timings(p: str) -> list[tuple[int, int]]:
+        spans, start = [], 0
+        while re.search(r"\btiming\s*\(\s*\)\s*\{", p[start:]):
+            spans.append(group_span(p, r"\btiming\s*\(\s*\)\s*\{", start))
+            start = spans[-1][1]
+        return spans
+    d = text[slice(*pin_span(text, DICE.data))]
+    copied = "\n".join(d[a:b] for a, b in timings(d))
+
+    def edit(p: str) -> str:
+        spans = timings(p)
+        return p[:spans[0][0]] + copied + p[spans[-1][1]:]
+    return in_pin(DICE.data_bar, edit)(text)
+
+
+def latch_pins_exchanged(text: str) -> str:
+    """The latch group's enable and data_in exchanged."""
+    def edit(g: str) -> str:
+        g = attribute("enable", DICE.enable, "@EN@", "latch")(g)
+        g = attribute("data_in", DICE.data, f'"{DICE.enable}"', "latch")(g)
+        return g.replace("@EN@", f'"{DICE.data}"')
+    return edit_in(text, group_span(text, r"\blatch\s*\([^)]*\)\s*\{"), edit)
+
+
+F, D = FLOP, DICE
 DAMAGES = {
-    "typ_delay_halved": on_q_table("cell_rise", 0.5),             # (a)
-    "typ_transition_doubled": on_q_table("rise_transition", 2.0),  # (b)
-    "typ_rise_fall_swapped": rise_fall_swapped,                    # (c)
-    "typ_q_qb_swapped": q_qb_swapped,                              # (d)
-    "typ_setup_hold_swapped": setup_hold_swapped,                  # (e)
-    "typ_falling_edge": q_attribute("timing_type", "rising_edge", "falling_edge"),  # (f)
-    "typ_positive_unate": q_attribute("timing_sense", "non_unate", "positive_unate"),  # (g)
-    "typ_leakage_min": leakage_min,                                # (h)
-    "typ_d_cap_doubled": d_cap_doubled,                            # (i)
-    "typ_d_power_vddh": d_power_vddh,                              # (j)
+    # plx_lblc
+    "typ_delay_halved": in_cell(F, in_pin(F.q, scale_table("cell_rise", 0.5))),             # (a)
+    "typ_transition_doubled": in_cell(F, in_pin(F.q, scale_table("rise_transition", 2.0))),  # (b)
+    "typ_rise_fall_swapped": in_cell(F, in_pin(F.q, tables_swapped("cell_rise", "cell_fall"))),  # (c)
+    "typ_q_qb_swapped": in_cell(F, pins_swapped(F.q, F.qb)),                                # (d)
+    "typ_setup_hold_swapped": in_cell(F, in_pin(F.data, setup_hold_swapped("rising"))),     # (e)
+    "typ_falling_edge": in_cell(F, in_pin(F.q, attribute("timing_type", "rising_edge", "falling_edge", F.q))),
+    "typ_positive_unate": in_cell(F, in_pin(F.q, attribute("timing_sense", "non_unate", "positive_unate", F.q))),
+    "typ_leakage_min": in_cell(F, leakage_min),                                             # (h)
+    "typ_d_cap_doubled": in_cell(F, in_pin(F.data, cap_doubled)),                           # (i)
+    "typ_d_power_vddh": in_cell(F, in_pin(F.data, attribute("related_power_pin", F.supplies[F.data],
+                                                            F.supplies[F.q], F.data))),     # (j)
+    # plx_cfg_dice_hv
+    "typ_dice_wl_delay_halved": in_cell(D, in_arc(D.q, D.enable, scale_table("cell_rise", 0.5))),
+    "typ_dice_bl_rise_fall_swapped": in_cell(D, in_arc(D.q, D.data, tables_swapped("cell_rise", "cell_fall"))),
+    "typ_dice_setup_hold_swapped": in_cell(D, in_pin(D.data, setup_hold_swapped("falling"))),
+    "typ_dice_blb_like_bl": in_cell(D, blb_like_bl),
+    "typ_dice_functions_swapped": in_cell(D, functions_swapped),
+    "typ_dice_bl_sense_flipped": in_cell(D, in_arc(D.q, D.data, attribute(
+        "timing_sense", "positive_unate", "negative_unate", D.q))),
+    "typ_dice_falling_edge": in_cell(D, in_arc(D.q, D.enable, attribute(
+        "timing_type", "rising_edge", "falling_edge", D.q))),
+    "typ_dice_leakage_halved": in_cell(D, leakage_scaled(0.5)),
+    "typ_dice_bl_cap_doubled": in_cell(D, in_pin(D.data, cap_doubled)),
+    "typ_dice_pulse_halved": in_cell(D, in_pin(D.enable, min_pulse_scaled(0.5))),
+    "typ_dice_bl_power_vdd": in_cell(D, in_pin(D.data, attribute(
+        "related_power_pin", D.supplies[D.data], next(p for p in D.powers if p != D.supplies[D.data]), D.data))),
+    "typ_dice_latch_pins_exchanged": in_cell(D, latch_pins_exchanged),
 }
 
 
 def damaged() -> dict[Path, str]:
     """Case file -> its text."""
     text = SOURCE.read_text()
-    return {CASES / name / SOURCE.name: damage(text) for name, damage in DAMAGES.items()}
+    out = {}
+    for name, damage in DAMAGES.items():
+        new = damage(text)
+        if new == text:
+            raise DamageError(f"{name}: the damage changed nothing")
+        out[CASES / name / SOURCE.name] = new
+    return out
 
 
 def main(argv: list[str]) -> int:

@@ -1,20 +1,24 @@
-"""Level 4: Liberty and Verilog views of plx_lblc, from the extracted netlist.
+"""Level 4: Liberty and Verilog views of the sequential cells (plx_cfg_dice_hv, plx_lblc),
+from the extracted netlists.
 
-The committed Liberty files (libs.ref/plx/lib/) are regenerated from a fresh
-extraction at every corner and must agree within 1 % or 0.5 ps (the gate is tried just
-inside and just past each limit); a halved delay is caught; the files read in OpenSTA
-(pulse-width checks included), Yosys and Icarus; the Verilog model's delays come from the
-typical Liberty.  The second, independent path is test_32 (plexbit.signoff.libtruth).
+The committed Liberty files (libs.ref/plx/lib/, one per corner holding both cells) are
+regenerated from a fresh extraction at every corner, both cells in one pool, and must
+agree within 1 % or 0.5 ps (the gate is tried just inside and just past each limit, and
+on the DICE's groups: its latch, WL's min_pulse_width_high, Q's two internal_power groups
+told apart by related_pin); a halved delay is caught; the files read in OpenSTA
+(pulse-width checks of CLK and of WL included), Yosys and Icarus; the Verilog model's
+delays come from the typical Liberty; bad command lines are one-line errors.  The
+second, independent path is test_32 (plexbit.signoff.libtruth).
 """
-import re
 import subprocess
+import sys
 
 import pytest
 
 from plexbit import tech
 from plexbit.views import libcheck, liberty, verilog
 
-from conftest import BUILD, ROOT
+from conftest import BUILD, DICE, ROOT
 
 LIBDIR = ROOT / "libs.ref" / "plx" / "lib"
 
@@ -24,15 +28,18 @@ def committed(corner: str):
 
 
 @pytest.fixture(scope="module")
-def regenerated(extracted, library):
-    """Every corner characterised afresh from the extraction, in one pool."""
-    jobs = [liberty.prepare(extracted, "plx_lblc", c) for c in tech.CORNERS]
+def regenerated(extracted, extracted_dice, library):
+    """Every corner of both cells characterised afresh from the extractions, in one pool."""
+    netlists = {"plx_lblc": extracted, DICE: extracted_dice}
+    assert sorted(netlists) == sorted(liberty.sequential_cells())
+    jobs = [liberty.prepare(netlists[cell], cell, c) for c in tech.CORNERS for cell in liberty.sequential_cells()]
     res = liberty.characterise_all(jobs)
-    cv = library["canvases"]["plx_lblc"]
+    area = {cell: round(cv.width * cv.height, 4) for cell, cv in library["canvases"].items()}
     out = {}
-    for job in jobs:
-        text = liberty.liberty_text(job, res[job.corner], round(cv.width * cv.height, 4))
-        out[job.corner] = liberty.write_atomic(BUILD / "libcheck" / f"{liberty.lib_name(job.corner)}.lib", text)
+    for corner in tech.CORNERS:
+        cells = [(j, res[(j.cell, j.corner)], area[j.cell]) for j in jobs if j.corner == corner]
+        out[corner] = liberty.write_atomic(BUILD / "libcheck" / f"{liberty.lib_name(corner)}.lib",
+                                           liberty.library_text(corner, cells))
     return out
 
 
@@ -71,21 +78,81 @@ def test_regeneration_gate_text_and_groups():
     assert libcheck.compare(text, other), "a changed text attribute passed"
 
 
+def test_library_holds_every_sequential_cell_in_order(regenerated):
+    for corner, path in regenerated.items():
+        got = [c.name for c in liberty.read_liberty(path).find("cell")]
+        assert got == [DICE, "plx_lblc"], (corner, got)
+
+
+def _dice_lib(wl_power: str = "0.17", bl_power: str = "0.15", mpw: str = "1.01",
+              order: tuple = ("WL", "BL"), data_in: str = "BL") -> liberty.Group:
+    """The DICE's new groups in miniature: a latch, WL's min_pulse_width_high, Q's two
+    internal_power groups (related_pin WL and BL) in the given order."""
+    power = {"WL": f'internal_power () {{ related_pin : "WL"; rise_power (p) {{ values ("{wl_power}"); }} }}',
+             "BL": f'internal_power () {{ related_pin : "BL"; rise_power (p) {{ values ("{bl_power}"); }} }}'}
+    return liberty.parse_liberty(f"""library (x) {{ cell ({DICE}) {{
+      latch (IQ, IQN) {{ enable : "WL"; data_in : "{data_in}"; }}
+      pin (WL) {{ clock : true; min_pulse_width_high : {mpw}; }}
+      pin (Q) {{ {power[order[0]]} {power[order[1]]} }} }} }}""")
+
+
+# The same gate on the DICE's groups: each internal_power group of Q is compared with the
+# committed group of the same related_pin (not by position), min_pulse_width_high by 1 %.
+@pytest.mark.parametrize("new,ok,where", [
+    (dict(bl_power="0.151485"), True, None), (dict(bl_power="0.151515"), False, "related_pin=BL"),
+    (dict(bl_power="0.148515"), True, None), (dict(bl_power="0.148485"), False, "related_pin=BL"),
+    (dict(wl_power="0.171717"), False, "related_pin=WL"),
+    (dict(order=("BL", "WL")), True, None),
+    (dict(mpw="1.0201"), True, None), (dict(mpw="1.0202"), False, "min_pulse_width_high"),
+    (dict(mpw="0.9999"), True, None), (dict(mpw="0.9998"), False, "min_pulse_width_high"),
+    (dict(data_in="BLB"), False, "latch(IQ,IQN).data_in"),
+])
+def test_regeneration_gate_on_the_dice_groups(new, ok, where):
+    misses = libcheck.compare(_dice_lib(**new), _dice_lib())
+    assert (not misses) == ok, misses
+    if where:
+        assert all(where in m for m in misses), misses
+
+
+def test_dice_storage_nodes_and_models_from_the_netlist(extracted_dice):
+    """The DICE's benches hold the bit on the nodes WL joins to BL (X1, X3) and its
+    complement on those joined to BLB (X2, X4), read from the schematic and from the
+    extraction alike; a netlist without that path is a one-line error.  Only the hv
+    models are loaded (the cell has no lv device)."""
+    from plexbit.cells import declare
+    from plexbit.sim import spice
+    from plexbit.views import liberty_latch
+    cfg = declare.cell(DICE)
+    for path in (cfg.schematic, extracted_dice):
+        text = spice.cdl_to_spice(path.read_text())
+        assert liberty_latch.storage_nodes(text, cfg) == (("X1", "X3"), ("X2", "X4")), path
+        assert liberty_latch.model_lines(spice.corner("typ"), text) == ".lib cornerMOShv.lib mos_tt\n"
+    cut = "\n".join(ln for ln in spice.cdl_to_spice(cfg.schematic.read_text()).splitlines()
+                    if not ln.startswith("XMA_X"))         # the access devices gone
+    with pytest.raises(liberty.CharError, match="cannot tell"):
+        liberty_latch.storage_nodes(cut, cfg)
+
+
 def test_verilog_model_from_typical_liberty():
     typ = committed("typ")
-    text = verilog.model_text(liberty.read_liberty(typ), "plx_lblc", typ.name)
+    text = verilog.library_text(liberty.read_liberty(typ), typ.name)
     assert text == (ROOT / "libs.ref" / "plx" / "verilog" / "plx.v").read_text(), "regenerate with `make update`"
 
 
 @pytest.mark.parametrize("corner", list(tech.CORNERS))
 def test_liberty_reads_in_opensta_and_yosys(corner, tmp_path):
     lib = committed(corner)
-    sta = subprocess.run(["sta", "-no_init", "-exit"], input=f"read_liberty {lib}\nreport_lib_cell plx_lblc\nexit\n",
-                         capture_output=True, text=True, cwd=tmp_path)
+    cells = liberty.sequential_cells()
+    tcl = f"read_liberty {lib}\n" + "".join(f"report_lib_cell {c}\n" for c in cells) + "exit\n"
+    sta = subprocess.run(["sta", "-no_init", "-exit"], input=tcl, capture_output=True, text=True, cwd=tmp_path)
     out = sta.stdout + sta.stderr
-    assert "Error" not in out and "plx_lblc" in out, out[-1500:]
-    ys = subprocess.run(["yosys", "-q", "-p", f"read_liberty -lib {lib}"], capture_output=True, text=True)
+    assert "Error" not in out and "Warning" not in out, out[-1500:]
+    for c in cells:
+        assert f"Cell {c}\n" in out, out[-1500:]
+    assert "Latch En to Q" in out and "Latch D to Q" in out, out[-1500:]
+    ys = subprocess.run(["yosys", "-p", f"read_liberty -lib {lib}"], capture_output=True, text=True)
     assert ys.returncode == 0, ys.stderr[-1500:]
+    assert f"Imported {len(cells)} cell types from liberty file" in ys.stdout, ys.stdout[-1500:]
 
 
 def _pulse_report(lib, tmp_path, high: float, period: float) -> str:
@@ -112,6 +179,52 @@ def test_pulse_limits_read_by_opensta(corner, tmp_path):
     assert "VIOLATED" not in _pulse_report(lib, tmp_path, high + d, high + low + 2 * d)
     assert "(low)" in _pulse_report(lib, tmp_path, high + d, high + low)           # low 10 ps short
     assert "(high)" in _pulse_report(lib, tmp_path, high - d, high + low + 2 * d)  # high 10 ps short
+
+
+def _wl_report(lib, tmp_path, high: float, period: float = 30.0) -> str:
+    """OpenSTA's pulse-width check on one plx_cfg_dice_hv with WL on a clock (ns)."""
+    (tmp_path / "dice.v").write_text("module top (input wl, bl, blb, output q, qb);\n"
+                                     f"  {DICE} u0 (.BL(bl), .BLB(blb), .WL(wl), .Q(q), .QB(qb));\nendmodule\n")
+    tcl = (f"read_liberty {lib}\nread_verilog dice.v\nlink_design top\n"
+           f"create_clock -name wl -period {period:.4f} -waveform {{0 {high:.4f}}} [get_ports wl]\n"
+           "report_check_types -min_pulse_width -violators\nreport_check_types -min_pulse_width -verbose\nexit\n")
+    r = subprocess.run(["sta", "-no_init", "-exit"], input=tcl, capture_output=True, text=True, cwd=tmp_path)
+    assert "Error" not in r.stdout + r.stderr, r.stdout[-1500:] + r.stderr[-1500:]
+    return r.stdout
+
+
+@pytest.mark.parametrize("corner", list(tech.CORNERS))
+def test_wl_pulse_limit_read_by_opensta(corner, tmp_path):
+    """The DICE's min_pulse_width_high on WL: 10 ps inside passes in OpenSTA, 10 ps short
+    is a violation."""
+    lib = committed(corner)
+    wl = liberty.read_liberty(lib).find("cell", DICE)[0].find("pin", "WL")[0]
+    high = float(wl.attr("min_pulse_width_high"))
+    ok = _wl_report(lib, tmp_path, high + 0.01)
+    assert "VIOLATED" not in ok and "required pulse width (high)" in ok, ok[-1500:]
+    short = _wl_report(lib, tmp_path, high - 0.01)
+    assert "VIOLATED" in short and "(high)" in short, short[-1500:]
+
+
+def _cli(*args) -> subprocess.CompletedProcess:
+    return subprocess.run([sys.executable, "-m", "plexbit.views.liberty", *args], capture_output=True,
+                          text=True, cwd=ROOT)
+
+
+@pytest.mark.parametrize("args,says", [
+    (["--netlist", "plx_nosuch=cells/plx_lblc/plx_lblc.cdl"], "unknown cell 'plx_nosuch'"),
+    (["--netlist", f"{DICE}=build/nosuch/{DICE}.spice"], "netlist not found"),
+    (["--netlist", f"{DICE}=cells/plx_lblc/plx_lblc.cdl"], f"no .SUBCKT {DICE}"),
+    (["--netlist", f"{DICE}={{tmp}}/no_qb.cdl"], "ports ['BL', 'BLB', 'WL', 'Q', 'VDD', 'VDDH', 'VSS'] are not"),
+    (["--netlist", "plx_fill_1=cells/plx_lblc/plx_lblc.cdl"], "only flop and latch cells"),
+    (["--netlist", f"{DICE}=a", "--netlist", f"{DICE}=b"], f"{DICE} given twice"),
+    (["--netlist", "plx_lblc=cells/plx_lblc/plx_lblc.cdl", "--corner", "nosuch"], "unknown corner 'nosuch'"),
+])
+def test_cli_bad_input_is_one_line(args, says, tmp_path):
+    (tmp_path / "no_qb.cdl").write_text(f".SUBCKT {DICE} BL BLB WL Q VDD VDDH VSS\n.ENDS\n")   # QB missing
+    r = _cli(*[a.replace("{tmp}", str(tmp_path)) for a in args], "--out", f"{tmp_path}/")
+    assert r.returncode != 0 and r.stderr.startswith("error: ") and r.stderr.count("\n") == 1, r.stderr
+    assert says in r.stderr, r.stderr
 
 
 def test_readme_quotes_the_pulse_limits():

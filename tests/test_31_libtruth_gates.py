@@ -6,6 +6,7 @@ SWAPPED; the structure checks catch a wrong supply, edge, sense, voltage map, op
 point or corner name; bad input is a one-line error and exit code 2.
 """
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -13,16 +14,23 @@ from pathlib import Path
 import pytest
 
 from plexbit.cells.declare import cell
-from plexbit.signoff.libtruth import gates, libreader, library, structure
+from plexbit.signoff.libtruth import gates, latch_structure, libreader, library, structure
 from plexbit.signoff.libtruth.filecheck import corner_points
+from plexbit.signoff.libtruth.latch_power import parked_states
+from plexbit.signoff.libtruth.latch_power import when_state as latch_when_state
+from plexbit.signoff.libtruth.latch_structure import LatchBehaviour
 from plexbit.signoff.libtruth.power import when_state
+from plexbit.signoff.libtruth.runner import needed_models
 from plexbit.signoff.libtruth.structure import Behaviour
 
-from conftest import ROOT
+from conftest import DICE, ROOT
 
 TYP = ROOT / "libs.ref" / "plx" / "lib" / "plx_typ_1p20V_3p30V_25C.lib"
 FLOP = cell("plx_lblc")
 RISING = Behaviour("rising", q_is_d=True, both_ways=True)
+LATCH = cell(DICE)
+OPEN_HIGH = LatchBehaviour("high", q_is_d=True, both_ways=True,
+                           senses={LATCH.q: "positive_unate", LATCH.qb: "negative_unate"})
 
 # (kind, measured, branch): the absolute branch where the kind has a floor
 CASES = [("delay", 1e-9, "relative"), ("delay", 20e-12, "absolute"),
@@ -168,7 +176,7 @@ def _structure(tmp_path, name=TYP.name, edit=lambda t: t, behaviour=RISING):
 def _in_pin(pin, old, new):
     def edit(text):
         head = f"pin ({pin}) {{"
-        a = text.index(head)
+        a = text.index(head, text.index(f"cell ({FLOP.name})"))     # the file holds every cell
         b = text.find("pin (", a + len(head))
         b = len(text) if b < 0 else b
         assert old in text[a:b], f"{old!r} not in pin {pin}"
@@ -287,3 +295,153 @@ def test_cli_missing_kit(tmp_path, fake_netlist):
     env = dict(os.environ, PDK_ROOT=str(tmp_path / "nokit"))
     r = _cli("--netlist", str(fake_netlist), "--lib", str(TYP), "--out", str(tmp_path / "out"), env=env)
     assert r.returncode == 2 and len(r.stderr.strip().splitlines()) == 1 and "nokit" in r.stderr
+
+
+# --- the latch (plx_cfg_dice_hv): reader, states, structure -----------------------------------
+LATCH_LIB = r"""library (tiny) {
+  capacitive_load_unit (1, pf);
+  leakage_power_unit : "1pW";
+  cell (l) {
+    latch (IQ, IQN) {
+      enable : "WL";
+      data_in : "BL";
+    }
+    pin (Q) { function : "IQ"; }
+  }
+}
+"""
+
+
+def test_reader_latch_group():
+    lib = library.load(libreader.parse_text(LATCH_LIB, "tiny.lib"), Path("tiny.lib"))
+    g = lib.cells()["l"].sub("latch")
+    assert len(g) == 1 and g[0].args == ("IQ", "IQN")
+    assert structure.clean(g[0].attr("enable")) == "WL" and structure.clean(g[0].attr("data_in")) == "BL"
+
+
+def test_latch_when_states():
+    c = LATCH
+    assert latch_when_state(c, f"!{c.enable}&{c.data}&!{c.data_bar}&!{c.q}&{c.qb}") == (0, 1, 0)
+    assert latch_when_state(c, f"{c.enable} * !{c.data_bar} * {c.q}") == (1, 1, 1), "data_bar stands for data"
+    assert latch_when_state(c, f"{c.enable}&{c.data}&{c.data_bar}&{c.q}") is None, "data_bar = data"
+    assert latch_when_state(c, f"{c.enable}&{c.data}&{c.q}&{c.qb}") is None, "QB = Q"
+    assert latch_when_state(c, f"{c.enable}&{c.data}") is None, "Q not named"
+    assert parked_states() == [(0, 0, 0), (0, 0, 1), (0, 1, 0), (0, 1, 1), (1, 0, 0), (1, 1, 1)]
+
+
+def _cell_span(text, name):
+    a = text.index(f"cell ({name})")
+    depth, i = 0, text.index("{", a)
+    for j in range(i, len(text)):
+        depth += {"{": 1, "}": -1}.get(text[j], 0)
+        if depth == 0:
+            return a, j + 1
+
+
+def _group(text, head, start=0):
+    """(start, end) of the first group matching the regex head from start on."""
+    m = re.compile(head).search(text, start)
+    a, depth = m.start(), 0
+    for j in range(text.index("{", m.end() - 1), len(text)):
+        depth += {"{": 1, "}": -1}.get(text[j], 0)
+        if depth == 0:
+            return a, j + 1
+
+
+def _dice_sub(pattern, new, pin=None, related=None):
+    """An edit of the DICE group: the one match of pattern, in the pin (and its timing
+    group whose related_pin is `related`) if given."""
+    def edit(text):
+        a, b = _cell_span(text, LATCH.name)
+        if pin:
+            a, b = _group(text, rf"\bpin\s*\(\s*{pin}\s*\)\s*\{{", a)
+        if related:
+            start = a
+            while True:
+                ta, tb = _group(text, r"\btiming\s*\(\s*\)\s*\{", start)
+                assert tb <= b, f"no timing related to {related} in pin {pin}"
+                if re.search(rf'related_pin\s*:\s*"?{related}"?\s*;', text[ta:tb]):
+                    a, b = ta, tb
+                    break
+                start = tb
+        part, n = re.subn(pattern, new, text[a:b], count=1)
+        assert n == 1, f"{pattern!r} not in the DICE group"
+        return text[:a] + part + text[b:]
+    return edit
+
+
+def _latch_structure(tmp_path, edit=lambda t: t, behaviour=OPEN_HIGH):
+    path = tmp_path / TYP.name
+    path.write_text(edit(TYP.read_text()))
+    lib = library.load(libreader.read(path), path)
+    corner, found = structure.corner_of_file(path)
+    volts = latch_structure.supply_volts(LATCH, corner)
+    return found + structure.library_findings(lib, corner, LATCH, volts) + \
+        latch_structure.cell_findings(lib.cells()[LATCH.name], LATCH, behaviour)
+
+
+def test_committed_typ_latch_structure_is_clean(tmp_path):
+    assert _latch_structure(tmp_path) == []
+
+
+L = LATCH
+OTHER_POWER = next(p for p in L.powers if p != L.supplies[L.data])
+
+
+@pytest.mark.parametrize("edit, what", [
+    (_dice_sub(rf"related_power_pin\s*:\s*{L.supplies[L.data]}\s*;", f"related_power_pin : {OTHER_POWER};", L.data),
+     f"pin {L.data} related_power_pin"),
+    (_dice_sub(r"direction\s*:\s*output", "direction : input", L.q), f"pin {L.q} direction"),
+    (_dice_sub(r"rising_edge", "falling_edge", L.q, L.enable), f"pin {L.q} timing_type ({L.enable})"),
+    (_dice_sub(r"non_unate", "positive_unate", L.qb, L.enable), f"pin {L.qb} timing_sense ({L.enable})"),
+    (_dice_sub(r"positive_unate", "negative_unate", L.q, L.data), f"pin {L.q} timing_sense ({L.data})"),
+    (_dice_sub(r"negative_unate", "positive_unate", L.qb, L.data), f"pin {L.qb} timing_sense ({L.data})"),
+    (_dice_sub(r"combinational", "rising_edge", L.q, L.data), f"pin {L.q} timing_type ({L.data})"),
+    (_dice_sub(rf'related_pin\s*:\s*"?{L.data}"?\s*;', 'related_pin : "VSS";', L.q, L.data),
+     f"pin {L.q} timing ({L.data})"),
+    (_dice_sub(rf'(enable\s*:\s*)"?{L.enable}"?', rf'\g<1>"!{L.enable}"'), "latch enable"),
+    (_dice_sub(rf'(data_in\s*:\s*)"?{L.data}"?', rf'\g<1>"{L.data_bar}"'), "latch data_in"),
+    (_dice_sub(r"\blatch\s*\(", "latch_x ("), "latch"),
+    (_dice_sub(r"hold_falling", "hold_rising", L.data_bar), f"pin {L.data_bar} hold_falling"),
+    (_dice_sub(r"setup_falling", "setup_rising", L.data), f"pin {L.data} setup_falling"),
+    (_dice_sub(r"clock\s*:\s*true\s*;", "", L.enable), f"pin {L.enable} clock"),
+    (_dice_sub(rf"related_pg_pin\s*:\s*{L.supplies[L.q]}\s*;", f"related_pg_pin : {OTHER_POWER};"),
+     "leakage_power["),
+    (_dice_sub(rf"pg_pin\s*\(\s*{OTHER_POWER}\s*\)", "pg_pin (VX)"), f"pg_pin {OTHER_POWER}"),
+    (lambda t: t.replace("voltage_map (VDD, 1.2)", "voltage_map (VDD, 3.3)"), "voltage_map VDD"),
+])
+def test_latch_structure_catches(tmp_path, edit, what):
+    found = _latch_structure(tmp_path, edit=edit)
+    assert any(f.what.startswith(what) for f in found), found
+    assert all(f.kind == "MISS" and f.check == "structure" for f in found)
+
+
+def test_latch_structure_swapped_functions(tmp_path):
+    edit = lambda t: _dice_sub(r'function\s*:\s*"?IQ"?\s*;', 'function : "IQN";', L.q)(  # noqa: E731
+        _dice_sub(r'function\s*:\s*"?IQN"?\s*;', 'function : "IQ";', L.qb)(t))
+    found = _latch_structure(tmp_path, edit=edit)
+    assert [f.kind for f in found] == ["SWAPPED"] and found[0].what == f"pins {L.q}/{L.qb} function"
+
+
+def test_latch_structure_follows_the_simulation(tmp_path):
+    assert "functional simulation" in _whats(_latch_structure(tmp_path, behaviour=LatchBehaviour(None)))
+    inverted = LatchBehaviour("high", q_is_d=False, senses=OPEN_HIGH.senses)
+    assert f"pins {L.q}/{L.qb} function" in _whats(_latch_structure(tmp_path, behaviour=inverted))
+    flipped = LatchBehaviour("high", senses={L.q: "negative_unate", L.qb: "positive_unate"})
+    assert {f"pin {L.q} timing_sense ({L.data})", f"pin {L.qb} timing_sense ({L.data})"} <= \
+        _whats(_latch_structure(tmp_path, behaviour=flipped))
+    one_way = LatchBehaviour("high", both_ways=False, senses=OPEN_HIGH.senses)
+    assert _latch_structure(tmp_path, behaviour=one_way) == [], "non_unate is not wrong for a one-way arc"
+
+
+def test_model_lines_follow_the_netlist():
+    models = ".lib cornerMOSlv.lib mos_tt\n.lib cornerMOShv.lib mos_tt\n"
+    hv_only = "X1 a b c d sg13_hv_nmos w=1u l=0.45u\nX2 a b c d sg13_hv_pmos w=1u l=0.45u\n"
+    assert needed_models(models, hv_only) == ".lib cornerMOShv.lib mos_tt\n"
+    assert needed_models(models, hv_only + "X3 a b c d sg13_lv_nmos w=1u l=0.13u\n") == models
+    assert needed_models(models + ".include other.lib\n", "") == ".include other.lib\n", "other lines stay"
+
+
+def test_latch_supply_volts():
+    corner, _ = structure.corner_of_file(TYP)
+    assert latch_structure.supply_volts(LATCH, corner) == {L.supplies[L.q]: corner.vddh, OTHER_POWER: corner.vdd}

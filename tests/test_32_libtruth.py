@@ -1,9 +1,9 @@
 """Level 4: the committed Liberty files agree with libtruth, an independent ngspice bench
-of the extracted plx_lblc, and libtruth catches every damaged copy.
+of the extracted cells (plx_lblc, plx_cfg_dice_hv), and libtruth catches every damaged copy.
 
-One check_files call covers the three corner files and every damaged copy of the
-typical file (tests/cases/liberty/, written by scripts/liberty_damage.py), so the typical
-runs are simulated once and shared.
+One check_files call per cell covers the three corner files and every damaged copy of the
+typical file made for that cell (tests/cases/liberty/, written by
+scripts/liberty_damage.py), so the typical runs are simulated once and shared.
 """
 import subprocess
 import sys
@@ -13,7 +13,7 @@ import pytest
 from plexbit import tech
 from plexbit.signoff.libtruth import check_files
 
-from conftest import BUILD, ROOT, ncpu
+from conftest import BUILD, DICE, ROOT, ncpu
 
 LIBDIR = ROOT / "libs.ref" / "plx" / "lib"
 CASES = ROOT / "tests" / "cases" / "liberty"
@@ -34,6 +34,25 @@ DAMAGES = {
     "typ_d_cap_doubled": (("capacitance", "MISS", "D capacitance"), {"capacitance"}),
     "typ_d_power_vddh": (("structure", "MISS", "pin D related_power_pin"), {"structure"}),
 }
+# the DICE's own damages (the latch's benches share nothing with the file's values, so
+# each damage stays inside its own check group)
+DICE_DAMAGES = {
+    "typ_dice_wl_delay_halved": (("timing", "MISS", "WL->Q cell_rise"), {"timing"}),
+    "typ_dice_bl_rise_fall_swapped": (("timing", "SWAPPED", "BL->Q cell_"), {"timing"}),
+    "typ_dice_setup_hold_swapped": (("constraints", "SWAPPED", "BL setup_falling"), {"constraints"}),
+    # BLB's tables must be BL's with rise and fall exchanged (the pair moves together)
+    "typ_dice_blb_like_bl": (("constraints", "SWAPPED", "BLB setup_falling"), {"constraints"}),
+    "typ_dice_functions_swapped": (("structure", "SWAPPED", "pins Q/QB function"), {"structure"}),
+    "typ_dice_bl_sense_flipped": (("structure", "MISS", "pin Q timing_sense (BL)"), {"structure"}),
+    "typ_dice_falling_edge": (("structure", "MISS", "pin Q timing_type (WL)"), {"structure"}),
+    # the DICE's six states lie within 1.4x of each other: writing the smallest for every
+    # state stays inside the 1.6x gate, so the damage is a factor past it
+    "typ_dice_leakage_halved": (("leakage", "MISS", "leakage_power"), {"leakage"}),
+    "typ_dice_bl_cap_doubled": (("capacitance", "MISS", "BL capacitance"), {"capacitance"}),
+    "typ_dice_pulse_halved": (("pulse_width", "MISS", "WL min_pulse_width_high"), {"pulse_width"}),
+    "typ_dice_bl_power_vdd": (("structure", "MISS", "pin BL related_power_pin"), {"structure"}),
+    "typ_dice_latch_pins_exchanged": (("structure", "MISS", "latch enable"), {"structure"}),
+}
 
 
 def corner_file(corner: str):
@@ -44,31 +63,63 @@ def case_file(case: str):
     return CASES / case / corner_file("typ").name
 
 
+def _check(netlist, cell, damages):
+    libs = [corner_file(c) for c in tech.CORNERS] + [case_file(c) for c in damages]
+    return check_files(libs, netlist, cell, BUILD / "libtruth", jobs=ncpu())
+
+
 @pytest.fixture(scope="module")
 def findings(extracted):
-    libs = [corner_file(c) for c in tech.CORNERS] + [case_file(c) for c in DAMAGES]
-    return check_files(libs, extracted, "plx_lblc", BUILD / "libtruth", jobs=ncpu())
+    return _check(extracted, "plx_lblc", DAMAGES)
+
+
+@pytest.fixture(scope="module")
+def dice_findings(extracted_dice):
+    return _check(extracted_dice, DICE, DICE_DAMAGES)
 
 
 def _show(found):
     return "\n".join(f.line() for f in found[:12])
 
 
+def _agrees(results, corner):
+    found = results[corner_file(corner)]
+    assert not found, f"{len(found)} findings:\n{_show(found)}"
+
+
+def _caught(results, damages, case):
+    (check, kind, what), allowed = damages[case]
+    found = results[case_file(case)]
+    assert any(f.check == check and f.kind == kind and f.what.startswith(what) for f in found), \
+        f"no {kind} on {what}:\n{_show(found)}"
+    clean = {(f.check, f.what) for f in results[corner_file("typ")]}
+    new = [f for f in found if (f.check, f.what) not in clean]
+    assert all(f.check in allowed for f in new), f"findings outside {allowed}:\n{_show(new)}"
+
+
 @pytest.mark.parametrize("corner", list(tech.CORNERS))
 def test_committed_file_agrees(findings, corner):
-    found = findings[corner_file(corner)]
-    assert not found, f"{len(found)} findings:\n{_show(found)}"
+    _agrees(findings, corner)
 
 
 @pytest.mark.parametrize("case", list(DAMAGES))
 def test_damage_is_caught(findings, case):
-    (check, kind, what), allowed = DAMAGES[case]
-    found = findings[case_file(case)]
-    assert any(f.check == check and f.kind == kind and f.what.startswith(what) for f in found), \
-        f"no {kind} on {what}:\n{_show(found)}"
-    clean = {(f.check, f.what) for f in findings[corner_file("typ")]}
-    new = [f for f in found if (f.check, f.what) not in clean]
-    assert all(f.check in allowed for f in new), f"findings outside {allowed}:\n{_show(new)}"
+    _caught(findings, DAMAGES, case)
+
+
+@pytest.mark.parametrize("corner", list(tech.CORNERS))
+def test_dice_committed_file_agrees(dice_findings, corner):
+    _agrees(dice_findings, corner)
+
+
+@pytest.mark.parametrize("case", list(DICE_DAMAGES))
+def test_dice_damage_is_caught(dice_findings, case):
+    _caught(dice_findings, DICE_DAMAGES, case)
+
+
+def test_every_case_is_tested():
+    on_disk = {p.name for p in CASES.iterdir() if p.is_dir()}
+    assert on_disk == set(DAMAGES) | set(DICE_DAMAGES)
 
 
 def test_damage_cases_are_current():

@@ -25,7 +25,8 @@ add_pdn_stripe -grid {grid} -layer {Metal1} -width {0.44} -pitch {7.56} -offset 
   -extend_to_core_ring -nets {VDD VSS}
 
 # VDDH on Metal5 in the middle of every other row, clear of the rail via stacks (a 3-row
-# plx cell always spans one); pdngen offsets name the stripe centre
+# plx cell always spans one, a 2-row one on the rows that fit its rails spans the lower's);
+# pdngen offsets name the stripe centre
 set row_h [ord::dbu_to_microns [[[lindex [[ord::get_db_block] getRows] 0] getSite] getHeight]]
 add_pdn_stripe -grid {grid} -layer {Metal5} -width {0.84} -pitch [expr {2 * $row_h}] \
   -offset [expr {$row_h / 2}] -nets {VDDH} -extend_to_core_ring

@@ -4,11 +4,17 @@
 
 Flow: make -f $FLOW_HOME/Makefile DESIGN_CONFIG=block/plx_demo/config.mk in build/block/plx_demo/.
 Sign-off, each step must pass or the run exits non-zero with a one-line reason:
-  placement  every plx slice on rails of its own nets, its VDDH strap on the VDDH grid, no VDD/VSS
-             grid via stack on it; plx_fill in the gaps (6_final.odb)
-  sta        OpenSTA on the kit Liberty + ours: CLK->Q/QB arcs and a D setup check on every plx
-             instance, check_setup clean, no negative slack, no pulse width / period
-             below a cell's min_pulse_width / min_period
+  spec       the flow's SDC (6_final.sdc) and the STA's corners are the block's spec.yaml
+             (plexbit.block.sdc_spec)
+  placement  every plx slice (plx_lblc, plx_cfg_dice_hv) on rails of its own nets, its VDDH
+             strap on the VDDH grid, no VDD/VSS grid via stack on it; plx_fill in the gaps
+  sta        OpenSTA on the kit Liberty + ours (the corner of spec.yaml). Every flop of the
+             plx library (pins from its declaration): clock->Q/QB arcs and a D setup check.
+             Every latch (plx_cfg_dice_hv): its arcs; a timed path from its enable (WL) through
+             Q and through QB; the setup of D and D-bar (BL, BLB) to the enable's closing
+             edge (WL falling) and their hold, each present and met; the enable's pulse width
+             check present and met. check_setup clean, no max capacitance / slew violation,
+             no negative slack, no pulse width / period below a cell's minimum
   drc        the kit's run_drc.py --no_density on 6_final.gds: zero items in the .lyrdb
   lvs        the kit's run_lvs.py --run_mode=deep against OpenROAD's write_cdl -include_fillers
              (kit stdcell CDL + plx CDL as masters): the match message in the log and every
@@ -24,24 +30,30 @@ import re
 import shutil
 import subprocess
 import sys
+import textwrap
 import time
 from pathlib import Path
 
-from plexbit import kit, tech
+from plexbit import files, kit, tech
+from plexbit.block import sdc_spec
+from plexbit.cells import declare
 from plexbit.signoff import drc, lvs
 
 REPO = Path(__file__).resolve().parents[2]
 DESIGN = REPO / "block" / "plx_demo"
 WORK = REPO / "build" / "block" / "plx_demo"
 TOP = "plx_demo"
-PLX_CELL = "plx_lblc"
+SPEC = DESIGN / "spec.yaml"
 FLOW_STEPS = ("synth", "floorplan", "place", "cts", "route", "finish")
-SIGNOFF_STEPS = ("placement", "sta", "drc", "lvs")
+SIGNOFF_STEPS = ("spec", "placement", "sta", "drc", "lvs")
+# the STA's one corner: the Liberty files of both libraries at it (spec.yaml names it)
+STA_CORNER = "typ"
+KIT_LIB = {"typ": "sg13g2_stdcell_typ_1p20V_25C.lib"}
 REAL_VIEWS = {
     "lef": REPO / "libs.ref" / "plx" / "lef" / "plx.lef",
     "gds": REPO / "build" / "cells" / "gds" / "plx.gds",
     "cdl": REPO / "libs.ref" / "plx" / "cdl" / "plx.cdl",
-    "lib": REPO / "libs.ref" / "plx" / "lib" / f"plx_{tech.corner_tag('typ')}.lib",
+    "lib": REPO / "libs.ref" / "plx" / "lib" / f"plx_{tech.corner_tag(STA_CORNER)}.lib",
 }
 
 
@@ -64,6 +76,10 @@ def views() -> dict:
     missing = [str(p.relative_to(REPO)) for p in REAL_VIEWS.values() if not p.exists()]
     if missing:
         raise SignoffError(f"missing plx views: {', '.join(missing)} (run `make install`)")
+    lib = REAL_VIEWS["lib"].read_text(errors="replace")
+    absent = [n for n in sequential_cells() if not re.search(rf"^\s*cell \({n}\)", lib, re.M)]
+    if absent:
+        raise SignoffError(f"{REAL_VIEWS['lib'].relative_to(REPO)} holds no {', '.join(absent)} (the block instantiates it)")
     return dict(REAL_VIEWS)
 
 
@@ -84,23 +100,80 @@ def run_flow_step(step: str, env: dict):
     _run(make, WORK / f"make_{step}.log", env=env)
 
 
+def check_spec(v: dict) -> str:
+    """The flow's SDC and the STA's corner against spec.yaml."""
+    spec = sdc_spec.load(SPEC)
+    rc = re.findall(r"Reading extraction model file (\S+)", (WORK / "logs" / "ihp-sg13g2" / TOP / "base" /
+                                                              "6_report.log").read_text(errors="replace"))
+    if not rc:
+        raise SignoffError("spec: 6_report.log names no extraction rules (no SPEF corner)")
+    if tech.corner_tag(STA_CORNER) not in v["lib"].name:
+        raise SignoffError(f"spec: the plx Liberty {v['lib'].name} is not the STA corner {STA_CORNER}")
+    wrong = sdc_spec.sdc_mismatches((results() / "6_final.sdc").read_text(), spec) + \
+        sdc_spec.corner_mismatches([(STA_CORNER, Path(rc[-1]).name)], spec)
+    if wrong:
+        raise SignoffError(f"spec: {len(wrong)} difference(s) from {SPEC.relative_to(REPO)}: {wrong[0]}")
+    clocks = ", ".join(f"{n} {c['period']:g} ns" for n, c in spec["clocks"].items())
+    return (f"SDC as {SPEC.relative_to(REPO)}: {clocks}, {len(spec['generated_clocks'])} generated, "
+            f"{len(spec['derates'])} derates, {len(spec['limits'])} limits; corner {STA_CORNER} / {Path(rc[-1]).name}")
+
+
 def check_placement(env: dict) -> str:
-    script = WORK / "final_checks.tcl"
-    script.write_text(f"read_db {results() / '6_final.odb'}\nsource {DESIGN / 'plx_hooks.tcl'}\n")
+    script = files.write_atomic(WORK / "final_checks.tcl",
+                                f"read_db {results() / '6_final.odb'}\nsource {DESIGN / 'plx_hooks.tcl'}\n")
     text = _run([kit.tool("openroad"), "-no_init", "-no_splash", "-exit", str(script)], WORK / "final_checks.log", env=env)
-    slices = re.search(r"^plx: ([1-9]\d*) instances.*$", text, re.M)
+    slices = re.search(r"^plx: ([1-9]\d*) instances \((.*?)\).*$", text, re.M)
     if not slices:
         raise SignoffError("placement: no plx slice found in 6_final.odb")
+    per_cell = {c: int(n) for n, c in re.findall(r"(\d+) (\w+)", slices.group(2))}
+    missing = [c for c in sequential_cells() if not per_cell.get(c)]
+    if missing:
+        raise SignoffError(f"placement: no {', '.join(missing)} instance in 6_final.odb")
     fills = re.search(r"^plx: ([1-9]\d*) plx_fill instances$", text, re.M)
     if not fills:
         raise SignoffError("placement: no plx_fill in 6_final.odb (FILL_CELLS)")
     return f"{slices.group(0)}; {fills.group(1)} plx_fill"
 
 
-def check_sta(v: dict, env: dict) -> str:
+def sequential_cells() -> dict[str, declare.Cell]:
+    """The plx flops and latches by name; their pins come from their declarations."""
+    return {n: c for n, c in declare.CELLS.items() if isinstance(c, (declare.Flop, declare.Latch))}
+
+
+def _arcs(c: declare.Cell) -> list[tuple[str, str]]:
+    """The timing edges every instance of a sequential cell must have (from pin, to pin);
+    the last, enable/clock to data, is the setup and hold check."""
+    if isinstance(c, declare.Flop):
+        return [(c.clock, c.q), (c.clock, c.qb), (c.clock, c.data)]
+    data = [c.data] + ([c.data_bar] if c.data_bar else [])
+    return [(c.enable, c.q), (c.enable, c.qb), (c.data, c.q), (c.data, c.qb)] + [(c.enable, d) for d in data]
+
+
+def sta_script(v: dict) -> str:
+    """OpenSTA on the routed block; every section a check reads is framed by PLXBEGIN/PLXEND."""
     r = results()
-    script = WORK / "sta.tcl"
-    script.write_text(f"""read_liberty {kit.stdcell('lib', 'sg13g2_stdcell_typ_1p20V_25C.lib')}
+    def section(tag: str, body: str) -> str:
+        return f'puts "PLXBEGIN {tag}"\n{body}\nputs "PLXEND"\n'
+    per_cell = ""
+    for c in sequential_cells().values():
+        arcs = " ".join(f"{a} {b}" for a, b in _arcs(c))
+        body = f"""  puts "PLXINST {c.name} $n"
+  foreach {{from to}} {{{arcs}}} {{
+    puts "PLXARC $n $from $to [llength [get_timing_edges -from [get_pins $n/$from] -to [get_pins $n/$to]]]"
+  }}
+"""
+        if isinstance(c, declare.Latch):
+            en = c.enable
+            for out in (c.q, c.qb):
+                body += section(f"$n path {out}", f"report_checks -from [get_pins $n/{en}] -through [get_pins $n/{out}] -digits 3")
+            for d in [c.data] + ([c.data_bar] if c.data_bar else []):
+                body += section(f"$n setup {d}", f"report_checks -to [get_pins $n/{d}] -path_delay max -digits 3")
+                body += section(f"$n hold {d}", f"report_checks -to [get_pins $n/{d}] -path_delay min -digits 3")
+            body += section(f"$n pulse {en}", "report_check_types -min_pulse_width -verbose -digits 3 -max_count 1000 "
+                                              f"-net [get_nets -of_objects [get_pins $n/{en}]]")
+        body = textwrap.indent(body, "  ", lambda line: not line.startswith("  "))
+        per_cell += f'foreach inst [get_cells -filter "ref_name == {c.name}" *] {{\n  set n [get_full_name $inst]\n{body}}}\n'
+    return f"""read_liberty {kit.stdcell('lib', KIT_LIB[STA_CORNER])}
 read_liberty {v['lib']}
 read_verilog {r / '6_final.v'}
 link_design {TOP}
@@ -109,43 +182,103 @@ read_spef {r / '6_final.spef'}
 set_propagated_clock [all_clocks]
 report_checks -path_delay max -digits 3
 report_checks -path_delay min -digits 3
-puts "CHECK_SETUP_BEGIN"
-check_setup -verbose
-puts "CHECK_SETUP_END"
-puts "PULSE_BEGIN"
-report_check_types -min_pulse_width -min_period -violators
-puts "PULSE_END"
-foreach inst [get_cells -filter "ref_name == {PLX_CELL}" *] {{
-  set n [get_full_name $inst]
-  report_checks -through [get_pins $n/Q] -digits 3
-  foreach {{from to}} {{CLK Q CLK QB CLK D}} {{
-    puts "PLXARC $n $from $to [llength [get_timing_edges -from [get_pins $n/$from] -to [get_pins $n/$to]]]"
-  }}
-}}
+{section("check_setup", "check_setup -verbose")}{section("pulse", "report_check_types -min_pulse_width -min_period -violators")}\
+{section("limits", "report_check_types -max_capacitance -max_slew -violators -digits 4")}{per_cell}\
 report_worst_slack -max -digits 3
 report_worst_slack -min -digits 3
-""")
-    text = _run([kit.tool("sta"), "-no_init", "-no_splash", "-exit", str(script)], WORK / "sta.log", env=env)
-    setup = text.split("CHECK_SETUP_BEGIN")[-1].split("CHECK_SETUP_END")[0].strip()
+"""
+
+
+def _sections(text: str) -> dict[str, str]:
+    return {m.group(1): m.group(2) for m in re.finditer(r"^PLXBEGIN (.+?)\n(.*?)^PLXEND$", text, re.M | re.S)}
+
+
+def _slack(report: str) -> float | None:
+    m = re.search(r"^\s*(-?[\d.]+)\s+slack \((?:MET|VIOLATED)\)", report, re.M)
+    return float(m.group(1)) if m else None
+
+
+def latch_checks(inst: str, c: declare.Latch, sec: dict[str, str]) -> str:
+    """One latch instance's paths and checks from its STA sections; its line of the report."""
+    parts = []
+    for out in (c.q, c.qb):
+        rep = sec.get(f"{inst} path {out}", "")
+        arc = re.search(rf"^\s*([\d.]+)\s+[\d.]+ [v^] {re.escape(inst)}/{out} \({c.name}\)$", rep, re.M)
+        end = re.search(r"^Endpoint: (\S+)", rep, re.M)
+        slack = _slack(rep)
+        start = re.search(rf"^Startpoint: {re.escape(inst)} \(.*latch clocked by", rep, re.M)
+        if not start or not arc or not end or slack is None:
+            raise SignoffError(f"sta: {inst}: no timed path from {c.enable} through {out} (no paths, or unconstrained)")
+        if slack < 0:
+            raise SignoffError(f"sta: {inst}: {c.enable}->{out} path to {end.group(1)} has slack {slack:.3f} ns")
+        parts.append(f"{c.enable}->{out} {float(arc.group(1)):.3f} ns to {end.group(1)} slack {slack:.3f}")
+    for d in [c.data] + ([c.data_bar] if c.data_bar else []):
+        setup, hold = sec.get(f"{inst} setup {d}", ""), sec.get(f"{inst} hold {d}", "")
+        s_slack, h_slack = _slack(setup), _slack(hold)
+        # the setup time: a path's line (delay, time, what) or the borrowing table's (what, value)
+        lib_setup = re.search(r"^\s*(-?[\d.]+)\s+-?[\d.]+\s+library setup time$|^library setup time\s+(-?[\d.]+)$",
+                              setup, re.M)
+        if s_slack is None or not lib_setup:
+            raise SignoffError(f"sta: {inst}: no setup check of {d} against {c.enable}")
+        borrow = re.search(r"max time borrow\s+(-?[\d.]+).*?actual time borrow\s+(-?[\d.]+)", setup, re.S)
+        # a latch that takes D while open borrows: the setup to the closing edge is met while
+        # the borrow stays within its maximum (slack 0), and its margin is what is left
+        margin = float(borrow.group(1)) - float(borrow.group(2)) if borrow else s_slack
+        if s_slack < 0 or margin < 0:
+            raise SignoffError(f"sta: {inst}: {d} setup to {c.enable} closing violated (slack {s_slack:.3f}, margin {margin:.3f} ns)")
+        closing = re.search(r"clock (\S+) \(fall edge\)", hold)
+        if h_slack is None or "library hold time" not in hold or not closing:
+            raise SignoffError(f"sta: {inst}: no hold check of {d} against {c.enable} falling")
+        if h_slack < 0:
+            raise SignoffError(f"sta: {inst}: {d} hold to {c.enable} falling violated (slack {h_slack:.3f} ns)")
+        parts.append(f"{d} setup to {c.enable} fall margin {margin:.3f} (library {float(lib_setup.group(1) or lib_setup.group(2)):.3f}), "
+                     f"hold slack {h_slack:.3f}")
+    pulse = sec.get(f"{inst} pulse {c.enable}", "")
+    block = re.search(rf"^Pin: {re.escape(inst)}/{c.enable}\n(.*?)(?=^Pin: |\Z)", pulse, re.M | re.S)
+    need = re.search(r"^\s*([\d.]+)\s+required pulse width \((high|low)\)", block.group(1), re.M) if block else None
+    p_slack = _slack(block.group(1)) if block else None
+    if not need or p_slack is None:
+        raise SignoffError(f"sta: {inst}: no pulse width check on {c.enable}")
+    if p_slack < 0:
+        raise SignoffError(f"sta: {inst}: {c.enable} pulse width below {need.group(1)} ns (slack {p_slack:.3f})")
+    parts.append(f"{c.enable} pulse {need.group(2)} >= {float(need.group(1)):.3f} slack {p_slack:.3f}")
+    return f"{inst}: " + "; ".join(parts)
+
+
+def read_sta(text: str) -> str:
+    """The sta step's verdict from OpenSTA's output (sta_script): its summary line, then one
+    line for each latch instance. SignoffError on the first failed check."""
+    sec = _sections(text)
+    setup = sec.get("check_setup", "").strip()
     if setup:
         raise SignoffError(f"sta: check_setup: {setup.splitlines()[0]}")
-    pulse = text.split("PULSE_BEGIN")[-1].split("PULSE_END")[0]
-    if "VIOLATED" in pulse:
-        raise SignoffError(f"sta: clock pulse width or period below a cell's minimum: "
-                           f"{[l for l in pulse.splitlines() if 'VIOLATED' in l][0].strip()}")
-    arcs = re.findall(r"^PLXARC (\S+) (\S+) (\S+) (\d+)$", text, re.M)
-    if not arcs:
-        raise SignoffError(f"sta: no {PLX_CELL} instance in 6_final.v")
-    for inst, a, b, n in arcs:
+    for name, what in (("pulse", "clock pulse width or period below a cell's minimum"),
+                       ("limits", "max capacitance or slew violated")):
+        bad = [l.strip() for l in sec.get(name, "").splitlines() if "VIOLATED" in l]
+        if bad:
+            raise SignoffError(f"sta: {what}: {bad[0]}")
+    cells = sequential_cells()
+    insts = re.findall(r"^PLXINST (\S+) (\S+)$", text, re.M)
+    for name in cells:
+        if name not in {c for c, _ in insts}:
+            raise SignoffError(f"sta: no {name} instance in 6_final.v")
+    for inst, a, b, n in re.findall(r"^PLXARC (\S+) (\S+) (\S+) (\d+)$", text, re.M):
         if int(n) == 0:
             raise SignoffError(f"sta: {inst} has no timing arc {a}->{b} in the plx Liberty")
+    lines = [latch_checks(inst, cells[c], sec) for c, inst in insts if isinstance(cells[c], declare.Latch)]
     worst = dict(re.findall(r"^worst slack (max|min) (\S+)$", text, re.M))
     if set(worst) != {"max", "min"}:
         raise SignoffError("sta: no worst slack reported (unconstrained design?)")
     setup_ns, hold_ns = float(worst["max"]), float(worst["min"])
     if setup_ns < 0 or hold_ns < 0:
         raise SignoffError(f"sta: negative slack (setup {setup_ns:.3f} ns, hold {hold_ns:.3f} ns)")
-    return f"{len(arcs) // 3} plx instances with arcs; worst slack setup {setup_ns:.3f} ns, hold {hold_ns:.3f} ns"
+    count = ", ".join(f"{sum(c == n for c, _ in insts)} {n}" for n in cells)
+    return "\n".join([f"{count} with arcs and checks; worst slack setup {setup_ns:.3f} ns, hold {hold_ns:.3f} ns", *lines])
+
+
+def check_sta(v: dict, env: dict) -> str:
+    script = files.write_atomic(WORK / "sta.tcl", sta_script(v))
+    return read_sta(_run([kit.tool("sta"), "-no_init", "-no_splash", "-exit", str(script)], WORK / "sta.log", env=env))
 
 
 def check_drc() -> str:
@@ -161,10 +294,10 @@ def check_lvs(v: dict, env: dict) -> str:
     top_cdl, netlist = WORK / f"{TOP}.cdl", WORK / f"{TOP}_lvs.cdl"
     masters = f"{kit.stdcell('cdl', 'sg13g2_stdcell.cdl')} {v['cdl']}"
     script = WORK / "write_cdl.tcl"
-    script.write_text(f"read_db {r / '6_final.odb'}\nwrite_cdl -include_fillers -masters {{{masters}}} {top_cdl}\n")
+    files.write_atomic(script, f"read_db {r / '6_final.odb'}\nwrite_cdl -include_fillers -masters {{{masters}}} {top_cdl}\n")
     _run([kit.tool("openroad"), "-no_init", "-no_splash", "-exit", str(script)], WORK / "write_cdl.log", env=env)
     # write_cdl only names the masters; the LVS netlist needs their subcircuits too
-    netlist.write_text("".join(Path(p).read_text() + "\n" for p in [top_cdl, *masters.split()]))
+    files.write_atomic(netlist, "".join(Path(p).read_text() + "\n" for p in [top_cdl, *masters.split()]))
     verdict = lvs.run(r / "6_final.gds", netlist, TOP, WORK / "lvs", mode="deep")
     if not verdict.match:
         raise SignoffError(f"lvs: {verdict.line(TOP)}")
@@ -198,12 +331,15 @@ def main(argv: list[str] | None = None) -> int:
             t0 = time.monotonic()
             run_flow_step(step, env)
             progress(i, step, t0)
-        checks = {"placement": lambda: check_placement(env), "sta": lambda: check_sta(v, env),
-                  "drc": check_drc, "lvs": lambda: check_lvs(v, env)}
+        checks = {"spec": lambda: check_spec(v), "placement": lambda: check_placement(env),
+                  "sta": lambda: check_sta(v, env), "drc": check_drc, "lvs": lambda: check_lvs(v, env)}
         for i, step in enumerate(SIGNOFF_STEPS, start=2 + len(FLOW_STEPS)):
             t0 = time.monotonic()
-            progress(i, step, t0, checks[step]())
-    except (SignoffError, kit.NoKit) as e:
+            first, *details = checks[step]().split("\n")
+            progress(i, step, t0, first)
+            for line in details:
+                print(f"    {line}", flush=True)
+    except (SignoffError, sdc_spec.SpecError, kit.NoKit) as e:
         print(f"run_block: FAIL: {e}", file=sys.stderr)
         return 1
     print(f"run_block: PASS in {time.monotonic() - t_all:.0f} s")

@@ -11,6 +11,8 @@ a clean level (within 10 % of a rail, as plexbit.sim.bench_lblc requires).
 
 Generated files go to build/cosim/<tag>/<corner>/ (tag: the netlist's stem unless given).
 Exit status: 0 all corners agree, 1 a disagreement, 2 bad input / no kit / no model.
+plexbit.sim.cosim_latch (plx_cfg_dice_hv) shares the model writer, the Icarus run and the
+comparison (verilog_model, run_icarus, compare, Result).
 """
 from __future__ import annotations
 
@@ -139,8 +141,8 @@ def liberty_candidates() -> list[Path]:
             REPO / "build" / "charlib" / name]
 
 
-def verilog_model(out_dir: Path, liberty: Path | None = None) -> Path:
-    """Write the plx_lblc model from the typical Liberty (committed one first) into out_dir."""
+def verilog_model(out_dir: Path, liberty: Path | None = None, cell: str = CELL) -> Path:
+    """Write the cell's model from the typical Liberty (committed one first) into out_dir."""
     from plexbit.views import liberty as lib
     from plexbit.views import verilog
 
@@ -153,9 +155,9 @@ def verilog_model(out_dir: Path, liberty: Path | None = None) -> Path:
         liberty = found[0]
     if not liberty.is_file():
         raise CosimError(f"no such Liberty file: {liberty}")
-    out = out_dir / f"{CELL}.v"
+    out = out_dir / f"{cell}.v"
     try:
-        lib.write_atomic(out, verilog.model_text(lib.read_liberty(liberty), CELL, liberty.name))
+        lib.write_atomic(out, verilog.model_text(lib.read_liberty(liberty), cell, liberty.name))
     except lib.CharError as e:
         raise CosimError(f"Verilog model: {e}") from None
     return out
@@ -177,8 +179,8 @@ def run_icarus(model: Path, stim: Stimulus, run_dir: Path) -> list[tuple[int, in
         raise CosimError(f"vvp failed (see {run_dir / 'vvp.log'})")
     bit = lambda c: int(c) if c in "01" else -1  # noqa: E731
     rows = [ln.split() for ln in sim.stdout.splitlines() if ln.startswith("S ")]
-    if len(rows) != len(stim.bits):
-        raise CosimError(f"Icarus printed {len(rows)} samples, expected {len(stim.bits)}")
+    if len(rows) != len(stim.samples()):
+        raise CosimError(f"Icarus printed {len(rows)} samples, expected {len(stim.samples())}")
     return [(bit(q), bit(qb)) for _, _, q, qb in rows]
 
 
@@ -230,12 +232,14 @@ def _tokens(netlist: str) -> set[str]:
 
 
 # --- comparison -------------------------------------------------------------------------
-def compare(digital: list[tuple[int, int]], analog: dict) -> list[str]:
-    """Every disagreement, one line each (empty: the two sides agree)."""
+def compare(digital: list[tuple[int, int]], analog: dict, labels: list[str] | None = None) -> list[str]:
+    """Every disagreement, one line each (empty: the two sides agree); labels name the
+    samples (default: edge k)."""
     misses = []
+    labels = labels or [f"edge {k}" for k in range(1, len(digital) + 1)]
     lo, hi = CLEAN * analog["vddh"], (1 - CLEAN) * analog["vddh"]
-    for k, ((dq, dqb), q, qb, vq, vqb) in enumerate(zip(digital, analog["q"], analog["qb"],
-                                                         analog["vq"], analog["vqb"]), start=1):
+    for label, (dq, dqb), q, qb, vq, vqb in zip(labels, digital, analog["q"], analog["qb"],
+                                                analog["vq"], analog["vqb"]):
         why = []
         if dq != q:
             why.append(f"Q spice {q} verilog {dq}")
@@ -246,7 +250,7 @@ def compare(digital: list[tuple[int, int]], analog: dict) -> list[str]:
         if not all(v < lo or v > hi for v in (vq, vqb)):
             why.append("analog level not clean")
         if why:
-            misses.append(f"edge {k}: " + ", ".join(why) + f" (Q={vq:.3f} V, QB={vqb:.3f} V)")
+            misses.append(f"{label}: " + ", ".join(why) + f" (Q={vq:.3f} V, QB={vqb:.3f} V)")
     return misses
 
 

@@ -1,49 +1,31 @@
-"""Liberty characterisation of plexbit's sequential cells with ngspice.
+"""Liberty characterisation of plexbit's sequential cells with ngspice: one library per
+corner holding every sequential cell, in library order.
 
-    python -m plexbit.views.liberty --netlist cells/plx_lblc/plx_lblc.cdl --corner typ \
-        --out build/charlib/
+    python -m plexbit.views.liberty --netlist plx_cfg_dice_hv=build/pex/plx_cfg_dice_hv/plx_cfg_dice_hv_pex.spice \
+        --netlist plx_lblc=build/pex/plx_lblc/plx_lblc_pex.spice --corner all --out build/charlib/
 
-The cell is a rising-edge D flop with a 1.2 V input side (D, CLK on VDD) and a 3.3 V
-output side (Q, QB on VDDH).  Every figure comes from a transient run of the given
+Each cell's declaration (cells/<cell>/cell.yaml) says what it is and names its pins; its
+kind picks the benches: liberty_flop (rising-edge flops: plx_lblc) or liberty_latch
+(latches: plx_cfg_dice_hv).  Every figure comes from a transient run of the given
 netlist (schematic CDL or extracted; ports matched by name) at one corner of
-plexbit/tech.py CORNERS:
-
-  * CLK->Q, CLK->QB cell_rise/cell_fall, rise/fall_transition   SLEWS x LOADS
-  * internal_power of the clock arcs (on Q) and of CLK alone    same grid / SLEWS
-  * setup_rising, hold_rising of D, rise and fall constraint    CONSTRAINT_SLEWS^2
-    (bisection with BISECT_STEPS steps; pass = output reaches its new value no later
-    than PUSHOUT x the delay seen with D far from the edge)
-  * pin capacitance of D and CLK (charge drawn from the driving source / VDD)
-  * leakage per supply in the four static states (CLK, D) with Q = D (holds released,
-    after microseconds of standing still)
-  * min_pulse_width_low / _high of CLK (bisection over trains of PULSE_CYCLES steady
-    cycles at the slowest CLK transition, D changing the largest setup time before each
-    edge: every edge captures, CLK->Q within PULSE_PUSHOUT of the tables; run once the
-    setup bisections are done), min_period their sum (checked by one more train)
-
-Each run is one ngspice process with one thread in build/charlib/<cell>/<corner>/<run>/;
-runs go to a pool of kit.cores() workers.  Nothing depends on wall time, so the
-same netlist gives the same numbers.
+plexbit/tech.py CORNERS.  The runs of every cell and corner go to one pool of
+kit.cores() workers, each run one ngspice process with one thread in
+build/charlib/<cell>/<corner>/<run>/.  Nothing depends on wall time, so the same
+netlists give the same numbers.
 
 Thresholds: delays 50 % of each pin's own supply, transitions 20-80 % (the kit's).
-Energy convention (see _energy_meas; each file's header says it too): windows tile the
-clock, each less the DC leakage of its state; a rising output's load energy C*VDDH^2 and
-the clock pin's own energy (CLK internal_power) are subtracted from the event energy, so a tool that adds
-CLK power on every edge, Q internal power on a Q toggle and 1/2*C*V^2 per output
-toggle counts every joule once.  The whole clock-event energy sits on pin Q; QB
-carries timing only (it toggles in the same event).
+Energy: a window's energy is what VDD and VDDH deliver in it less the DC leakage of the
+state it ends in times its length; what the input sources deliver is pin capacitance.
+Each cell's conventions are in its module and in the file's header.
+
+The reader (read_liberty, parse_liberty, table, Group) lives in liberty_io and is
+re-exported here for libcheck, verilog and the tests.
 """
 from __future__ import annotations
 
 import argparse
 import concurrent.futures as cf
-import dataclasses
 import itertools
-import math
-import os
-import re
-import shutil
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -51,625 +33,62 @@ from pathlib import Path
 from plexbit import kit, tech
 from plexbit.cells import declare
 from plexbit.files import write_atomic
-from plexbit.sim import bench_lblc, spice
+from plexbit.sim import spice
+from plexbit.views import liberty_flop, liberty_latch
+from plexbit.views.liberty_io import (CONSTRAINT_SLEWS, LOADS, SLEWS, CharError, Group, header,  # noqa: F401
+                                      lib_name, parse_liberty, read_liberty, table)
+from plexbit.views.liberty_flop import flop
+from plexbit.views.liberty_run import BUILD
 
-# --- characterisation setup (bench numbers, not slice numbers) -----------------------
-SLEWS = (0.02, 0.08, 0.25, 0.6)            # ns, CLK 20-80 % transition (index_1)
-LOADS = (0.001, 0.004, 0.010, 0.025)       # pF on Q and on QB (index_2)
-CONSTRAINT_SLEWS = (0.02, 0.15, 0.6)        # ns, D (index_1) and CLK (index_2)
-DATA_SLEW = 0.08                            # ns, D transition in the delay benches
-CAP_SLEW = 0.08                             # ns, ramp for pin capacitance
-PIN_LOAD = 0.004                            # pF on Q/QB in the constraint/cap/leak benches
-BISECT_STEPS = 11                           # constraint window / 2**11 = 2 ps
-CONSTRAINT_WINDOW = (-1.5, 2.5)             # ns, searched D-to-CLK offset
-PUSHOUT = 1.10                              # a pass may be at most 10 % slower than nominal
-# Clock history of every run (stated in each file's header): a DC point with CLK high that
-# holds the previous value (as after a long idle), CLK falls at FIRST_FALL and rises at
-# edge(k) = FIRST_FALL + LOW + k * PERIOD.  LOW is long enough for the leakage-biased
-# precharge to finish at every corner (at slow it does not within 10 ns, and the delay then
-# creeps up from edge to edge); the files' min_pulse_width_low is the low time at which
-# steady clocking stays within PULSE_PUSHOUT of these delays.
-FIRST_FALL = 1.0                            # ns
-HIGH = 10.0                                 # ns, CLK high time
-LOW = 20.0                                  # ns, CLK low time
-PERIOD = HIGH + LOW
-PULSE_CYCLES = 6                            # clock cycles of a pulse-width train
-PULSE_PUSHOUT = 1.05                        # a legal pulse keeps CLK->Q within 5 % of the tables
-PULSE_WINDOW = (0.2, LOW)                   # ns, searched CLK low / high time (the floor is
-                                            # never below the CLK ramps: see run_min_pulse)
-PULSE_STEPS = 8                             # window / 2**8 = 0.08 ns
-PULSE_SLEW = SLEWS[-1]                      # pulse limits hold up to the slowest CLK of the
-                                            # tables: a slow ramp eats into a short low phase
-PULSE_D_LEAD_MIN = 0.1                      # ns: D in a pulse train changes the tables' largest
-                                            # setup time before each edge, never less than this
-LEAK_STATES = ((0, 0), (0, 1), (1, 0), (1, 1))  # (CLK, D) held, Q = D: DC leakage points
-TSTEP_TIMING = 5e-3                         # ns, max step of delay/power runs
-TSTEP_OTHER = 20e-3                         # ns, max step of bisection/cap/leak runs
-                                            # (constraints identical to a 10 ps step)
-SLEW_FRAC = 0.6                             # 20-80 % of a linear ramp
+__all__ = ["CharError", "Group", "parse_liberty", "read_liberty", "table", "lib_name", "write_atomic",
+           "prepare", "sequential_cells", "characterise_all", "library_text", "liberty_text",
+           "pulse_limits_markdown", "flop", "SLEWS", "LOADS", "CONSTRAINT_SLEWS"]
 
-BUILD = Path("build") / "charlib"
+KINDS = {"flop": liberty_flop, "latch": liberty_latch}     # declared kind -> its benches
 
 
-class CharError(RuntimeError):
-    """Bad input or a run that could not be characterised (one-line message)."""
+def _bench(kind: str):
+    return KINDS[kind]
 
 
-def flop(cell: str) -> declare.Flop:
-    """The cell's declaration (cells/<cell>/cell.yaml): this module characterises flops."""
+def sequential_cells() -> list[str]:
+    """The declared cells whose kind has benches here, in library order: what a library
+    file holds."""
+    return [name for name, c in declare.CELLS.items() if c.kind in KINDS]
+
+
+def prepare(netlist: str | Path, cell: str, corner: str, root: Path | None = None):
+    """Check the netlist against the cell's declaration and make its run folder; the job
+    that characterise_all runs."""
     try:
-        c = declare.flop(cell)
-    except (KeyError, ValueError) as e:
+        kind = declare.cell(cell).kind
+    except KeyError as e:
         raise CharError(e.args[0]) from None
-    if c.edge != "rising":      # the benches and the timing types here are rising-edge ones
-        raise CharError(f"{cell}: a {c.edge}-edge flop; this module characterises rising-edge flops")
-    return c
-
-
-# --- Liberty reader (used by libcheck and verilog too) ---------------------------------
-@dataclasses.dataclass
-class Group:
-    type: str
-    args: list[str]
-    attrs: list[tuple[str, object]] = dataclasses.field(default_factory=list)
-    groups: list["Group"] = dataclasses.field(default_factory=list)
-
-    def attr(self, name: str, default=None):
-        for k, v in self.attrs:
-            if k == name:
-                return v
-        return default
-
-    def find(self, type_: str, name: str | None = None) -> list["Group"]:
-        return [g for g in self.groups if g.type == type_ and (name is None or g.args[:1] == [name])]
-
-    @property
-    def name(self) -> str:
-        return self.args[0] if self.args else ""
-
-
-_TOKEN = re.compile(r'\s+|/\*.*?\*/|//[^\n]*|\\\n|"(?:[^"\\]|\\.)*"|[{}();:,]|[^\s{}();:,"]+', re.S)
-
-
-def _tokens(text: str) -> list[str]:
-    out = []
-    for m in _TOKEN.finditer(text):
-        t = m.group(0)
-        if t.isspace() or t.startswith("/*") or t.startswith("//") or t == "\\\n":
-            continue
-        out.append(t[1:-1] if t.startswith('"') else t)
-    return out
-
-
-def parse_liberty(text: str) -> Group:
-    toks = _tokens(text)
-    pos = 0
-
-    def body(group: Group) -> None:
-        nonlocal pos
-        while pos < len(toks) and toks[pos] != "}":
-            name = toks[pos]
-            pos += 1
-            if pos < len(toks) and toks[pos] == ":":
-                pos += 1
-                val = []
-                while toks[pos] != ";":
-                    val.append(toks[pos])
-                    pos += 1
-                pos += 1
-                group.attrs.append((name, " ".join(val)))
-            elif pos < len(toks) and toks[pos] == "(":
-                pos += 1
-                args = []
-                while toks[pos] != ")":
-                    if toks[pos] != ",":
-                        args.append(toks[pos])
-                    pos += 1
-                pos += 1
-                if pos < len(toks) and toks[pos] == "{":
-                    pos += 1
-                    child = Group(name, args)
-                    body(child)
-                    pos += 1  # "}"
-                    group.groups.append(child)
-                else:
-                    if pos < len(toks) and toks[pos] == ";":
-                        pos += 1
-                    group.attrs.append((name, args))
-            else:
-                raise CharError(f"liberty: cannot read near '{name}'")
-
-    if not toks:
-        raise CharError("liberty: empty file")
-    root = Group("root", [])
-    try:
-        body(root)
-    except IndexError:
-        raise CharError("liberty: unexpected end of file") from None
-    if len(root.groups) != 1 or root.groups[0].type != "library":
-        raise CharError("liberty: no single library group")
-    return root.groups[0]
-
-
-def read_liberty(path: str | Path) -> Group:
-    p = Path(path)
-    if not p.is_file():
-        raise CharError(f"liberty file not found: {p}")
-    try:
-        return parse_liberty(p.read_text())
-    except UnicodeDecodeError:
-        raise CharError(f"{p} is not a text Liberty file") from None
-    except CharError as e:
-        raise CharError(f"{p}: {e}") from None
-
-
-def table(group: Group) -> tuple[list[float], list[float], list[list[float]]]:
-    """index_1, index_2 and values rows of a Liberty table group."""
-    def nums(v) -> list[float]:
-        s = ",".join(v) if isinstance(v, list) else str(v)
-        return [float(x) for x in s.replace("\\", " ").replace(",", " ").split()]
-    i1 = nums(group.attr("index_1", []))
-    i2 = nums(group.attr("index_2", []))
-    rows = [nums(r) for r in group.attr("values", [])]
-    return i1, i2, rows
-
-
-def lib_name(corner: str) -> str:
-    return f"plx_{tech.corner_tag(corner)}"
-
-
-# --- netlist and decks -----------------------------------------------------------------
-@dataclasses.dataclass(frozen=True)
-class Job:
-    """Everything a worker needs to build and run decks (picklable)."""
-    cell: str
-    corner: str
-    netlist: str          # path of the ngspice-ready cell netlist (written once)
-    order: tuple          # subckt port order of the netlist
-    root: str             # build/charlib/<cell>/<corner>
-    vbias: float          # V: the leakage-biased nodes' DC level, held for each deck's DC point
-
-
-def prepare(netlist: str | Path, cell: str, corner: str, root: Path | None = None) -> Job:
-    want = flop(cell).ports
-    if corner not in tech.CORNERS:
-        raise CharError(f"unknown corner '{corner}' (known: {', '.join(tech.CORNERS)})")
-    p = Path(netlist)
-    if not p.is_file():
-        raise CharError(f"netlist not found: {p}")
-    try:
-        text = p.read_text()
-    except UnicodeDecodeError:
-        raise CharError(f"{p} is not a text netlist") from None
-    try:
-        order = spice.subckt_ports(text, cell)
-        converted = spice.cdl_to_spice(text)
-    except spice.SpiceError as e:
-        raise CharError(f"{p}: {e}") from None
-    if sorted(x.upper() for x in order) != sorted(want):
-        raise CharError(f"{p}: {cell} ports {order} are not {list(want)}")
-    kit.pdk_root()  # nokit early, not inside a worker
-    kit.tool("ngspice")
-    root = (root or BUILD / cell / corner).resolve()
-    shutil.rmtree(root, ignore_errors=True)   # no stale decks from an earlier netlist
-    root.mkdir(parents=True)
-    cell_sp = write_atomic(root / f"{cell}.sp", f"* {cell} from {p}\n" + converted)
-    # After a long idle with CLK high the VCTRL pair sits at VBIAS; the DC point is held
-    # there (released at t = 0). Left free, at -40 C the pair carries fA and ngspice's
-    # DC point for it depended on the order of the netlist (CLK power by a third).
-    try:
-        vbias = bench_lblc.dc_vbias(converted, spice.corner(corner), root / "dc", 0)
-    except spice.SpiceError as e:
-        raise CharError(f"DC point: {str(e).splitlines()[0]}") from None
-    return Job(cell, corner, str(cell_sp), tuple(x.upper() for x in order), str(root), vbias)
-
-
-def _ramp(slew: float) -> float:
-    return slew / SLEW_FRAC
-
-
-def _pwl(v0: float, steps: list[tuple[float, float, float]]) -> str:
-    """PWL source text; steps = (50 % time ns, new value, 20-80 % slew ns), in time order."""
-    pts = [(0.0, v0)]
-    v = v0
-    for t50, vn, slew in steps:
-        r = _ramp(slew)
-        pts.append((t50 - r / 2, v))
-        pts.append((t50 + r / 2, vn))
-        v = vn
-    return "PWL(" + " ".join(f"{t:.6g}n {x:.6g}" for t, x in pts) + ")"
-
-
-def _deck(job: Job, body: str, tstop: float, tstep: float, load: float, d0: int) -> str:
-    c = spice.corner(job.corner)
-    nodes = " ".join(p.lower() for p in job.order)
-    return (
-        f"* plexbit charlib {job.cell} {job.corner}\n"
-        + spice.model_lines(c)
-        + f".include {job.netlist}\n"
-        + f".temp {c.temp:g}\n.option method=gear\n"
-        + f"VDD vdd 0 {c.vdd:g}\nVDDH vddh 0 {c.vddh:g}\nVSS vss 0 0\n"
-        + f"X1 {nodes} {job.cell}\n"
-        + bench_lblc._ic(bench_lblc.initial_state(c, d0, job.vbias)) + "\n"
-        + f"CQ q 0 {load:g}p\nCQB qb 0 {load:g}p\n"
-        + body
-        + f".tran {tstep:g}n {tstop:g}n\n.end\n"
-    )
-
-
-_MEAS_FAIL = re.compile(r"(?im)^\s*error: measure.*$|^.*\.meas.* failed!\s*$")
-
-
-_END_STEP = re.compile(r"timestep too small; time = ([-+0-9.eE]+)", re.I)
-END_RETRIES = (0.0, 0.37, 0.73)   # tstop nudges (x tstep) for ngspice's last-step trap
-
-
-def _run(job: Job, run: str, name: str, body: str, tstop: float, tstep: float,
-         load: float, d0: int = 0) -> dict[str, float]:
-    """One ngspice run; returns its measurements (a failed .meas is simply absent).
-
-    ngspice sometimes aborts with "timestep too small" exactly at tstop (a ~1e-23 s
-    leftover step, with the circuit quiet); the run is then repeated with tstop nudged
-    by a fixed fraction of tstep, so the outcome stays deterministic.
-    """
-    root = kit.pdk_root()
-    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(root.parent), OMP_NUM_THREADS="1")
-    for nudge in END_RETRIES:
-        t_end = tstop + nudge * tstep
-        deck = spice.write_deck(Path(job.root) / run, name, _deck(job, body, t_end, tstep, load, d0))
-        proc = subprocess.run([kit.tool("ngspice"), "-b", deck.name], cwd=deck.parent, env=env,
-                              capture_output=True, text=True)
-        log = proc.stdout + proc.stderr
-        (deck.parent / (deck.stem + ".log")).write_text(log)
-        end = _END_STEP.search(log)
-        if end and float(end.group(1)) >= t_end * 1e-9 * (1 - 1e-9):
-            continue
-        rest = _MEAS_FAIL.sub("", log)
-        bad = re.search(r"(?im)^\s*(error[: ].*|.*simulation\(s\) aborted.*|.*timestep too small.*)$", rest)
-        if proc.returncode != 0 or bad:
-            why = bad.group(1).strip() if bad else f"rc={proc.returncode}"
-            raise CharError(f"ngspice failed on {deck}: {why}")
-        return spice.parse_values(log)
-    raise CharError(f"ngspice failed on {deck}: timestep too small at the end of the run, "
-                    f"{len(END_RETRIES)} times")
-
-
-def _thr(job: Job):
-    c = spice.corner(job.corner)
-    return c.vdd, c.vddh
-
-
-def _delay_meas(tag: str, out: str, rise: bool, t_from: float, vdd: float, vddh: float) -> str:
-    d = "RISE" if rise else "FALL"
-    return (f".meas tran d_{tag} TRIG v(clk) VAL={vdd / 2:g} TD={t_from:g}n RISE=1 "
-            f"TARG v({out}) VAL={vddh / 2:g} TD={t_from:g}n {d}=1\n")
-
-
-def _slew_meas(tag: str, out: str, rise: bool, t_from: float, vddh: float) -> str:
-    d = "RISE" if rise else "FALL"
-    lo, hi = 0.2 * vddh, 0.8 * vddh
-    a, b = (lo, hi) if rise else (hi, lo)
-    return (f".meas tran s_{tag} TRIG v({out}) VAL={a:g} TD={t_from:g}n {d}=1 "
-            f"TARG v({out}) VAL={b:g} TD={t_from:g}n {d}=1\n")
-
-
-def _need(m: dict, keys: list[str], what: str) -> None:
-    miss = [k for k in keys if k not in m]
-    if miss:
-        raise CharError(f"{what}: measurement(s) {', '.join(miss)} failed (no output transition?)")
-
-
-# --- the runs --------------------------------------------------------------------------
-def edge(k: int) -> float:
-    """Time (ns) of the k-th rising CLK edge (50 % point)."""
-    return FIRST_FALL + LOW + k * PERIOD
-
-
-def _clk(vdd: float, slew: float, rises: list[float], high: float = HIGH) -> str:
-    """CLK: high at t=0, low at FIRST_FALL, then rises at `rises`, each `high` long."""
-    steps = [(FIRST_FALL, 0.0, slew)] + sorted([(t, vdd, slew) for t in rises] +
-                                               [(t + high, 0.0, slew) for t in rises])
-    return _pwl(vdd, steps)
-
-
-def _lead(slew: float) -> float:
-    """How long before a CLK edge's 50 % point its energy window opens (before its ramp)."""
-    return _ramp(slew) / 2 + 0.2
-
-
-# Energy convention (both paths; stated in each file's header): the energy of a window is
-# what VDD and VDDH deliver in it, less the DC leakage power of the state it sits in times
-# its length. Windows tile the clock: a rise window runs from _lead() before a CLK rise to
-# _lead() before the fall, a fall window from there to _lead() before the next rise, so a
-# window holds one edge and everything it sets off (the precharge runs in the fall window).
-def _energy_meas(tag: str, t1: float, t2: float) -> str:
-    # charge drawn from each supply over the window; energy = -q * V
-    return (f".meas tran qdd_{tag} INTEG i(VDD) FROM={t1:g}n TO={t2:g}n\n"
-            f".meas tran qdh_{tag} INTEG i(VDDH) FROM={t1:g}n TO={t2:g}n\n")
-
-
-def _energy(m: dict, tag: str, vdd: float, vddh: float) -> float:
-    """pJ drawn from both supplies (charge in C, 1e12 -> pJ)."""
-    return -(m[f"qdd_{tag}"] * vdd + m[f"qdh_{tag}"] * vddh) * 1e12
-
-
-def _windows(e: float, slew: float) -> tuple[tuple[float, float], tuple[float, float]]:
-    """(rise window, fall window) of the clock cycle whose rise is at e (ns)."""
-    lead = _lead(slew)
-    return (e - lead, e + HIGH - lead), (e + HIGH - lead, e + PERIOD - lead)
-
-
-def run_timing(job: Job, slew: float, load: float) -> dict:
-    """CLK->Q/QB delays, transitions and event energies at one (CLK slew, load) point.
-
-    From the DC point holding Q = 0: edge(0) makes Q rise, edge(1) makes Q fall; D
-    changes 3 ns before each edge (CLK low).  Energies in pJ, leakage not yet taken out
-    (window lengths in ns under "w_<event>"; the state's leakage is subtracted in liberty_text).
-    """
-    vdd, vddh = _thr(job)
-    e2, e3 = edge(0), edge(1)
-    clk = _clk(vdd, slew, [e2, e3])
-    d = _pwl(0, [(e2 - 3, vdd, DATA_SLEW), (e3 - 3, 0, DATA_SLEW)])
-    r = _ramp(slew)
-    body = f"VC clk 0 {clk}\nVD d 0 {d}\n"
-    for tag, out, rise, e in (("qr", "q", True, e2), ("qbf", "qb", False, e2),
-                              ("qf", "q", False, e3), ("qbr", "qb", True, e3)):
-        body += _delay_meas(tag, out, rise, e - r, vdd, vddh)
-        body += _slew_meas(tag, out, rise, e - r, vddh)
-    (a2, b2), (a3, b3) = _windows(e2, slew)[0], _windows(e3, slew)[0]
-    body += _energy_meas("e2", a2, b2) + _energy_meas("e3", a3, b3)
-    m = _run(job, f"timing_s{slew:g}_c{load:g}", "deck.sp", body, b3 + 0.1, TSTEP_TIMING, load)
-    keys = [f"{k}_{t}" for k in ("d", "s") for t in ("qr", "qbf", "qf", "qbr")]
-    _need(m, keys + [f"{k}_{t}" for k in ("qdd", "qdh") for t in ("e2", "e3")],
-          f"timing slew={slew} load={load}")
-    res = {k: m[k] * 1e9 for k in keys}  # ns
-    res.update({"e2": _energy(m, "e2", vdd, vddh), "e3": _energy(m, "e3", vdd, vddh),
-                "w_e2": b2 - a2, "w_e3": b3 - a3})
-    return res
-
-
-def run_clock_energy(job: Job, slew: float) -> dict:
-    """pJ of a CLK rise and a CLK fall that do not change Q (D = Q = 0), leakage not yet out."""
-    vdd, vddh = _thr(job)
-    e = edge(0)
-    (ar, br), (af, bf) = _windows(e, slew)
-    clk = _clk(vdd, slew, [e, edge(1)])
-    body = f"VC clk 0 {clk}\nVD d 0 0\n" + _energy_meas("r", ar, br) + _energy_meas("f", af, bf)
-    m = _run(job, f"clkpower_s{slew:g}", "deck.sp", body, bf + 0.1, TSTEP_TIMING, PIN_LOAD)
-    _need(m, [f"{k}_{t}" for k in ("qdd", "qdh") for t in ("r", "f")], "clock power")
-    return {"r": _energy(m, "r", vdd, vddh), "f": _energy(m, "f", vdd, vddh),
-            "w_r": br - ar, "w_f": bf - af}
-
-
-def run_pincap(job: Job) -> dict:
-    """pF of D (CLK low) and CLK (D = Q = 0): charge drawn from the driving source."""
-    vdd, _ = _thr(job)
-    r = _ramp(CAP_SLEW)
-    td = (FIRST_FALL + 3, FIRST_FALL + 6)      # D rise, D fall while CLK is low
-    tc = (edge(0), edge(0) + HIGH)             # CLK rise, CLK fall with D = 0
-    clk = _clk(vdd, CAP_SLEW, [tc[0]])
-    d = _pwl(0, [(td[0], vdd, CAP_SLEW), (td[1], 0, CAP_SLEW)])
-    body = f"VC clk 0 {clk}\nVD d 0 {d}\n"
-    for tag, src, t in (("dr", "VD", td[0]), ("df", "VD", td[1]),
-                        ("cr", "VC", tc[0]), ("cf", "VC", tc[1])):
-        body += f".meas tran q_{tag} INTEG i({src}) FROM={t - r:g}n TO={t + r + 1:g}n\n"
-    m = _run(job, "pincap", "deck.sp", body, tc[1] + r + 1.2, TSTEP_OTHER, PIN_LOAD)
-    _need(m, ["q_dr", "q_df", "q_cr", "q_cf"], "pin capacitance")
-    # the source supplies -q on a rising ramp; pF = |q| / V * 1e12
-    return {k: abs(m[f"q_{k}"]) / vdd * 1e12 for k in ("dr", "df", "cr", "cf")}
-
-
-def run_leakage(job: Job) -> dict:
-    """pW per supply for each static state (CLK, D) with Q = D.
-
-    As the cell sits for hours holding its bit: VBIAS and the VCTRL pair are set by
-    leakage currents and settle over microseconds, so the DC point is found with the
-    latches and the VCTRL pair held, then released, and the currents are read after the
-    cell has sat still for microseconds (plexbit.sim.bench_lblc.leakage, as the report).
-    """
-    c = spice.corner(job.corner)
-    try:
-        r = bench_lblc.leakage(Path(job.netlist).read_text(), c, Path(job.root) / "leakage")
-    except spice.SpiceError as e:
-        raise CharError(f"leakage: {str(e).splitlines()[0]}") from None
-    out = {}
-    for i, state in enumerate(LEAK_STATES):   # bench_lblc order: CLK 0/1, then D 0/1
-        out[state] = (r["ivdd"][i] * c.vdd * 1e12, r["ivddh"][i] * c.vddh * 1e12)
-        if min(out[state]) < 0:
-            raise CharError(f"leakage: negative supply current at CLK,D={state}: {out[state]} pW")
-    return out
-
-
-def _pulse_train(job: Job, high: float, low: float, d_lead: float, run: str, name: str) -> dict | None:
-    """PULSE_CYCLES cycles of `high` / `low` from the DC point holding Q = 0, D alternating
-    (1, 0, 1, ...) and changing d_lead before each rising edge.  Returns the last rising
-    and the last falling CLK->Q delays (ns), or None when an edge did not capture D."""
-    vdd, vddh = _thr(job)
-    slew = PULSE_SLEW
-    rises = [FIRST_FALL + low + k * (high + low) for k in range(PULSE_CYCLES)]
-    clk = _clk(vdd, slew, rises, high)
-    bits = [1 - k % 2 for k in range(PULSE_CYCLES)]
-    d = _pwl(0, [(t - d_lead, vdd * b, DATA_SLEW) for t, b in zip(rises, bits)])
-    r = _ramp(slew)
-    tstop = rises[-1] + high + low
-    body = f"VC clk 0 {clk}\nVD d 0 {d}\n"
-    for k, t in enumerate(rises):
-        t_next = rises[k + 1] if k + 1 < len(rises) else tstop
-        body += f".meas tran vq{k} FIND v(q) AT={t_next - r / 2 - 0.01:g}n\n"
-    k_rise, k_fall = PULSE_CYCLES - 2, PULSE_CYCLES - 1      # bits 1 then 0
-    body += _delay_meas("r", "q", True, rises[k_rise] - r, vdd, vddh)
-    body += _delay_meas("f", "q", False, rises[k_fall] - r, vdd, vddh)
-    m = _run(job, run, name, body, tstop, TSTEP_OTHER, PIN_LOAD)
-    for k, b in enumerate(bits):
-        v = m.get(f"vq{k}")
-        if v is None or (v < 0.9 * vddh if b else v > 0.1 * vddh):
-            return None
-    if "d_r" not in m or "d_f" not in m:
-        return None
-    return {"r": m["d_r"] * 1e9, "f": m["d_f"] * 1e9}
-
-
-def run_min_pulse(job: Job, which: str, d_lead: float) -> float:
-    """Smallest CLK low (which="low") or high ("high") time, ns, at which PULSE_CYCLES of steady
-    clocking capture every edge with CLK->Q within PULSE_PUSHOUT of the characterisation clock's.
-
-    D changes d_lead (the tables' largest setup time) before each edge: a D change late in
-    a short low phase disturbs a precharge still under way (at fast with 2.7 ns low, setup
-    grew from 0.3 to 1 ns), so the limit must leave room for it."""
-    run = f"pulse_{which}"
-    ref = _pulse_train(job, HIGH, LOW, d_lead, run, "ref.sp")
-    longer = _pulse_train(job, HIGH, 2 * LOW, d_lead, run, "ref_longer.sp")
-    if ref is None or longer is None:
-        raise CharError(f"{run}: steady clocking at {HIGH:g}/{LOW:g} ns does not capture D "
-                        f"(see {Path(job.root) / run})")
-    if any(abs(ref[k] - longer[k]) > 0.01 * longer[k] for k in ref):
-        raise CharError(f"{run}: CLK->Q at {LOW:g} ns low {ref} is not that at {2 * LOW:g} ns {longer}: "
-                        f"LOW is too short for this corner")
-
-    def ok(x: float, name: str) -> bool:
-        hi_, lo_ = (HIGH, x) if which == "low" else (x, LOW)
-        got = _pulse_train(job, hi_, lo_, d_lead, run, name)
-        return got is not None and all(got[k] <= PULSE_PUSHOUT * ref[k] for k in ref)
-
-    # a pulse (50 % to 50 %) is at least as long as its own ramps: that is the floor, and a
-    # floor that already passes is the limit
-    lo, hi = max(PULSE_WINDOW[0], _ramp(PULSE_SLEW) + 0.01), PULSE_WINDOW[1]
-    if ok(lo, "lo.sp"):
-        return lo
-    return _bisect(ok, lo, hi, PULSE_STEPS)
-
-
-def run_min_period(job: Job, high: float, low: float, d_lead: float) -> bool:
-    """True when steady clocking at both minimum pulse widths captures every edge."""
-    return _pulse_train(job, high, low, d_lead, "pulse_period", "period.sp") is not None
-
-
-def _constraint_try(job: Job, kind: str, d_rise: bool, dslew: float, cslew: float,
-                    offset: float | None, run: str, name: str) -> float | None:
-    """One constraint trial; returns the CLK->Q delay (ns) if Q took its new value, else None.
-
-    The DC point holds v0 (Q = D = v0); edge(0) is the edge under test.
-    setup: D goes v0 -> v1 at edge(0) - offset (None: 3 ns before); Q must become v1.
-    hold:  D goes v0 -> v1 5 ns before edge(0) and back to v0 at edge(0) + offset
-           (None: never); Q must become v1 and still be v1 at the end.
-    "D rising" is the D edge at the offset.
-    """
-    vdd, vddh = _thr(job)
-    e = edge(0)
-    clk = _clk(vdd, cslew, [e])
-    if kind == "setup":
-        v0 = 0 if d_rise else vdd
-        v1 = vdd - v0
-        d = _pwl(v0, [(e - (3.0 if offset is None else offset), v1, dslew)])
-    else:
-        v1 = 0 if d_rise else vdd
-        v0 = vdd - v1
-        steps = [(e - 5.0, v1, dslew)]
-        if offset is not None:
-            steps.append((e + offset, v0, dslew))
-        d = _pwl(v0, steps)
-    q_rises = v1 > 0
-    tstop = e + CONSTRAINT_WINDOW[1] + 3.0
-    body = f"VC clk 0 {clk}\nVD d 0 {d}\n"
-    body += _delay_meas("q", "q", q_rises, e - _ramp(cslew), vdd, vddh)
-    body += f".meas tran vq_end FIND v(q) AT={tstop - 0.05:g}n\n"
-    m = _run(job, run, name, body, tstop, TSTEP_OTHER, PIN_LOAD, d0=int(v0 > 0))
-    if "d_q" not in m or "vq_end" not in m:
-        return None
-    ok_end = m["vq_end"] > 0.9 * vddh if q_rises else m["vq_end"] < 0.1 * vddh
-    return m["d_q"] * 1e9 if ok_end else None
-
-
-def run_constraint(job: Job, kind: str, d_rise: bool, dslew: float, cslew: float) -> float:
-    """Smallest passing setup (D before CLK) or hold (D after CLK) time, ns."""
-    run = f"{kind}_{'rise' if d_rise else 'fall'}_d{dslew:g}_c{cslew:g}"
-    nominal = _constraint_try(job, kind, d_rise, dslew, cslew, None, run, "nominal.sp")
-    if nominal is None:
-        raise CharError(f"{run}: Q did not take D within {CONSTRAINT_WINDOW[1] + 3.0:g} ns of the "
-                        f"CLK edge even with D settled 3 ns before it (see {Path(job.root) / run})")
-    lo, hi = CONSTRAINT_WINDOW        # lo must fail, hi must pass
-
-    def ok(x: float, name: str) -> bool:
-        dly = _constraint_try(job, kind, d_rise, dslew, cslew, x, run, name)
-        return dly is not None and dly <= PUSHOUT * nominal
-
-    if ok(lo, "lo.sp"):
-        raise CharError(f"{run}: passes at {lo} ns, widen CONSTRAINT_WINDOW")
-    if not ok(hi, "hi.sp"):
-        raise CharError(f"{run}: fails at {hi} ns, widen CONSTRAINT_WINDOW")
-    return _bisect(ok, lo, hi, BISECT_STEPS)
-
-
-def _bisect(ok, lo: float, hi: float, steps: int) -> float:
-    """Smallest passing value to (hi - lo) / 2**steps, lo failing and hi passing;
-    ok(x, deck name) runs one trial."""
-    for i in range(steps):
-        mid = (lo + hi) / 2
-        if ok(mid, f"step{i:02d}.sp"):
-            hi = mid
-        else:
-            lo = mid
-    return hi
+    except ValueError as e:       # a bad cell.yaml
+        raise CharError(str(e)) from None
+    if kind not in KINDS:
+        raise CharError(f"{cell} is declared a {kind}: only {' and '.join(KINDS)} cells have Liberty benches")
+    return _bench(kind).prepare(netlist, cell, corner, root)
 
 
 def _task(args):
     fn, job, params = args
-    return globals()[fn](job, *params)
+    return fn(job, *params)
 
 
-# --- characterise + write --------------------------------------------------------------
-def _tasks(job: Job) -> dict[tuple, tuple]:
-    """The runs of one corner that need nothing else first: key -> (function, job, args)."""
-    tasks = {}
-    for kind in ("setup", "hold"):
-        for d_rise in (True, False):
-            for ds in CONSTRAINT_SLEWS:
-                for cs in CONSTRAINT_SLEWS:
-                    tasks[("con", kind, d_rise, ds, cs)] = ("run_constraint", job, (kind, d_rise, ds, cs))
-    for s in SLEWS:
-        for c in LOADS:
-            tasks[("timing", s, c)] = ("run_timing", job, (s, c))
-        tasks[("clk", s)] = ("run_clock_energy", job, (s,))
-    tasks[("cap",)] = ("run_pincap", job, ())
-    tasks[("leak",)] = ("run_leakage", job, ())
-    return tasks
-
-
-# Scheduling: the pulse-width searches are long chains of one run after another and wait
-# for the setup bisections (they need the largest setup time); they go to the pool as
-# soon as they may, then the bisections, then the single runs.
-_PRIORITY = {"pulse": 0, "period": 0, "con": 1}
-
-
-def _followups(job: Job, res: dict, key: tuple) -> list[tuple[tuple, tuple]]:
-    """Runs that `key`'s result makes possible: the pulse searches once every setup is
-    known, the min_period train once both pulse limits are."""
-    if key[:2] == ("con", "setup") and all(k in res for k in _tasks(job) if k[:2] == ("con", "setup")):
-        # the pulse limits leave room for a D change at the largest setup time
-        lead = max(PULSE_D_LEAD_MIN, max(v for k, v in res.items() if k[:2] == ("con", "setup")))
-        res[("pulse", "d_lead")] = lead
-        return [(("pulse", w), ("run_min_pulse", job, (w, lead))) for w in ("low", "high")]
-    if key[0] == "pulse" and ("pulse", "low") in res and ("pulse", "high") in res:
-        for w in ("low", "high"):    # written rounded up to 10 ps
-            res[("pulse", w)] = math.ceil(res[("pulse", w)] * 100 - 1e-6) / 100
-        high, low = res[("pulse", "high")], res[("pulse", "low")]
-        return [(("period",), ("run_min_period", job, (high, low, res[("pulse", "d_lead")])))]
-    if key == ("period",) and not res[key]:
-        high, low = res[("pulse", "high")], res[("pulse", "low")]
-        raise CharError(f"{job.corner}: clocking at both minimum pulse widths ({high:g} / {low:g} ns) "
-                        f"does not capture every edge")
-    return []
-
-
-def characterise_all(jobs: list[Job], log=print) -> dict[str, dict]:
-    """Characterise several corners in one pool of kit.cores() workers (the long serial
-    searches of one corner overlap the others' runs); corner -> results."""
-    res = {j.corner: {} for j in jobs}
-    n = {j.corner: len(_tasks(j)) + 3 for j in jobs}           # + pulse low, high, period
-    done_count = {j.corner: 0 for j in jobs}
+def characterise_all(jobs: list, log=print) -> dict[tuple[str, str], dict]:
+    """Characterise several cells and corners in one pool of kit.cores() workers (the long
+    serial searches of one overlap the others' runs); (cell, corner) -> results."""
+    key_of = lambda j: (j.cell, j.corner)  # noqa: E731
+    if len({key_of(j) for j in jobs}) != len(jobs):
+        raise CharError("the same cell and corner twice in one characterisation")
+    res = {key_of(j): {} for j in jobs}
+    n = {key_of(j): len(_bench(j.kind).tasks(j)) + _bench(j.kind).LATER for j in jobs}
+    done = {key_of(j): 0 for j in jobs}
     order = itertools.count()
-    queue = [(_PRIORITY.get(k[0], 2), next(order), j, k, t)      # (priority, order, job, key, task)
-             for j in jobs for k, t in _tasks(j).items()]
+    # (priority, order, job, key, task): each kind's long chains first, then the rest
+    queue = [(_bench(j.kind).PRIORITY.get(k[0], 2), next(order), j, k, t)
+             for j in jobs for k, t in _bench(j.kind).tasks(j).items()]
     t0 = time.monotonic()
     workers = kit.cores()
     with cf.ProcessPoolExecutor(max_workers=workers) as pool:
@@ -682,230 +101,53 @@ def characterise_all(jobs: list[Job], log=print) -> dict[str, dict]:
             finished, _ = cf.wait(running, return_when=cf.FIRST_COMPLETED)
             for f in finished:
                 j, k = running.pop(f)
+                bench = _bench(j.kind)
                 try:
-                    res[j.corner][k] = f.result()
-                    later = _followups(j, res[j.corner], k)
+                    res[key_of(j)][k] = f.result()
+                    later = bench.followups(j, res[key_of(j)], k)
                 except CharError:
                     for g in running:
                         g.cancel()
                     raise
-                queue += [(_PRIORITY[k2[0]], next(order), j, k2, t2) for k2, t2 in later]
-                done_count[j.corner] += 1
-                log(f"{j.cell} {j.corner}: arc {done_count[j.corner]} of {n[j.corner]} done "
+                queue += [(bench.PRIORITY[k2[0]], next(order), j, k2, t2) for k2, t2 in later]
+                done[key_of(j)] += 1
+                log(f"{j.cell} {j.corner}: arc {done[key_of(j)]} of {n[key_of(j)]} done "
                     f"({' '.join(map(str, k))}) [{time.monotonic() - t0:.0f} s]", flush=True)
     for j in jobs:
-        r = res[j.corner]
-        log(f"{j.cell} {j.corner}: min pulse width high {r[('pulse', 'high')]:g} ns, "
-            f"low {r[('pulse', 'low')]:g} ns; min period {r[('pulse', 'high')] + r[('pulse', 'low')]:g} ns",
-            flush=True)
+        log(f"{j.cell} {j.corner}: {_bench(j.kind).summary(j, res[key_of(j)])}", flush=True)
     return res
 
 
-def characterise(job: Job, log=print) -> dict:
-    return characterise_all([job], log)[job.corner]
+def characterise(job, log=print) -> dict:
+    return characterise_all([job], log)[(job.cell, job.corner)]
 
 
-def _f(x: float) -> str:
-    s = f"{x:.6g}"
-    return "0" if s == "-0" else s
+def library_text(corner: str, cells: list[tuple[object, dict, float]]) -> str:
+    """The corner's library: the header (with every cell's conventions), then each cell's
+    group in library order; cells = [(job, results, area um^2), ...]."""
+    rank = {name: i for i, name in enumerate(declare.CELLS)}
+    cells = sorted(cells, key=lambda e: rank[e[0].cell])
+    if any(job.corner != corner for job, _, _ in cells):
+        raise CharError(f"library {lib_name(corner)}: a cell characterised at another corner")
+    names = ", ".join(Path(job.netlist).name for job, _, _ in cells)
+    comment = "\n".join(
+        [f"   Cells: {', '.join(job.cell for job, _, _ in cells)}.", f"   Generated by plexbit.views.liberty "
+         f"from {names}; do not edit.",
+         "   Delays: 50 % of the input's supply to 50 % of the output's; transitions 20-80 %.",
+         "   Loads: both outputs carry the table's load (index_2).",
+         "   Energy: a window's energy is what VDD and VDDH deliver in it less the DC leakage of",
+         "   the state it ends in times its length; what the input sources deliver is their pin",
+         "   capacitance, not internal power.  Windows tile a clock's (an enable's) pulses: a rise",
+         "   window runs from 0.2 ns + half the ramp before the rise's 50 % point to as long before",
+         "   the fall, a fall window from there to as long before the next rise."]
+        + [_bench(job.kind).notes(job) for job, _, _ in cells])
+    body = "".join(_bench(job.kind).cell_text(job, res, area) for job, res, area in cells)
+    return header(corner, comment) + body + "}\n"
 
 
-def _idx(vals) -> str:
-    return '"' + ", ".join(_f(v) for v in vals) + '"'
-
-
-def _values(rows, ind: str) -> str:
-    lines = [f'{ind}  "{", ".join(_f(v) for v in row)}"' for row in rows]
-    return f"{ind}values ( \\\n" + ", \\\n".join(lines) + f" \\\n{ind});\n"
-
-
-def _tbl(name: str, tmpl: str, i1, i2, rows, ind: str) -> str:
-    s = f"{ind}{name} ({tmpl}) {{\n{ind}  index_1 ({_idx(i1)});\n"
-    if i2 is not None:
-        s += f"{ind}  index_2 ({_idx(i2)});\n"
-    return s + _values(rows, ind + "  ") + f"{ind}}}\n"
-
-
-def liberty_text(job: Job, res: dict, area: float) -> str:
-    cfg = flop(job.cell)
-    c = spice.corner(job.corner)
-    name = lib_name(job.corner)
-    nd = f"{len(SLEWS)}x{len(LOADS)}"
-    nc = f"{len(CONSTRAINT_SLEWS)}x{len(CONSTRAINT_SLEWS)}"
-    T = lambda key: [[res[("timing", s, l)][key] for l in LOADS] for s in SLEWS]  # noqa: E731
-    cap, leak = res[("cap",)], res[("leak",)]
-
-    def net(r: dict, ev: str, state: tuple[int, int]) -> float:
-        """Event energy (pJ) less the DC leakage of the state (CLK, D) over its window."""
-        return r[ev] - sum(leak[state]) * r[f"w_{ev}"] * 1e-9     # pW * ns = 1e-9 pJ
-    clk = {s: {"r": net(res[("clk", s)], "r", (1, 0)), "f": net(res[("clk", s)], "f", (0, 0))}
-           for s in SLEWS}
-
-    # Q internal energy: event minus CLK's own rise energy minus the rising output's C*V^2
-    def qpow(ev: str, state: tuple[int, int]) -> list[list[float]]:
-        return [[net(res[("timing", s, l)], ev, state) - clk[s]["r"] - l * c.vddh ** 2 for l in LOADS]
-                for s in SLEWS]
-    mpw_high, mpw_low = res[("pulse", "high")], res[("pulse", "low")]
-    con = lambda kind, rise: [[res[("con", kind, rise, ds, cs)] for cs in CONSTRAINT_SLEWS]  # noqa: E731
-                              for ds in CONSTRAINT_SLEWS]
-    dpin, cpin, qpin, qbpin = cfg.data, cfg.clock, cfg.q, cfg.qb
-    out = [f"""/* {name}: plexbit sequential cells at corner {job.corner}
-   ({c.mos}, VDD={c.vdd:g} V, VDDH={c.vddh:g} V, {c.temp:g} C).
-   Generated by plexbit.views.liberty from {Path(job.netlist).name}; do not edit.
-   Clock history: every arc is measured on the first (constraints, pin capacitance) or
-   first and second (delays, power) rising CLK edges after a DC point with CLK high that
-   holds the previous value (a long idle); CLK {_f(HIGH)} ns high, {_f(LOW)} ns low.  Steady
-   clocking at min_pulse_width_low / _high with the tables' slowest CLK transition
-   ({_f(PULSE_SLEW)} ns), D changing the largest setup time before each edge, stays within
-   {round((PULSE_PUSHOUT - 1) * 100)} % of these delays.
-   Loads: both outputs carry the table's load (index_2).
-   Energy: a window's energy is what VDD and VDDH deliver in it less the DC leakage of
-   its state times its length; windows tile the clock (a CLK rise window runs from 0.2 ns
-   + half the CLK ramp before the rise to as long before the fall, a fall window from there
-   to as long before the next rise).  CLK rise_power / fall_power: rise / fall window with
-   Q unchanged.  Q rise_power / fall_power: the rise window of the edge where Q rises /
-   falls, less CLK rise_power, less load * VDDH^2 (the output that rises); QB has none. */
-library ({name}) {{
-  delay_model : table_lookup;
-  capacitive_load_unit (1,pf);
-  current_unit : "1uA";
-  leakage_power_unit : "1pW";
-  pulling_resistance_unit : "1kohm";
-  time_unit : "1ns";
-  voltage_unit : "1V";
-  input_threshold_pct_fall : 50;
-  input_threshold_pct_rise : 50;
-  output_threshold_pct_fall : 50;
-  output_threshold_pct_rise : 50;
-  slew_derate_from_library : 1;
-  slew_lower_threshold_pct_fall : 20;
-  slew_lower_threshold_pct_rise : 20;
-  slew_upper_threshold_pct_fall : 80;
-  slew_upper_threshold_pct_rise : 80;
-  nom_process : 1;
-  nom_temperature : {_f(c.temp)};
-  nom_voltage : {_f(c.vdd)};
-  voltage_map (VDD, {_f(c.vdd)});
-  voltage_map (VDDH, {_f(c.vddh)});
-  voltage_map (VSS, 0);
-  operating_conditions ({name}) {{
-    process : 1;
-    temperature : {_f(c.temp)};
-    voltage : {_f(c.vdd)};
-  }}
-  default_operating_conditions : {name};
-  lu_table_template (DELAY_{nd}) {{
-    variable_1 : input_net_transition;
-    variable_2 : total_output_net_capacitance;
-    index_1 ({_idx(SLEWS)});
-    index_2 ({_idx(LOADS)});
-  }}
-  power_lut_template (POWER_{nd}) {{
-    variable_1 : input_transition_time;
-    variable_2 : total_output_net_capacitance;
-    index_1 ({_idx(SLEWS)});
-    index_2 ({_idx(LOADS)});
-  }}
-  power_lut_template (POWER_{len(SLEWS)}) {{
-    variable_1 : input_transition_time;
-    index_1 ({_idx(SLEWS)});
-  }}
-  lu_table_template (CONSTRAINT_{nc}) {{
-    variable_1 : constrained_pin_transition;
-    variable_2 : related_pin_transition;
-    index_1 ({_idx(CONSTRAINT_SLEWS)});
-    index_2 ({_idx(CONSTRAINT_SLEWS)});
-  }}
-  cell ({job.cell}) {{
-    area : {_f(area)};
-    cell_leakage_power : {_f(sum(map(sum, leak.values())) / len(leak))};
-"""]
-    for (ck, dv), pw in leak.items():
-        when = "&".join([("" if ck else "!") + cpin, ("" if dv else "!") + dpin,
-                         ("" if dv else "!") + qpin, ("!" if dv else "") + qbpin])
-        for pg, value in zip(("VDD", "VDDH"), pw):
-            out.append(f"    leakage_power () {{\n      value : {_f(value)};\n"
-                       f'      when : "{when}";\n      related_pg_pin : {pg};\n    }}\n')
-    out.append("""    pg_pin (VDD) {
-      pg_type : primary_power;
-      voltage_name : VDD;
-    }
-    pg_pin (VDDH) {
-      pg_type : primary_power;
-      voltage_name : VDDH;
-    }
-    pg_pin (VSS) {
-      pg_type : primary_ground;
-      voltage_name : VSS;
-    }
-    ff (IQ, IQN) {
-      next_state : "%s";
-      clocked_on : "%s";
-    }
-""" % (dpin, cpin))
-    i = "      "
-    # D
-    dcap = (cap["dr"] + cap["df"]) / 2
-    out.append(f"""    pin ({dpin}) {{
-      direction : input;
-      related_power_pin : VDD;
-      related_ground_pin : VSS;
-      nextstate_type : data;
-      capacitance : {_f(dcap)};
-      rise_capacitance : {_f(cap['dr'])};
-      fall_capacitance : {_f(cap['df'])};
-""")
-    for kind in ("hold", "setup"):
-        out.append(f'{i}timing () {{\n{i}  related_pin : "{cpin}";\n{i}  timing_type : {kind}_rising;\n')
-        out.append(_tbl("rise_constraint", f"CONSTRAINT_{nc}", CONSTRAINT_SLEWS, CONSTRAINT_SLEWS,
-                        con(kind, True), i + "  "))
-        out.append(_tbl("fall_constraint", f"CONSTRAINT_{nc}", CONSTRAINT_SLEWS, CONSTRAINT_SLEWS,
-                        con(kind, False), i + "  "))
-        out.append(f"{i}}}\n")
-    out.append("    }\n")
-    # CLK
-    ccap = (cap["cr"] + cap["cf"]) / 2
-    out.append(f"""    pin ({cpin}) {{
-      direction : input;
-      clock : true;
-      related_power_pin : VDD;
-      related_ground_pin : VSS;
-      capacitance : {_f(ccap)};
-      rise_capacitance : {_f(cap['cr'])};
-      fall_capacitance : {_f(cap['cf'])};
-      min_pulse_width_high : {_f(mpw_high)};
-      min_pulse_width_low : {_f(mpw_low)};
-      min_period : {_f(mpw_high + mpw_low)};
-      internal_power () {{
-""")
-    out.append(_tbl("rise_power", f"POWER_{len(SLEWS)}", SLEWS, None, [[clk[s]["r"] for s in SLEWS]], i + "  "))
-    out.append(_tbl("fall_power", f"POWER_{len(SLEWS)}", SLEWS, None, [[clk[s]["f"] for s in SLEWS]], i + "  "))
-    out.append(f"{i}}}\n    }}\n")
-    # Q, QB
-    for pin, fn, rise_tag, fall_tag in ((qpin, "IQ", "qr", "qf"), (qbpin, "IQN", "qbr", "qbf")):
-        out.append(f"""    pin ({pin}) {{
-      direction : output;
-      function : "{fn}";
-      related_power_pin : VDDH;
-      related_ground_pin : VSS;
-      max_capacitance : {_f(LOADS[-1])};
-      timing () {{
-        related_pin : "{cpin}";
-        timing_type : rising_edge;
-        timing_sense : non_unate;
-""")
-        for grp, key in (("cell_rise", f"d_{rise_tag}"), ("rise_transition", f"s_{rise_tag}"),
-                         ("cell_fall", f"d_{fall_tag}"), ("fall_transition", f"s_{fall_tag}")):
-            out.append(_tbl(grp, f"DELAY_{nd}", SLEWS, LOADS, T(key), i + "  "))
-        out.append(f"{i}}}\n")
-        if pin == qpin:
-            out.append(f'{i}internal_power () {{\n{i}  related_pin : "{cpin}";\n')
-            out.append(_tbl("rise_power", f"POWER_{nd}", SLEWS, LOADS, qpow("e2", (1, 1)), i + "  "))
-            out.append(_tbl("fall_power", f"POWER_{nd}", SLEWS, LOADS, qpow("e3", (1, 0)), i + "  "))
-            out.append(f"{i}}}\n")
-        out.append("    }\n")
-    out.append("  }\n}\n")
-    return "".join(out)
+def liberty_text(job, res: dict, area: float) -> str:
+    """A library of one cell (library_text for several)."""
+    return library_text(job.corner, [(job, res, area)])
 
 
 def pulse_limits_markdown(files: dict[str, Path], cell: str = "plx_lblc") -> str:
@@ -932,27 +174,63 @@ def out_path(out: str | None, corner: str) -> Path:
     return p / fname if (p.is_dir() or out.endswith("/")) else p
 
 
+def drawn_area(cell: str) -> float:
+    """um^2 of the cell's drawn boundary (its declared generator's canvas), as build.py writes it."""
+    cv = declare.cell(cell).make()
+    return round(cv.width * cv.height, 4)
+
+
+def _pairs(items: list[str], what: str, default_cell: str) -> dict[str, str]:
+    """CELL=VALUE arguments (a bare VALUE belongs to default_cell); each cell once."""
+    out: dict[str, str] = {}
+    for item in items:
+        cell, sep, value = item.partition("=")
+        if not sep:
+            cell, value = default_cell, item
+        if not cell or not value:
+            raise CharError(f"--{what} '{item}': expected CELL=VALUE")
+        if cell in out:
+            raise CharError(f"--{what}: {cell} given twice")
+        out[cell] = value
+    return out
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m plexbit.views.liberty", description=__doc__.split("\n")[0])
-    ap.add_argument("--netlist", required=True, help="CDL or extracted netlist of the cell")
-    ap.add_argument("--cell", default="plx_lblc")
+    ap.add_argument("--netlist", action="append", required=True, metavar="CELL=PATH",
+                    help="CDL or extracted netlist of a cell (repeat for each cell of the library; "
+                         "a bare PATH is --cell's)")
+    ap.add_argument("--cell", default="plx_lblc", help="the cell of a bare --netlist PATH")
     ap.add_argument("--corner", default="typ", help=f"one of {', '.join(tech.CORNERS)}, or 'all'")
     ap.add_argument("--out", help="Liberty file, or a folder for the kit-style file name "
                                   "(default build/charlib/)")
-    ap.add_argument("--area", type=float, default=0.0, help="cell area, um^2")
+    ap.add_argument("--area", action="append", default=[], metavar="CELL=UM2",
+                    help="cell area, um^2 (default: the drawn cell's boundary)")
     a = ap.parse_args(argv)
     corners = list(tech.CORNERS) if a.corner == "all" else [a.corner]
     if a.out and len(corners) > 1 and not (Path(a.out).is_dir() or a.out.endswith("/")):
         print("error: --corner all needs --out to be a folder", file=sys.stderr)
         return 2
     try:
+        netlists = _pairs(a.netlist, "netlist", a.cell)
+        given = _pairs(a.area, "area", a.cell)
+        unknown = sorted(set(given) - set(netlists))
+        if unknown:
+            raise CharError(f"--area for {unknown[0]}, which has no --netlist")
         t0 = time.monotonic()
-        jobs = [prepare(a.netlist, a.cell, corner) for corner in corners]
+        jobs = [prepare(path, cell, corner) for corner in corners for cell, path in netlists.items()]
+        area = {}
+        for cell in netlists:
+            try:
+                area[cell] = float(given[cell]) if cell in given else drawn_area(cell)
+            except ValueError:
+                raise CharError(f"--area {cell}={given[cell]}: not a number") from None
         res = characterise_all(jobs)
-        for job in jobs:
-            path = out_path(a.out, job.corner)
-            write_atomic(path, liberty_text(job, res[job.corner], a.area))
-            print(f"{a.cell} {job.corner}: wrote {path} ({time.monotonic() - t0:.0f} s)", flush=True)
+        for corner in corners:
+            path = out_path(a.out, corner)
+            mine = [(j, res[(j.cell, j.corner)], area[j.cell]) for j in jobs if j.corner == corner]
+            write_atomic(path, library_text(corner, mine))
+            print(f"{', '.join(netlists)} {corner}: wrote {path} ({time.monotonic() - t0:.0f} s)", flush=True)
     except (CharError, kit.NoKit, spice.SpiceError) as e:
         print(f"error: {e}", file=sys.stderr)
         return 1

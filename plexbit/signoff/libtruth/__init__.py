@@ -60,6 +60,34 @@ convention is that of a clock whose precharge completes.
    min_period >= min_pulse_width_high + min_pulse_width_low and a train at
    (min_pulse_width_high, min_period - min_pulse_width_high) captures every edge.
 
+LATCHES (declare.Latch, transparent while the enable is high; modules latch_*): the same
+seven groups, by the definitions the README's Liberty section states.  Every run starts from a DC point
+with the enable high (Q = data); data_bar is data's mirror except in the capacitance run.
+ 1 structure: pg_pins, directions and supplies from the declaration; voltage_map with the
+   signal pins' supply at VDDH and any other at VDD; no leakage_power on a supply no
+   signal pin uses; the enable `clock : true`; latch (IQ, IQN) enable / data_in, the
+   functions, enable->Q/QB rising_edge non_unate and data->Q/QB combinational with the
+   sense the data runs show; setup_falling and hold_falling on data and data_bar.
+ 2 timing: enable->Q/QB from 10 ns pulses 20 ns apart (data set 3 ns before the rise);
+   data->Q/QB with the enable high; the points of check 2.
+ 3 constraints: setup_falling / hold_falling by bisection over -3..+5 ns (1.95 ps).
+   Setup passes when Q reaches the new value within 1.10 x the data->Q delay of data
+   changing 3 ns before the enable falls and holds it beyond 90 % / 10 % 10 ns after the
+   fall; hold (data there 5 ns before the fall, back t after it) when Q never crosses
+   50 % after the fall and holds 10 ns after the return.  data_bar's rise_constraint is
+   judged against data's falling measurement and the other way round (the pair moves
+   together).
+ 4 capacitance of every input (data and data_bar each moved alone, the latch shut, Q = 0;
+   the enable with data = Q = 0), over the signal supply.
+ 5 leakage of the six parked (enable, data, Q) states, parked 20 us; cell_leakage_power
+   against their mean.
+ 6 internal_power at the middle point: enable rise/fall (pulses that write nothing),
+   Q related the enable (the writing pulse's rise window), Q related data (the enable
+   high; data's window to 10 ns after its 50 % point); see .latch_power.
+ 7 min_pulse_width_high of the enable at its slowest tabulated transition and the
+   lightest load: two pulses (writing a 1, then a 0) must both write within 1.10 x a
+   10 ns pulse's delay (geometric bisection from the ramps' own floor, < 1 %).
+
 Runs are cached by what was simulated (corner, netlist content, stimulus) in memory
 and under <out>/<cell>/<corner>/<run>/; at most `jobs` ngspice processes (one thread
 each) run at once.
@@ -75,6 +103,7 @@ from plexbit.signoff.libtruth import library, libreader
 from plexbit.signoff.libtruth.checks import GROUPS, run_groups
 from plexbit.signoff.libtruth.filecheck import FileCheck
 from plexbit.signoff.libtruth.gates import Finding, judge, tolerance_text, within
+from plexbit.signoff.libtruth.latch_check import LatchCheck
 from plexbit.signoff.libtruth.libreader import LibertyError
 from plexbit.signoff.libtruth.runner import BenchError, Runner, netlist_hash
 from plexbit.signoff.libtruth.structure import corner_of_file
@@ -87,15 +116,20 @@ class BadInput(ValueError):
     """Unknown cell, missing or unfitting netlist (one-line message)."""
 
 
-def flop_of(cell: str) -> declare.Flop:
-    """The cell's declaration (cells/<cell>/cell.yaml); this bench checks flops."""
+def declared(cell: str) -> declare.Flop | declare.Latch:
+    """The cell's declaration (cells/<cell>/cell.yaml); this bench checks flops and latches."""
     try:
-        return declare.flop(cell)
+        found = declare.cell(cell)
     except (KeyError, ValueError) as e:
         raise BadInput(e.args[0]) from None
+    if not isinstance(found, (declare.Flop, declare.Latch)):
+        raise BadInput(f"{cell} is declared a {found.kind}, not a flop or a latch")
+    if isinstance(found, declare.Latch) and found.level != "high":
+        raise BadInput(f"{cell}: the bench drives latches transparent while the enable is high only")
+    return found
 
 
-def check_netlist(netlist: Path, flop: declare.Flop) -> None:
+def check_netlist(netlist: Path, flop: declare.Flop | declare.Latch) -> None:
     """The netlist exists and its .SUBCKT has the declaration's ports, in order."""
     netlist = Path(netlist)
     if not netlist.is_file():
@@ -117,7 +151,8 @@ def check_files(libs: list[Path], netlist: Path, cell: str = "plx_lblc",
                 say=print) -> dict[Path, list[Finding]]:
     """Findings per Liberty file (an empty list: the file passes).  Raises BadInput,
     LibertyError or kit.NoKit on bad input, before anything is simulated."""
-    flop = flop_of(cell)
+    flop = declared(cell)
+    kind = LatchCheck if isinstance(flop, declare.Latch) else FileCheck
     kit.pdk_root()
     kit.tool("ngspice")
     check_netlist(netlist, flop)
@@ -125,7 +160,7 @@ def check_files(libs: list[Path], netlist: Path, cell: str = "plx_lblc",
     runner = Runner(Path(netlist), Path(out), jobs or kit.cores(), say)
     nh = netlist_hash(Path(netlist))
     results: dict[Path, list[Finding]] = {}
-    checks: list[tuple[Path, FileCheck]] = []
+    checks: list[tuple[Path, FileCheck | LatchCheck]] = []
     for path, lib in parsed:
         corner, found = corner_of_file(path)
         results[path] = list(found)
@@ -134,7 +169,7 @@ def check_files(libs: list[Path], netlist: Path, cell: str = "plx_lblc",
             results[path].append(Finding("MISS", f"cell {flop.name}", "absent", "present",
                                          "the declared cell", "structure"))
         elif corner is not None:       # no corner, nothing to simulate at
-            checks.append((path, FileCheck(path, lib, cells[flop.name], flop, corner, runner, nh)))
+            checks.append((path, kind(path, lib, cells[flop.name], flop, corner, runner, nh)))
     found = runner.parallel([lambda fc=fc: run_groups(fc) for _, fc in checks])
     for (path, _), findings in zip(checks, found):
         results[path] += findings

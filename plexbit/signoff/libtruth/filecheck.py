@@ -49,6 +49,13 @@ def miss(what, file, measured, why, check) -> Finding:
     return Finding("MISS", what, file, measured, why, check)
 
 
+def file_thresholds(lib: Library) -> Thresholds:
+    return Thresholds(*(lib.threshold(k) for k in (
+        "input_threshold_pct_rise", "input_threshold_pct_fall", "output_threshold_pct_rise",
+        "output_threshold_pct_fall", "slew_lower_threshold_pct_rise", "slew_upper_threshold_pct_rise",
+        "slew_lower_threshold_pct_fall", "slew_upper_threshold_pct_fall", "slew_derate_from_library")))
+
+
 class FileCheck:
     """One cell of one Liberty file at the corner its name carries."""
 
@@ -59,10 +66,7 @@ class FileCheck:
         self.path, self.lib, self.cell, self.flop, self.corner = path, lib, cell, flop, corner
         self.runner = runner
         self.pins = pins(cell)
-        th = Thresholds(*(lib.threshold(k) for k in (
-            "input_threshold_pct_rise", "input_threshold_pct_fall", "output_threshold_pct_rise",
-            "output_threshold_pct_fall", "slew_lower_threshold_pct_rise", "slew_upper_threshold_pct_rise",
-            "slew_lower_threshold_pct_fall", "slew_upper_threshold_pct_fall", "slew_derate_from_library")))
+        th = file_thresholds(lib)
         sim = Sim(flop, corner.name, corner.mos, corner.vdd, corner.vddh, corner.temp, netlist_hash)
         self.slew0, self.load0 = self._lightest()
         # the worst legal clock history: CLK low for the file's min_pulse_width_low, never

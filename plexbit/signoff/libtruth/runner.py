@@ -20,7 +20,7 @@ from plexbit import kit
 from plexbit.files import write_atomic
 from plexbit.sim.spice import model_lines
 from plexbit.signoff.libtruth.measure import Wave
-from plexbit.signoff.libtruth.stimulus import Sim, Stimulus, columns, deck_text, run_key
+from plexbit.signoff.libtruth.stimulus import Sim, Stimulus, run_key
 
 THREADS_LINE = "set num_threads=1"
 _WAVES: dict[str, Wave] = {}          # run key -> waves, shared by every check in this process
@@ -40,6 +40,19 @@ class _Mos:
 
 def netlist_hash(path: Path) -> str:
     return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
+def needed_models(models: str, netlist_text: str) -> str:
+    """The kit's model lines less the `.lib cornerMOS<family>.lib` ones whose sg13_<family>_
+    devices the netlist never uses: reading a model library is most of a short run's
+    time (a cell of 3.3 V devices alone starts in half the time without the 1.2 V one)."""
+    used = set(re.findall(r"\bsg13_([a-z]+)_", netlist_text, re.I))
+    keep = []
+    for line in models.splitlines():
+        fam = re.match(r"\s*\.lib\s+\S*cornerMOS([a-z]+)\.lib\b", line, re.I)
+        if fam is None or fam.group(1).lower() in {u.lower() for u in used}:
+            keep.append(line)
+    return "\n".join(keep) + "\n"
 
 
 class Memo:
@@ -73,6 +86,7 @@ class Runner:
         self._count: dict[tuple[str, str], list[int]] = {}
         self._lock = threading.Lock()
         self.simulated = 0
+        self._netlist_text: str | None = None
 
     def expect(self, sim: Sim, runs: int) -> None:
         """Add planned runs to a corner's progress total (a measurement does, as it starts)."""
@@ -114,7 +128,7 @@ class Runner:
             with self.slots:
                 self._simulate(sim, stim, folder)
         self._tick(sim, stim.label, simulate)
-        w = Wave.read(wave_file, columns(sim))
+        w = Wave.read(wave_file, stim.columns(sim))
         with _WAVES_LOCK:
             _WAVES[key] = w
         return w
@@ -130,11 +144,16 @@ class Runner:
         with self._lock:
             self.simulated += 1
 
+    def _models(self, mos: str) -> str:
+        if self._netlist_text is None:
+            self._netlist_text = self.netlist.read_text(errors="replace")
+        return needed_models(model_lines(_Mos(mos)), self._netlist_text)
+
     def _ngspice(self, sim: Sim, stim: Stimulus, folder: Path, name: str) -> str | None:
         """Run one deck; None when it went through, else why not (one line)."""
         (folder / "wave.tmp").unlink(missing_ok=True)
         deck = write_atomic(folder / f"{name}.sp",
-                            deck_text(sim, stim, str(self.netlist), model_lines(_Mos(sim.mos))))
+                            stim.deck(sim, str(self.netlist), self._models(sim.mos)))
         env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(kit.pdk_root().parent),
                    OMP_NUM_THREADS="1")
         proc = subprocess.run([kit.tool("ngspice"), "-b", deck.name], cwd=folder, env=env,

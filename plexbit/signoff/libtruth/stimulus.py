@@ -9,7 +9,7 @@ from __future__ import annotations
 import dataclasses
 import hashlib
 
-from plexbit.cells.declare import Flop
+from plexbit.cells.declare import Flop, Latch
 
 FIRST_FALL = 2e-9        # CLK starts high (the DC point) and first falls here
 DATA_LEAD = 3e-9         # D changes this long before the rising edge that captures it
@@ -126,12 +126,19 @@ class Stimulus:
     tstop: float
     tmax: float = TMAX
 
+    # what the runner asks of every stimulus (the latch's has its own: .latch_stimulus)
+    def deck(self, sim: "Sim", netlist: str, models: str) -> str:
+        return deck_text(sim, self, netlist, models)
+
+    def columns(self, sim: "Sim") -> tuple[str, ...]:
+        return columns(sim)
+
 
 @dataclasses.dataclass(frozen=True)
 class Sim:
     """Where a stimulus runs: the cell, the corner and the netlist (hashed by name and
     content: the declaration holds a dict)."""
-    cell: Flop = dataclasses.field(compare=False)
+    cell: Flop | Latch = dataclasses.field(compare=False)
     corner: str
     mos: str
     vdd: float
@@ -186,7 +193,7 @@ def columns(sim: Sim) -> tuple[str, ...]:
     return ("clk", "d", "q", "qb") + tuple(f"i_{p}" for p in c.powers) + ("i_clk", "i_d")
 
 
-def run_key(sim: Sim, stim: Stimulus) -> str:
+def run_key(sim: Sim, stim) -> str:
     """What was simulated: corner, netlist content and stimulus (not where the netlist is)."""
-    text = deck_text(sim, stim, "NETLIST", f"* mos {sim.mos}")
+    text = stim.deck(sim, "NETLIST", f"* mos {sim.mos}")
     return hashlib.sha256(f"{sim.netlist_hash}\n{text}".encode()).hexdigest()[:16]

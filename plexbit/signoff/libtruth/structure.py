@@ -7,7 +7,7 @@ import dataclasses
 from pathlib import Path
 
 from plexbit import tech
-from plexbit.cells.declare import Flop
+from plexbit.cells.declare import Flop, Latch
 from plexbit.signoff.libtruth.gates import Finding, exact
 from plexbit.signoff.libtruth.libreader import Group
 from plexbit.signoff.libtruth.library import Library, corner_of_name, number
@@ -71,12 +71,15 @@ def _close(what: str, got: float | None, want: float, tol: float) -> list[Findin
     return []
 
 
-def library_findings(lib: Library, corner: Corner, flop: Flop) -> list[Finding]:
-    """voltage_map, operating_conditions and nom_* against the file name's corner."""
+def library_findings(lib: Library, corner: Corner, flop: Flop | Latch,
+                     volts: dict[str, float] | None = None) -> list[Finding]:
+    """voltage_map, operating_conditions and nom_* against the file name's corner.  `volts`:
+    power pin -> V (default the flop's: its inputs' supply at VDD, its outputs' at VDDH)."""
     root, out = lib.root, []
     vmap = {a[0].strip(): a[1] for a in root.complex_all("voltage_map") if len(a) == 2}
-    low, high = flop.supplies[flop.data], flop.supplies[flop.q]
-    for pin, v in ((low, corner.vdd), (high, corner.vddh), (flop.ground, 0.0)):
+    if volts is None:
+        volts = {flop.supplies[flop.data]: corner.vdd, flop.supplies[flop.q]: corner.vddh}
+    for pin, v in (*volts.items(), (flop.ground, 0.0)):
         got = _value(lib, vmap.get(pin), f"voltage_map {pin}")
         out += _close(f"voltage_map {pin}", None if got is None else got * lib.voltage, v, VOLT_TOL)
     ocs = root.sub("operating_conditions")
@@ -110,7 +113,8 @@ def clock_timing(pin: Group, clock: str) -> list[Group]:
     return [g for g in pin.sub("timing") if clean(g.attr("related_pin")) == clock]
 
 
-def cell_findings(cell: Group, flop: Flop, b: Behaviour) -> list[Finding]:
+def supply_findings(cell: Group, flop: Flop | Latch) -> list[Finding]:
+    """pg_pins, and every signal pin's direction, power and ground, from the declaration."""
     out: list[Finding] = []
     p = pins(cell)
     pg = {a.strip(): g for g in cell.sub("pg_pin") for a in g.args}
@@ -130,6 +134,12 @@ def cell_findings(cell: Group, flop: Flop, b: Behaviour) -> list[Finding]:
                           flop.supplies[name], "the declaration's supply"))
         out += _fix(exact(f"pin {name} related_ground_pin", p[name].attr("related_ground_pin"),
                           flop.ground, "the declaration's ground"))
+    return out
+
+
+def cell_findings(cell: Group, flop: Flop, b: Behaviour) -> list[Finding]:
+    out = supply_findings(cell, flop)
+    p = pins(cell)
     if b.edge is None:
         return out + _miss("functional simulation", "Q does not follow D", "Q = D after a CLK edge",
                            "no clock edge captured D")
@@ -167,15 +177,22 @@ def _ff_findings(cell: Group, p: dict[str, Group], flop: Flop, b: Behaviour) -> 
     clocked = flop.clock if b.edge == "rising" else f"!{flop.clock}"
     out = _fix(exact("ff clocked_on", clean(ff.attr("clocked_on")), clocked, "simulation: the capturing edge"))
     out += _fix(exact("ff next_state", clean(ff.attr("next_state")), flop.data, "the data pin"))
+    return out + function_findings(p, flop, iq, iqn, b.q_is_d, "simulation: Q = D after the edge")
+
+
+def function_findings(p: dict[str, Group], cell: Flop | Latch, iq: str, iqn: str, q_is_d: bool,
+                      why: str) -> list[Finding]:
+    """The outputs' functions against the state (iq, iqn) the simulation says Q holds;
+    the two exchanged is SWAPPED."""
     same = (iq, {iq, f"!{iqn}", f"{iqn}'"})        # Q's function when Q = D: (as named, all spellings)
     other = (iqn, {iqn, f"!{iq}", f"{iq}'"})
-    want = {flop.q: same if b.q_is_d else other, flop.qb: other if b.q_is_d else same}
-    got = {n: clean(p[n].attr("function")) for n in flop.outputs if n in p}
-    if len(got) == 2 and got[flop.q] in want[flop.qb][1] and got[flop.qb] in want[flop.q][1]:
-        return out + [Finding("SWAPPED", f"pins {flop.q}/{flop.qb} function", got[flop.q],
-                              want[flop.q][0], f"simulation: Q = D after the edge; {flop.q} "
-                              f"carries {flop.qb}'s function", "structure")]
+    want = {cell.q: same if q_is_d else other, cell.qb: other if q_is_d else same}
+    got = {n: clean(p[n].attr("function")) for n in cell.outputs if n in p}
+    if len(got) == 2 and got[cell.q] in want[cell.qb][1] and got[cell.qb] in want[cell.q][1]:
+        return [Finding("SWAPPED", f"pins {cell.q}/{cell.qb} function", got[cell.q],
+                        want[cell.q][0], f"{why}; {cell.q} carries {cell.qb}'s function", "structure")]
+    out: list[Finding] = []
     for n, f in got.items():
         if f not in want[n][1]:
-            out += _miss(f"pin {n} function", f, want[n][0], "simulation: Q = D after the edge")
+            out += _miss(f"pin {n} function", f, want[n][0], why)
     return out

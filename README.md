@@ -193,14 +193,36 @@ Committed library views, one merged file per view as in the kit's `libs.ref/`:
 `libs.ref/plx/lib/plx_<corner>.lib`, `libs.ref/plx/verilog/plx.v`.
 
 Liberty corners (`plexbit/tech.py` CORNERS), characterised by
-`plexbit/views/liberty.py` from the kpex-extracted plx_lblc with ngspice:
+`plexbit/views/liberty.py` from the kpex-extracted cells with ngspice, one
+library per corner holding every sequential cell (plx_cfg_dice_hv, plx_lblc):
 `plx_typ_1p20V_3p30V_25C.lib` (mos_tt), `plx_slow_1p08V_3p00V_125C.lib`
-(mos_ss) and `plx_fast_1p32V_3p60V_m40C.lib` (mos_ff), the kit's own three. Per file: CLK->Q and CLK->QB delay and transition tables (4 CLK
-slews x 4 loads, both outputs loaded alike), setup and hold of D (3 x 3 slews, bisection to 2 ps),
-pin capacitances, internal power, leakage per supply in the four static
-states, CLK's `min_pulse_width_high`, `min_pulse_width_low` and `min_period`,
-pg_pins and a voltage map for VDD and VDDH. The Verilog model's specify
-delays come from the typical file. `plexbit/signoff/pex.py` writes the
+(mos_ss) and `plx_fast_1p32V_3p60V_m40C.lib` (mos_ff), the kit's own three.
+Each cell's declared kind picks its benches (`liberty_flop.py`,
+`liberty_latch.py`); the runs of both cells and all corners share one pool.
+
+- plx_lblc (a flop): CLK->Q and CLK->QB delay and transition tables (4 CLK
+  slews x 4 loads, both outputs loaded alike), setup and hold of D (3 x 3
+  slews, bisection to 2 ps), pin capacitances, internal power, leakage per
+  supply in the four static states, CLK's `min_pulse_width_high`,
+  `min_pulse_width_low` and `min_period`.
+- plx_cfg_dice_hv (a latch, transparent while WL is high: `latch (IQ, IQN)`,
+  enable WL, data_in BL): WL->Q/QB (`rising_edge`, non_unate) and BL->Q/QB
+  (`combinational`, positive_unate on Q, negative_unate on QB) tables on the
+  same 4 x 4 grid; `setup_falling` and `hold_falling` of BL and of BLB to WL
+  (3 x 3, bisection to 2 ps; BL and BLB always move together as a pair, so
+  BLB's rise_constraint is BL's fall_constraint); WL's
+  `min_pulse_width_high` (the shortest WL that writes with WL->Q within
+  10 % of a 10 ns pulse, at the slowest tabulated WL transition); pin
+  capacitances of BL, BLB and WL (on VDDH); leakage on VDDH in six states
+  (WL low with each bit on each BL, WL high with Q = BL; VDD feeds no device
+  and has none); internal power of WL (a pulse that writes nothing), of Q
+  related to WL (a write) and of Q related to BL (WL high).
+
+Every file has pg_pins and a voltage map for VDD and VDDH. The Verilog model
+(`libs.ref/plx/verilog/plx.v`, both modules) takes its specify delays from the
+typical file; the DICE's model makes the bit x when WL is high with BL = BLB,
+and its `$width` check of WL sits inside `` `ifndef YOSYS `` (Yosys reads no
+`$width`). `plexbit/signoff/pex.py` writes the
 extracted netlist in one canonical order (kpex's own order changes from run to
 run, and ngspice's answers with it): a fresh extraction and characterisation
 reproduce the committed files exactly, which is what CI checks (within 1 %).
@@ -228,8 +250,8 @@ What each file assumes, also written in its header:
 <!-- /pulse-limits -->
 
   OpenSTA reports a clock below them (a test tries 10 ps either side), and the
-  routed block's sign-off runs those checks: its configuration clock is 50 MHz
-  with 5 ns high, legal at every corner.
+  routed block's sign-off runs those checks: its configuration clock is 30 ns
+  with 15 ns high and low, legal at every corner.
 - **Energy.** A window's energy is what VDD and VDDH deliver in it, less the
   DC leakage of its state times its length; windows tile the clock (a CLK-rise
   window runs from just before the rise to just before the fall, a fall window
@@ -242,6 +264,14 @@ What each file assumes, also written in its header:
 - **Leakage.** DC points found with the latches held, then released, and read
   after 2 us of standing still (held, the sources supplied the thin-oxide gate
   leakage that VDD must, and VDD read 11-32 % low).
+- **plx_cfg_dice_hv.** Every deck starts from a DC point holding the stored
+  bit on X1..X4 (released at t = 0). WL->Q: BL/BLB take the new bit 3 ns before
+  WL rises, WL stays high 10 ns. Setup: the pair moves t before WL's falling
+  50 % point; a pass stores it with Q's crossing within 1.10 x the BL->Q delay
+  of a pair that moved 3 ns before. Hold: the pair returns t after WL falls; a
+  pass keeps Q from crossing 50 % and keeps the bit. Energy as above with WL
+  pulses (10 ns high, 20 ns low) in place of the clock; what the BL, BLB and WL
+  sources deliver is their pin capacitance, not internal power.
 
 ### Liberty truth: a second, independent path
 
@@ -252,8 +282,13 @@ measurements; from the rest of plexbit it takes only the kit locator, the model
 include line, the corner table and the cell declaration
 (`cells/<cell>/cell.yaml`, read by `plexbit/cells/declare.py`). It clocks the cell with a legal clock of its own
 at the file's `min_pulse_width_low`, after warm-up cycles from a plain DC point,
-so a table that holds only after a long idle fails it. Any new flop declared in
-its `cell.yaml` is checked without new code.
+so a table that holds only after a long idle fails it. Any new flop or latch
+declared in its `cell.yaml` is checked without new code: for a latch
+(`latch_*.py`) it writes the bit through WL pulses, moves the BL/BLB pair with
+WL high for the data arcs, bisects `setup_falling` / `hold_falling` and WL's
+`min_pulse_width_high` itself, and checks the latch group, the unateness of
+the data arcs and the edge of the enable arcs against a functional
+simulation, with the same tolerances as below.
 
 | Liberty entry | how the independent bench checks it | tolerance |
 |---|---|---|
@@ -273,7 +308,14 @@ cell_rise and cell_fall swapped, the Q and QB pins swapped (their timing tables
 alone lie 3-7 % apart, inside the 10 % tolerance, so the damage swaps the whole
 pins), setup and hold swapped, rising_edge made falling_edge, non_unate made
 positive_unate, the smallest leakage written for every state, a pin capacitance
-doubled, and D's related_power_pin made VDDH.
+doubled, and D's related_power_pin made VDDH. For plx_cfg_dice_hv: the WL->Q
+delay halved, BL->Q cell_rise and cell_fall swapped, setup and hold swapped,
+BLB given BL's constraint tables unexchanged, the Q and QB functions swapped,
+BL's unateness flipped, rising_edge made falling_edge, leakage halved (its six
+states lie within 1.32x of each other, inside the 1.6x gate, so "the smallest
+for every state" would pass), BL's capacitance doubled, WL's
+min_pulse_width_high halved, BL's related_power_pin made VDD, and the latch's
+enable and data_in exchanged.
 
 ## Adding a slice
 
@@ -378,30 +420,68 @@ Metal1 against every cell of the kit's stdcell and io GDS finds no equal
    succeeds at all 17 points with the fabric's WL (the gate tried at 19.99 and
    20.01 ns, starved access devices fail); each report's numbers regenerate.
 9. `test_20_block`: the routed block `block/plx_demo` (below).
-10. `test_30_liberty`: Liberty regenerated from a fresh extraction within 1 %
-   (or 0.5 ps) of the committed files at every corner (the gate tried just
-   inside and just past each limit), a halved delay caught, the Verilog model
-   regenerated equal, the files read by OpenSTA (pulse limits 10 ps either
-   side), Yosys and Icarus.
+10. `test_30_liberty`: Liberty of both cells regenerated from fresh
+   extractions within 1 % (or 0.5 ps) of the committed files at every corner
+   (the gate tried just inside and just past each limit), a halved delay
+   caught, the Verilog model regenerated equal, the files read by OpenSTA
+   (CLK and WL pulse limits 10 ps either side), Yosys and Icarus.
 11. `test_31_libtruth_gates`, `test_32_libtruth`: the independent bench's
    gates just inside and just past each limit; then every committed corner
-   file passes it and every damaged copy fails it.
+   file passes it for both cells and every damaged copy fails it.
+12. `test_33_dice_cosim`: the DICE's Verilog model (from the typical Liberty,
+   in Icarus and Yosys) and ngspice on the extracted DICE see the same Q and
+   QB after each of 95 steps of one fixed-seed sequence (48 writes and holds:
+   writes and rewrites of both bits, BL/BLB moving while WL is low and while
+   it is high, two 2 ms retentions) at typ and slow; BL/BLB swapped in the
+   layout disagrees from the first write (typ), X2 cut loses its bit in a
+   retention (slow). The stimulus's counts and spacings are gated just inside
+   and just past their limits.
 
 ## The routed block
 
-`python -m plexbit.block.run_block` (test_20) takes `block/plx_demo` (a
-1.2 V shift chain of kit flops loading six plx_lblc, whose 3.3 V Q/QB go to
-the block outputs) through OpenROAD-flow-scripts (ihp-sg13g2, OR_SEED 42) in
-`build/block/plx_demo/`, then signs it off: every plx instance on rails of
-its own nets with its VDDH strap via'd to the VDDH grid; OpenSTA with our
-typical Liberty reports the block's paths and every plx arc; the kit's DRC on
-the merged GDS (zero items); the kit's LVS (`--run_mode=deep`) against
-`write_cdl -include_fillers` plus the kit and plx CDLs.
+`python -m plexbit.block.run_block` (test_20) takes `block/plx_demo` through
+OpenROAD-flow-scripts (ihp-sg13g2, OR_SEED 42) in `build/block/plx_demo/`: a
+1.2 V shift chain of kit flops loading four plx_lblc, which write a 2 x 2
+array of plx_cfg_dice_hv whose 3.3 V Q/QB go to the block outputs. A frame
+(the DICE one word line writes) has two bits: `u_lblc_wl<f>` drives frame
+f's WL, `u_lblc_bl<i>` drives bit-line pair i (Q to BL, QB to BLB) of both
+frames. Two DICE WL pins are 18 fF of the 25 fF a plx_lblc output may drive,
+so a frame has two bits, not more. The word-line lblcs take clk's rising
+edge, the bit-line lblcs its falling edge (through a kit inverter): a bit
+line never moves on the edge where a word line falls, and is set half a
+period before it. The clock is 30 ns, 15 ns high and low, so that both
+phases meet plx_lblc's slow min_pulse_width_low (13.77 ns).
+
+It then signs the block off:
+- spec: the SDC as the flow wrote it (`6_final.sdc`) is `block/plx_demo/spec.yaml`
+  (clocks, the word lines' generated clocks, IO delays, loads; no derate, no
+  limit the spec does not list) and the STA corner is its (typ Liberty, the
+  platform's RC rules); `plexbit/block/sdc_spec.py`.
+- placement: every plx instance on rails of its own nets, its VDDH strap via'd
+  to the VDDH grid, no VDD/VSS grid via on it.
+- sta: OpenSTA with our typical Liberty. Every plx_lblc: its CLK arcs. Every
+  DICE: a timed path from WL through Q and through QB to the outputs (the
+  Liberty's WL rising_edge arc), the setup of BL and BLB to WL falling and
+  their hold (BL, the latch's data, arrives while WL is high: OpenSTA borrows,
+  and the margin is the maximum borrow less the borrow; that is why the
+  block's worst setup slack reads 0.000), WL's pulse width. No max
+  capacitance or slew violation, no negative slack; one line per DICE.
+- drc: the kit's DRC on the merged GDS, zero items.
+- lvs: the kit's LVS (`--run_mode=deep`) against `write_cdl -include_fillers`
+  plus the kit and plx CDLs.
 
 What a block using the slices needs (all in `block/plx_demo/`):
 - `ADDITIONAL_LEFS`, `ADDITIONAL_GDS`, `ADDITIONAL_TYP_LIBS` (this ORFS reads
   no `ADDITIONAL_LIBS`); the plx cells in `DONT_USE_CELLS`; `DONT_BUFFER_PORTS`,
   and no buffer on a 3.3 V net (`plx_hooks.tcl` freezes the Q/QB nets).
+- A clock tree for clk only (`CTS_ARGS ... -clk_nets clk`): a word line carries
+  a generated clock to the DICE, and CTS would buffer it with 1.2 V cells.
+- A slice an even number of rows high (the DICE: VSS, VDD, VSS rails) fits
+  only rows whose bottom rail is VSS, and the detailed placer flips it onto
+  the others. Before detailed placement `plx_hooks.tcl` stacks the DICE of a
+  frame (those sharing the net on their Liberty clock pin) in one column at
+  the centre of that net as global placement left it, on rows that fit, and
+  fixes them; the word line stays short.
 - VDDH in the power grid (`pdn.tcl`: ring, Metal5 stripes); after detailed
   placement `plx_hooks.tcl` gives each plx instance Metal4 stripes down to
   its Metal3 strap and up to Metal5, and cuts the grid's VDD/VSS via stacks
