@@ -218,13 +218,17 @@ def run_spice(netlist_path: Path, corner: str, stim: Stimulus, run_dir: Path) ->
     netlist = spice.load_netlist(netlist_path, CELL, PORTS)
     deck = spice.write_deck(run_dir, "cosim.sp", spice_deck(netlist, c, stim))
     spice.run(deck)
-    ts, rows = spice.read_wrdata(run_dir / "cosim.dat")
-    q = [r[0] for r in rows]
-    qb = [r[1] for r in rows]
-    vq = [bench_lblc._interp(ts, q, t * 1e-9) for t in stim.samples()]
-    vqb = [bench_lblc._interp(ts, qb, t * 1e-9) for t in stim.samples()]
-    return {"corner": corner, "vddh": c.vddh, "vq": vq, "vqb": vqb,
-            "q": [int(v > c.vddh / 2) for v in vq], "qb": [int(v > c.vddh / 2) for v in vqb]}
+    return sample_outputs(run_dir / "cosim.dat", stim.samples(), corner, c.vddh)
+
+
+def sample_outputs(wrdata: Path, times_ns: list[float], corner: str, vhigh: float) -> dict:
+    """Q and QB (the first two columns of an ngspice wrdata file) at the sample times:
+    volts, and bits at half the outputs' supply."""
+    ts, rows = spice.read_wrdata(wrdata)
+    vq = [bench_lblc._interp(ts, [r[0] for r in rows], t * 1e-9) for t in times_ns]
+    vqb = [bench_lblc._interp(ts, [r[1] for r in rows], t * 1e-9) for t in times_ns]
+    return {"corner": corner, "vddh": vhigh, "vq": vq, "vqb": vqb,
+            "q": [int(v > vhigh / 2) for v in vq], "qb": [int(v > vhigh / 2) for v in vqb]}
 
 
 def _tokens(netlist: str) -> set[str]:

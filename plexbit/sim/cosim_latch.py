@@ -36,8 +36,8 @@ from pathlib import Path
 
 from plexbit import kit, tech
 from plexbit.cells import declare
-from plexbit.sim import bench_lblc, spice
-from plexbit.sim.cosim import CosimError, Result, compare, run_icarus, verilog_model
+from plexbit.sim import spice
+from plexbit.sim.cosim import CosimError, Result, compare, run_icarus, sample_outputs, verilog_model
 
 CELL = "plx_cfg_dice_hv"
 DECLARED = declare.cell(CELL)        # cells/plx_cfg_dice_hv/cell.yaml: a Latch
@@ -302,12 +302,8 @@ def run_spice(netlist_path: Path, corner: str, stim: Stimulus, run_dir: Path) ->
     netlist = spice.load_netlist(netlist_path, CELL, PORTS)
     deck = spice.write_deck(run_dir, "cosim.sp", spice_deck(netlist, c, stim))
     spice.run(deck)
-    ts, rows = spice.read_wrdata(run_dir / "cosim.dat")
-    vhigh = _supplies(c)[DECLARED.supplies[DECLARED.q]]
-    vq = [bench_lblc._interp(ts, [r[0] for r in rows], t * 1e-9) for t in stim.samples()]
-    vqb = [bench_lblc._interp(ts, [r[1] for r in rows], t * 1e-9) for t in stim.samples()]
-    return {"corner": corner, "vddh": vhigh, "vq": vq, "vqb": vqb,
-            "q": [int(v > vhigh / 2) for v in vq], "qb": [int(v > vhigh / 2) for v in vqb]}
+    return sample_outputs(run_dir / "cosim.dat", stim.samples(), corner,
+                          _supplies(c)[DECLARED.supplies[DECLARED.q]])
 
 
 def cosim(netlist: Path, model: Path, corner: str, run_dir: Path, stim: Stimulus | None = None) -> Result:

@@ -77,13 +77,7 @@ def flop(cell: str) -> declare.Flop:
 
 # --- netlist and decks -----------------------------------------------------------------
 @dataclasses.dataclass(frozen=True)
-class Job:
-    """Everything a worker needs to build and run decks (picklable)."""
-    cell: str
-    corner: str
-    netlist: str          # path of the ngspice-ready cell netlist (written once)
-    order: tuple          # subckt port order of the netlist
-    root: str             # build/charlib/<cell>/<corner>
+class Job(lr.Job):
     vbias: float          # V: the leakage-biased nodes' DC level, held for each deck's DC point
     kind: ClassVar[str] = "flop"
 

@@ -73,13 +73,7 @@ def latch(cell: str) -> declare.Latch:
 
 
 @dataclasses.dataclass(frozen=True)
-class Job:
-    """Everything a worker needs to build and run decks (picklable)."""
-    cell: str
-    corner: str
-    netlist: str          # path of the ngspice-ready cell netlist (written once)
-    order: tuple          # subckt port order of the netlist
-    root: str             # build/charlib/<cell>/<corner>
+class Job(lr.Job):
     bit_nodes: tuple      # internal nodes holding the bit (the enable connects them to data)
     bar_nodes: tuple      # ... and its complement (connected to data_bar)
     models: str           # the kit's model lines for the devices the netlist uses
@@ -338,16 +332,10 @@ def _search(ok, lo: float, hi: float, steps: int, what: str) -> float:
     """Smallest passing value to (hi - lo) / 2**steps by bisection, lo failing and hi
     passing; an end of the window is tried only when the search comes to it (then a
     passing lo or a failing hi is an error, never a limit)."""
-    a, b = lo, hi
-    for i in range(steps):
-        mid = (a + b) / 2
-        if ok(mid, f"step{i:02d}.sp"):
-            b = mid
-        else:
-            a = mid
+    b = lr.bisect(ok, lo, hi, steps)
     if b == hi and not ok(hi, "hi.sp"):
         raise CharError(f"{what}: fails at {hi:g} ns, widen the search window")
-    if a == lo and ok(lo, "lo.sp"):
+    if b - lo <= (hi - lo) / 2 ** steps * (1 + 1e-9) and ok(lo, "lo.sp"):   # every trial failed
         raise CharError(f"{what}: passes at {lo:g} ns, widen the search window")
     return b
 

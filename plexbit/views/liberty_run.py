@@ -5,6 +5,7 @@ Nothing here depends on wall time: the same netlist gives the same numbers.
 """
 from __future__ import annotations
 
+import dataclasses
 import os
 import re
 import shutil
@@ -104,6 +105,17 @@ def run(run_dir: Path, name: str, deck: Callable[[float], str], tstop: float,
         return spice.parse_values(log)
     raise CharError(f"ngspice failed on {path}: timestep too small at the end of the run, "
                     f"{len(END_RETRIES)} times")
+
+
+@dataclasses.dataclass(frozen=True)
+class Job:
+    """What every kind's worker needs to build and run decks (picklable); each kind's
+    module adds its own fields and its `kind`."""
+    cell: str
+    corner: str
+    netlist: str          # path of the ngspice-ready cell netlist (written once)
+    order: tuple          # subckt port order of the netlist
+    root: str             # build/charlib/<cell>/<corner>
 
 
 def need(m: dict, keys: list[str], what: str) -> None:

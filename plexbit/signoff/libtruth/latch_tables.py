@@ -9,12 +9,12 @@ the other way round: both are judged against the same measurement of the pair.
 from __future__ import annotations
 
 from plexbit.signoff.libtruth import latch_search
-from plexbit.signoff.libtruth.filecheck import (
-    CLK_VAR, D_VAR, LOAD_VAR, SLEW_VAR, TIMING_TABLES, at, corner_points, g, miss)
+from plexbit.signoff.libtruth.filecheck import CLK_VAR, D_VAR, at, g, miss
 from plexbit.signoff.libtruth.gates import Finding, judge
 from plexbit.signoff.libtruth.latch_check import LatchCheck
 from plexbit.signoff.libtruth.latch_structure import CLOSES, data_pins
 from plexbit.signoff.libtruth.structure import clean
+from plexbit.signoff.libtruth.tables import judge_point, table_points
 
 
 def timing(lc: LatchCheck) -> list[Finding]:
@@ -22,20 +22,9 @@ def timing(lc: LatchCheck) -> list[Finding]:
     other = {c.q: c.qb, c.qb: c.q}
     for rel in (c.enable, c.data):
         for pin in c.outputs:
-            tables = lc.arc_tables(pin, rel)
-            for name in TIMING_TABLES:
-                t = tables.get(name)
-                if t is None:
-                    if lc.arc_group(pin, rel) is not None:
-                        out.append(miss(f"{rel}->{pin} {name}", "absent", "a table", "every arc has it", "timing"))
-                    continue
-                sa, la = t.axis(SLEW_VAR), t.axis(LOAD_VAR)
-                if sa is None or la is None or len(t.variables) != 2:
-                    out.append(miss(f"{rel}->{pin} {name} template", ",".join(t.variables),
-                                    f"{SLEW_VAR},{LOAD_VAR}", "cannot tell the indices apart", "timing"))
-                    continue
-                for a, b in corner_points(len(t.indices[sa]), len(t.indices[la])):
-                    items.append((rel, pin, name, t, sa, a, b))
+            items += [(rel, pin, *it) for it in table_points(lc.arc_tables(pin, rel),
+                                                             lc.arc_group(pin, rel) is not None,
+                                                             f"{rel}->{pin}", out)]
     points = sorted({(rel, t.indices[sa][a] * lc.lib.time, t.indices[1 - sa][b] * lc.lib.cap)
                      for rel, _, _, t, sa, a, b in items})
     run = {c.enable: lc.bench.enable_point, c.data: lc.bench.data_point}
@@ -43,22 +32,8 @@ def timing(lc: LatchCheck) -> list[Finding]:
     for rel, pin, name, t, sa, a, b in items:
         slew, load = t.indices[sa][a], t.indices[1 - sa][b]
         arcs = got[(rel, slew * lc.lib.time, load * lc.lib.cap)].arcs
-        kind, way, counter = TIMING_TABLES[name]
-
-        def measure(p, w):
-            arc = arcs.get((p, w))
-            return None if arc is None else (arc.delay if kind == "delay" else arc.transition)
-        what = f"{rel}->{pin} {name}[{g(slew)},{g(load)}]"
-        file_v = at(t, sa, a, b) * lc.lib.time
-        m = measure(pin, way)
-        if m is None:
-            out.append(miss(what, file_v / lc.lib.time, "no output transition", "simulation", "timing"))
-            continue
-        cps = {counter: measure(pin, "fall" if way == "rise" else "rise"),
-               f"{other[pin]} {name}": measure(other[pin], way)}
-        finding = judge(kind, what, file_v, m, {k: v for k, v in cps.items() if v is not None},
-                        lc.lib.time, "timing")
-        out += [finding] if finding else []
+        out += judge_point(arcs, pin, other[pin], name, f"{rel}->{pin} {name}[{g(slew)},{g(load)}]",
+                           at(t, sa, a, b) * lc.lib.time, lc.lib.time)
     return out
 
 

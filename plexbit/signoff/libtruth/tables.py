@@ -8,46 +8,58 @@ from plexbit.signoff.libtruth.gates import Finding, judge
 from plexbit.signoff.libtruth.structure import clean
 
 
+def table_points(tables: dict, has_arc: bool, label: str, out: list[Finding]) -> list[tuple]:
+    """(name, table, slew axis, a, b) of every point to measure in one arc's delay and
+    transition tables (both index ends, the mixed corners, the middle); a missing table
+    or an unreadable template goes to `out` as a MISS.  `label` names the arc."""
+    items = []
+    for name in TIMING_TABLES:
+        t = tables.get(name)
+        if t is None:
+            if has_arc:
+                out.append(miss(f"{label} {name}", "absent", "a table", "every arc has it", "timing"))
+            continue
+        sa, la = t.axis(SLEW_VAR), t.axis(LOAD_VAR)
+        if sa is None or la is None or len(t.variables) != 2:
+            out.append(miss(f"{label} {name} template", ",".join(t.variables),
+                            f"{SLEW_VAR},{LOAD_VAR}", "cannot tell the indices apart", "timing"))
+            continue
+        items += [(name, t, sa, a, b) for a, b in corner_points(len(t.indices[sa]), len(t.indices[la]))]
+    return items
+
+
+def judge_point(arcs: dict, pin: str, other: str, name: str, what: str, file_v: float,
+                time_unit: float) -> list[Finding]:
+    """One table value against the measured arc (arcs: (pin, rise|fall) -> arc), with the
+    counterparts a swap would show (the other edge, the other output)."""
+    kind, way, counter = TIMING_TABLES[name]
+
+    def measure(p, w):
+        arc = arcs.get((p, w))
+        return None if arc is None else (arc.delay if kind == "delay" else arc.transition)
+    m = measure(pin, way)
+    if m is None:
+        return [miss(what, file_v / time_unit, "no output transition", "simulation", "timing")]
+    cps = {counter: measure(pin, "fall" if way == "rise" else "rise"),
+           f"{other} {name}": measure(other, way)}
+    finding = judge(kind, what, file_v, m, {k: v for k, v in cps.items() if v is not None},
+                    time_unit, "timing")
+    return [finding] if finding else []
+
+
 def timing(fc: FileCheck) -> list[Finding]:
     f, out, items = fc.flop, [], []
     other = {f.q: f.qb, f.qb: f.q}
     for pin in f.outputs:
-        tables = fc.arc_tables(pin)
-        for name in TIMING_TABLES:
-            t = tables.get(name)
-            if t is None:
-                if fc.arc_group(pin) is not None:
-                    out.append(miss(f"{pin} {name}", "absent", "a table", "every arc has it", "timing"))
-                continue
-            sa, la = t.axis(SLEW_VAR), t.axis(LOAD_VAR)
-            if sa is None or la is None or len(t.variables) != 2:
-                out.append(miss(f"{pin} {name} template", ",".join(t.variables),
-                                f"{SLEW_VAR},{LOAD_VAR}", "cannot tell the indices apart", "timing"))
-                continue
-            for a, b in corner_points(len(t.indices[sa]), len(t.indices[la])):
-                items.append((pin, name, t, sa, a, b))
+        items += [(pin, *it) for it in table_points(fc.arc_tables(pin), fc.arc_group(pin) is not None, pin, out)]
     points = sorted({(t.indices[sa][a] * fc.lib.time, t.indices[1 - sa][b] * fc.lib.cap)
                      for _, _, t, sa, a, b in items})
     got = dict(zip(points, fc.runner.parallel([lambda p=p: fc.bench.timing(*p) for p in points])))
     for pin, name, t, sa, a, b in items:
         slew, load = t.indices[sa][a], t.indices[1 - sa][b]
         tp = got[(slew * fc.lib.time, load * fc.lib.cap)]
-        kind, way, counter = TIMING_TABLES[name]
-
-        def measure(p, w):
-            arc = tp.arcs.get((p, w))
-            return None if arc is None else (arc.delay if kind == "delay" else arc.transition)
-        what = f"{pin} {name}[{g(slew)},{g(load)}]"
-        file_v = at(t, sa, a, b) * fc.lib.time
-        m = measure(pin, way)
-        if m is None:
-            out.append(miss(what, file_v / fc.lib.time, "no output transition", "simulation", "timing"))
-            continue
-        cps = {counter: measure(pin, "fall" if way == "rise" else "rise"),
-               f"{other[pin]} {name}": measure(other[pin], way)}
-        finding = judge(kind, what, file_v, m, {k: v for k, v in cps.items() if v is not None},
-                        fc.lib.time, "timing")
-        out += [finding] if finding else []
+        out += judge_point(tp.arcs, pin, other[pin], name, f"{pin} {name}[{g(slew)},{g(load)}]",
+                           at(t, sa, a, b) * fc.lib.time, fc.lib.time)
     return out
 
 
