@@ -9,3 +9,4 @@ One row each. No release is cut while this list holds a row.
 | word line of a frame driven by one plx_lblc (the brief's frame configuration) | a frame of 8 DICE: 8 x 9.19 fF of WL pins + wire | plx_lblc's Q is characterised to 0.025 pF (max_capacitance): 2 DICE; the routed block's frames hold 2 bits | 14 |
 | plx_rmux4_hv, plx_cap_gr and the next slices (rmux2/rmux8, cfg_shift, rdbk, TMR voter, tristate drivers, hv decap) | DRC/LVS clean, extracted, abutting, routed | not built | 10, 14 |
 | 8-bit x 4-mux demonstrator macro (tiler, block LEF, Verilog model) | routed, DRC/LVS clean | not built | 14 |
+| the ladder (`.ci/run`) on a 2-core machine | <= 60 min | 90 min 28 s on nproc 2 (170 CPU-min; Liberty regeneration of both cells at three corners 33 min, libtruth 8 min, the kit DRC deck ~100 s a cell) | 11 |
