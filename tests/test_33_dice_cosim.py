@@ -80,7 +80,9 @@ TB_STEPS = [(0, "1", "1"), (20000, "0", "1"), (40000, "0", "0"), (60000, "1", "0
             (100000, "1", "0")]
 
 
-def _run_tb(tmp_path, body: str, samples: list[int]) -> list[str]:
+def _simulate(tmp_path, body: str, monitor: str) -> str:
+    """vvp's output for a testbench around the model: `body` in its initial block,
+    `monitor` (what prints and ends the run) beside it."""
     tb = tmp_path / "tb.v"
     tb.write_text(f"""`timescale 1ps/1ps
 module tb;
@@ -90,17 +92,20 @@ module tb;
   initial begin
 {body}
   end
-  initial begin
-{chr(10).join(f'    #{t - p} $display("%0d %b%b", $time, Q, QB);' for p, t in zip([0] + samples, samples))}
-    $finish;
-  end
+{monitor}
 endmodule
 """)
     vvp = tmp_path / "tb.vvp"
     r = subprocess.run(["iverilog", "-g2012", "-gspecify", "-o", str(vvp), str(tb), str(MODEL)],
                        capture_output=True, text=True)
     assert r.returncode == 0, r.stderr
-    out = subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True, cwd=tmp_path).stdout
+    return subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True, cwd=tmp_path).stdout
+
+
+def _run_tb(tmp_path, body: str, samples: list[int]) -> list[str]:
+    """Q and QB (as "QQB" bits) at each sample time (ps)."""
+    shows = "\n".join(f'    #{t - p} $display("%0d %b%b", $time, Q, QB);' for p, t in zip([0] + samples, samples))
+    out = _simulate(tmp_path, body, f"  initial begin\n{shows}\n    $finish;\n  end")
     return [ln.split()[1] for ln in out.splitlines() if ln[:1].isdigit()]
 
 
@@ -141,23 +146,9 @@ def test_dice_model_delays_are_the_liberty_middle_point(tmp_path):
     #10000 {BL, BLB} = 2'b01;
     #10000 {BL, BLB} = 2'b10;
     #10000 WL = 1'b0;"""
-    tb = tmp_path / "tb.v"
-    tb.write_text(f"""`timescale 1ps/1ps
-module tb;
-  reg BL, BLB, WL;
-  wire Q, QB;
-  {DICE} dut (.BL(BL), .BLB(BLB), .WL(WL), .Q(Q), .QB(QB));
-  initial begin
-{body}
-    #10000 $finish;
-  end
-  always @(Q) $display("Q %0d %b", $time, Q);
-  always @(QB) $display("QB %0d %b", $time, QB);
-endmodule
-""")
-    vvp = tmp_path / "tb.vvp"
-    assert subprocess.run(["iverilog", "-g2012", "-gspecify", "-o", str(vvp), str(tb), str(MODEL)]).returncode == 0
-    out = subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True).stdout.splitlines()
+    out = _simulate(tmp_path, body + "\n    #10000 $finish;",
+                    '  always @(Q) $display("Q %0d %b", $time, Q);\n'
+                    '  always @(QB) $display("QB %0d %b", $time, QB);').splitlines()
     got = [(w, v, int(t)) for w, t, v in (ln.split() for ln in out if ln[:1] == "Q") if int(t) > 20000]
     mid = lambda out, rel, table: _mid(pins[out], rel, *table)  # noqa: E731
     edge, comb = ("rising_edge", "cell_rise"), ("combinational", "cell_rise")

@@ -53,6 +53,29 @@ class TimingPoint:
     moves_after_fall: bool     # Q crossed 50 % while CLK was low
 
 
+def measure_arc(w: Wave, col: str, rising: bool, t_in: float, t_end: float, th, v: float,
+                slew_from: float = 0.0) -> Arc | None:
+    """Delay of column `col` (its output-threshold crossing after t_in) and its transition
+    between the slew thresholds, over the derate; the slew crossings are searched from
+    slew_from (s) before t_in.  None when any crossing is missing."""
+    tq = w.first_crossing(col, (th.out_rise if rising else th.out_fall) * v, rising, t_in, t_end)
+    lo, hi = (th.slew_lo_rise, th.slew_hi_rise) if rising else (th.slew_lo_fall, th.slew_hi_fall)
+    t_lo = w.first_crossing(col, lo * v, rising, t_in - slew_from, t_end)
+    t_hi = w.first_crossing(col, hi * v, rising, t_in - slew_from, t_end)
+    if tq is None or t_lo is None or t_hi is None:
+        return None
+    return Arc(tq - t_in, abs(t_hi - t_lo) / th.derate)
+
+
+def supply_power(w: Wave, volts: dict[str, float]):
+    """Power drawn from the supplies (W) per time point: supply pin -> V, currents in
+    columns i_<pin> (a source delivering power has i < 0)."""
+    total = 0.0
+    for pin, v in volts.items():
+        total = total - v * w[f"i_{pin}"]
+    return total
+
+
 class Bench:
     """One corner, one set of file thresholds, one clock history (CLK low time)."""
 
@@ -84,22 +107,11 @@ class Bench:
         return t
 
     def _arc(self, w: Wave, pin: str, rising: bool, t_clk: float, t_end: float) -> Arc | None:
-        th, v = self.th, self.vout
-        level = (th.out_rise if rising else th.out_fall) * v
-        tq = w.first_crossing(pin, level, rising, t_clk, t_end)
-        lo_frac, hi_frac = (th.slew_lo_rise, th.slew_hi_rise) if rising else (th.slew_lo_fall, th.slew_hi_fall)
-        t_lo = w.first_crossing(pin, lo_frac * v, rising, t_clk, t_end)
-        t_hi = w.first_crossing(pin, hi_frac * v, rising, t_clk, t_end)
-        if tq is None or t_lo is None or t_hi is None:
-            return None
-        return Arc(tq - t_clk, abs(t_hi - t_lo) / th.derate)
+        return measure_arc(w, pin, rising, t_clk, t_end, self.th, self.vout)
 
     def _power(self, w: Wave):
-        """Power drawn from the supplies (W), per time point."""
-        total = 0.0
-        for pin, v in supplies(self.sim).items():
-            total = total - v * w[f"i_{pin}"]       # a source delivering power has i < 0
-        return total
+        return supply_power(w, supplies(self.sim))
+
 
     # --- delays, transitions and window energies (checks 2 and 6) ------------------------
     def timing(self, slew: float, load: float) -> TimingPoint:

@@ -11,7 +11,7 @@ from __future__ import annotations
 
 import dataclasses
 
-from plexbit.signoff.libtruth.bench import Arc
+from plexbit.signoff.libtruth.bench import Arc, measure_arc, supply_power
 from plexbit.signoff.libtruth.latch_stimulus import LatchStimulus, latch_supplies, signal_volts
 from plexbit.signoff.libtruth.measure import Wave
 from plexbit.signoff.libtruth.runner import Runner
@@ -88,21 +88,11 @@ class LatchBench:
         return t
 
     def arc(self, w: Wave, col: str, rising: bool, t_in: float, t_end: float) -> Arc | None:
-        th, v = self.th, self.v
-        tq = w.first_crossing(col, (th.out_rise if rising else th.out_fall) * v, rising, t_in, t_end)
-        lo, hi = (th.slew_lo_rise, th.slew_hi_rise) if rising else (th.slew_lo_fall, th.slew_hi_fall)
-        t_lo = w.first_crossing(col, lo * v, rising, t_in - 1e-9, t_end)
-        t_hi = w.first_crossing(col, hi * v, rising, t_in - 1e-9, t_end)
-        if tq is None or t_lo is None or t_hi is None:
-            return None
-        return Arc(tq - t_in, abs(t_hi - t_lo) / th.derate)
+        # a fast output may leave its low slew threshold before the input's 50 % point
+        return measure_arc(w, col, rising, t_in, t_end, self.th, self.v, slew_from=1e-9)
 
     def power(self, w: Wave):
-        """Power drawn from the supplies (W) per time point (a delivering source: i < 0)."""
-        total = 0.0
-        for pin, volts in latch_supplies(self.sim).items():
-            total = total - volts * w[f"i_{pin}"]
-        return total
+        return supply_power(w, latch_supplies(self.sim))
 
     # --- enable trains: enable->Q arcs, enable and Q energies, behaviour -------------------
     def enable_point(self, slew: float, load: float) -> EnablePoint:

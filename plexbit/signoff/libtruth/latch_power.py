@@ -20,6 +20,7 @@ from plexbit.signoff.libtruth.filecheck import LOAD_VAR, POWER_SLEW_VAR, at, g, 
 from plexbit.signoff.libtruth.gates import Finding, judge
 from plexbit.signoff.libtruth.latch_bench import Q_FALL, Q_RISE, STAYS, TRAIN
 from plexbit.signoff.libtruth.latch_check import LatchCheck
+from plexbit.signoff.libtruth.power import judge_pin_capacitance
 from plexbit.signoff.libtruth.structure import clean
 
 def when_state(latch: Latch, when: str | None) -> tuple[int, int, int] | None:
@@ -54,17 +55,8 @@ def parked_states() -> list[tuple[int, int, int]]:
 def capacitance(lc: LatchCheck) -> list[Finding]:
     cap, out = lc.bench.capacitance(), []
     for pin in lc.latch.inputs:
-        if pin not in lc.pins or (pin, "rise") not in cap:
-            continue
-        r, fl = cap[(pin, "rise")], cap[(pin, "fall")]
-        for attr, m in (("capacitance", (r + fl) / 2), ("rise_capacitance", r), ("fall_capacitance", fl)):
-            v = lc.pins[pin].attr(attr)
-            if v is None:
-                out.append(miss(f"{pin} {attr}", "absent", m / lc.lib.cap, "an input pin's load", "capacitance"))
-                continue
-            finding = judge("capacitance", f"{pin} {attr}", float(v) * lc.lib.cap, m,
-                            unit=lc.lib.cap, check="capacitance")
-            out += [finding] if finding else []
+        if pin in lc.pins and (pin, "rise") in cap:
+            out += judge_pin_capacitance(pin, lc.pins[pin], cap[(pin, "rise")], cap[(pin, "fall")], lc.lib.cap)
     return out
 
 

@@ -29,21 +29,25 @@ def when_state(flop: Flop, when: str | None) -> tuple[int, int, int] | None:
     return vals[flop.clock], vals[flop.data], vals[flop.q]
 
 
+def judge_pin_capacitance(pin: str, group: Group, rise: float, fall: float, unit: float) -> list[Finding]:
+    """An input pin's capacitance, rise_ and fall_capacitance against the measured rise
+    and fall charge (F); capacitance is their mean."""
+    out = []
+    for attr, m in (("capacitance", (rise + fall) / 2), ("rise_capacitance", rise), ("fall_capacitance", fall)):
+        v = group.attr(attr)
+        if v is None:
+            out.append(miss(f"{pin} {attr}", "absent", m / unit, "an input pin's load", "capacitance"))
+            continue
+        finding = judge("capacitance", f"{pin} {attr}", float(v) * unit, m, unit=unit, check="capacitance")
+        out += [finding] if finding else []
+    return out
+
+
 def capacitance(fc: FileCheck) -> list[Finding]:
     cap, out = fc.bench.capacitance(), []
     for pin in fc.flop.inputs:
-        if pin not in fc.pins:
-            continue
-        r, fl = cap[(pin, "rise")], cap[(pin, "fall")]
-        for attr, m in (("capacitance", (r + fl) / 2), ("rise_capacitance", r), ("fall_capacitance", fl)):
-            v = fc.pins[pin].attr(attr)
-            if v is None:
-                out.append(miss(f"{pin} {attr}", "absent", m / fc.lib.cap, "an input pin's load",
-                                "capacitance"))
-                continue
-            finding = judge("capacitance", f"{pin} {attr}", float(v) * fc.lib.cap, m,
-                            unit=fc.lib.cap, check="capacitance")
-            out += [finding] if finding else []
+        if pin in fc.pins:
+            out += judge_pin_capacitance(pin, fc.pins[pin], cap[(pin, "rise")], cap[(pin, "fall")], fc.lib.cap)
     return out
 
 
