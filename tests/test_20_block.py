@@ -18,7 +18,7 @@ from plexbit.cells import declare
 
 from conftest import ROOT
 
-LATCHES = [c for c in run_block.sequential_cells().values() if isinstance(c, declare.Latch)]
+LATCHES = [c for c in declare.sequential().values() if isinstance(c, declare.Latch)]
 
 
 @pytest.fixture(scope="module")
@@ -48,7 +48,7 @@ def test_block_signed_off(block):
     assert block["rc"] == 0 and "run_block: PASS" in block["out"], block["fail"] or block["out"][-800:]
     placed = block["steps"]["placement"]
     assert re.match(r"plx: [1-9]\d* instances \(.*\).*; [1-9]\d* plx_fill$", placed)
-    for name in run_block.sequential_cells():
+    for name in declare.sequential():
         assert re.search(rf"\b[1-9]\d* {name}\b", placed), f"no {name} placed: {placed}"
     assert block["steps"]["spec"].startswith("SDC as block/plx_demo/spec.yaml")
     assert block["steps"]["drc"].startswith("0 violations")

@@ -77,7 +77,7 @@ def views() -> dict:
     if missing:
         raise SignoffError(f"missing plx views: {', '.join(missing)} (run `make install`)")
     lib = REAL_VIEWS["lib"].read_text(errors="replace")
-    absent = [n for n in sequential_cells() if not re.search(rf"^\s*cell \({n}\)", lib, re.M)]
+    absent = [n for n in declare.sequential() if not re.search(rf"^\s*cell \({n}\)", lib, re.M)]
     if absent:
         raise SignoffError(f"{REAL_VIEWS['lib'].relative_to(REPO)} holds no {', '.join(absent)} (the block instantiates it)")
     return dict(REAL_VIEWS)
@@ -126,18 +126,13 @@ def check_placement(env: dict) -> str:
     if not slices:
         raise SignoffError("placement: no plx slice found in 6_final.odb")
     per_cell = {c: int(n) for n, c in re.findall(r"(\d+) (\w+)", slices.group(2))}
-    missing = [c for c in sequential_cells() if not per_cell.get(c)]
+    missing = [c for c in declare.sequential() if not per_cell.get(c)]
     if missing:
         raise SignoffError(f"placement: no {', '.join(missing)} instance in 6_final.odb")
     fills = re.search(r"^plx: ([1-9]\d*) plx_fill instances$", text, re.M)
     if not fills:
         raise SignoffError("placement: no plx_fill in 6_final.odb (FILL_CELLS)")
     return f"{slices.group(0)}; {fills.group(1)} plx_fill"
-
-
-def sequential_cells() -> dict[str, declare.Cell]:
-    """The plx flops and latches by name; their pins come from their declarations."""
-    return {n: c for n, c in declare.CELLS.items() if isinstance(c, (declare.Flop, declare.Latch))}
 
 
 def _arcs(c: declare.Cell) -> list[tuple[str, str]]:
@@ -155,7 +150,7 @@ def sta_script(v: dict) -> str:
     def section(tag: str, body: str) -> str:
         return f'puts "PLXBEGIN {tag}"\n{body}\nputs "PLXEND"\n'
     per_cell = ""
-    for c in sequential_cells().values():
+    for c in declare.sequential().values():
         arcs = " ".join(f"{a} {b}" for a, b in _arcs(c))
         body = f"""  puts "PLXINST {c.name} $n"
   foreach {{from to}} {{{arcs}}} {{
@@ -257,7 +252,7 @@ def read_sta(text: str) -> str:
         bad = [l.strip() for l in sec.get(name, "").splitlines() if "VIOLATED" in l]
         if bad:
             raise SignoffError(f"sta: {what}: {bad[0]}")
-    cells = sequential_cells()
+    cells = declare.sequential()
     insts = re.findall(r"^PLXINST (\S+) (\S+)$", text, re.M)
     for name in cells:
         if name not in {c for c, _ in insts}:

@@ -22,7 +22,7 @@ from typing import ClassVar
 from plexbit.cells.cellyaml import DECLARATION, ROOT, Pin, read, rel
 
 CELLS_DIR = ROOT / "cells"
-__all__ = ["Cell", "Flop", "Latch", "Fill", "Pin", "CELLS", "DECLARATION", "cell", "discover", "load"]
+__all__ = ["Cell", "Flop", "Latch", "Fill", "Pin", "CELLS", "DECLARATION", "cell", "discover", "load", "sequential"]
 
 
 @dataclasses.dataclass(frozen=True, kw_only=True)
@@ -166,6 +166,12 @@ def __getattr__(name: str):
     if name == "CELLS":
         return _library()
     raise AttributeError(f"module {__name__!r} has no attribute {name!r}")
+
+
+def sequential() -> dict[str, Cell]:
+    """The declared flops and latches by name, in library order: the cells with Liberty,
+    a Verilog model and timing checks in a block."""
+    return {n: c for n, c in _library().items() if isinstance(c, (Flop, Latch))}
 
 
 def cell(name: str) -> Cell:

@@ -52,9 +52,8 @@ def _bench(kind: str):
 
 
 def sequential_cells() -> list[str]:
-    """The declared cells whose kind has benches here, in library order: what a library
-    file holds."""
-    return [name for name, c in declare.CELLS.items() if c.kind in KINDS]
+    """What a library file holds: the declared flops and latches, in library order."""
+    return list(declare.sequential())
 
 
 def prepare(netlist: str | Path, cell: str, corner: str, root: Path | None = None):

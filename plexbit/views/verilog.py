@@ -66,10 +66,9 @@ def _pins(library: lib.Group, cell: str, names: list[str]) -> dict[str, lib.Grou
 def sequential_cells() -> list[str]:
     """The declared flops and latches, in library order: the cells a Verilog file models."""
     try:
-        cells = declare.CELLS
+        return list(declare.sequential())
     except ValueError as e:      # a bad cell.yaml
         raise lib.CharError(e.args[0]) from None
-    return [c.name for c in cells.values() if isinstance(c, (declare.Flop, declare.Latch))]
 
 
 def _declared(cell: str) -> declare.Cell:
