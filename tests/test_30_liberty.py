@@ -121,16 +121,17 @@ def test_dice_storage_nodes_and_models_from_the_netlist(extracted_dice):
     models are loaded (the cell has no lv device)."""
     from plexbit.cells import declare
     from plexbit.sim import spice
-    from plexbit.views import liberty_latch
+    from plexbit.views.char import simulation
+    from plexbit.views.char.kinds import latch
     cfg = declare.cell(DICE)
     for path in (cfg.schematic, extracted_dice):
         text = spice.cdl_to_spice(path.read_text())
-        assert liberty_latch.storage_nodes(text, cfg) == (("X1", "X3"), ("X2", "X4")), path
-        assert liberty_latch.model_lines(spice.corner("typ"), text) == ".lib cornerMOShv.lib mos_tt\n"
+        assert latch.storage_nodes(text, cfg) == (("X1", "X3"), ("X2", "X4")), path
+        assert simulation.model_lines(spice.corner("typ"), text) == ".lib cornerMOShv.lib mos_tt\n"
     cut = "\n".join(ln for ln in spice.cdl_to_spice(cfg.schematic.read_text()).splitlines()
                     if not ln.startswith("XMA_X"))         # the access devices gone
     with pytest.raises(liberty.CharError, match="cannot tell"):
-        liberty_latch.storage_nodes(cut, cfg)
+        latch.storage_nodes(cut, cfg)
 
 
 def test_verilog_model_from_typical_liberty():
@@ -155,6 +156,13 @@ def test_liberty_reads_in_opensta_and_yosys(corner, tmp_path):
     assert f"Imported {len(cells)} cell types from liberty file" in ys.stdout, ys.stdout[-1500:]
 
 
+def _sta(tcl: str, tmp_path) -> str:
+    """OpenSTA on a script; its report (an Error in it fails the test)."""
+    r = subprocess.run(["sta", "-no_init", "-exit"], input=tcl, capture_output=True, text=True, cwd=tmp_path)
+    assert "Error" not in r.stdout + r.stderr, r.stdout[-1500:] + r.stderr[-1500:]
+    return r.stdout
+
+
 def _pulse_report(lib, tmp_path, high: float, period: float) -> str:
     """OpenSTA's pulse-width and period checks on one plx_lblc under a clock (ns)."""
     (tmp_path / "top.v").write_text("module top (input clk, d, output q, qb);\n"
@@ -162,9 +170,7 @@ def _pulse_report(lib, tmp_path, high: float, period: float) -> str:
     tcl = (f"read_liberty {lib}\nread_verilog top.v\nlink_design top\n"
            f"create_clock -name clk -period {period:.4f} -waveform {{0 {high:.4f}}} [get_ports clk]\n"
            "report_check_types -min_pulse_width -min_period -violators\nexit\n")
-    r = subprocess.run(["sta", "-no_init", "-exit"], input=tcl, capture_output=True, text=True, cwd=tmp_path)
-    assert "Error" not in r.stdout + r.stderr, r.stdout[-1500:] + r.stderr[-1500:]
-    return r.stdout
+    return _sta(tcl, tmp_path)
 
 
 @pytest.mark.parametrize("corner", list(tech.CORNERS))
@@ -188,9 +194,7 @@ def _wl_report(lib, tmp_path, high: float, period: float = 30.0) -> str:
     tcl = (f"read_liberty {lib}\nread_verilog dice.v\nlink_design top\n"
            f"create_clock -name wl -period {period:.4f} -waveform {{0 {high:.4f}}} [get_ports wl]\n"
            "report_check_types -min_pulse_width -violators\nreport_check_types -min_pulse_width -verbose\nexit\n")
-    r = subprocess.run(["sta", "-no_init", "-exit"], input=tcl, capture_output=True, text=True, cwd=tmp_path)
-    assert "Error" not in r.stdout + r.stderr, r.stdout[-1500:] + r.stderr[-1500:]
-    return r.stdout
+    return _sta(tcl, tmp_path)
 
 
 @pytest.mark.parametrize("corner", list(tech.CORNERS))
@@ -216,7 +220,7 @@ def _cli(*args) -> subprocess.CompletedProcess:
     (["--netlist", f"{DICE}=build/nosuch/{DICE}.spice"], "netlist not found"),
     (["--netlist", f"{DICE}=cells/plx_lblc/plx_lblc.cdl"], f"no .SUBCKT {DICE}"),
     (["--netlist", f"{DICE}={{tmp}}/no_qb.cdl"], "ports ['BL', 'BLB', 'WL', 'Q', 'VDD', 'VDDH', 'VSS'] are not"),
-    (["--netlist", "plx_fill_1=cells/plx_lblc/plx_lblc.cdl"], "only flop and latch cells"),
+    (["--netlist", "plx_fill_1=cells/plx_lblc/plx_lblc.cdl"], "only flop, latch, combinational cells have Liberty benches"),
     (["--netlist", f"{DICE}=a", "--netlist", f"{DICE}=b"], f"{DICE} given twice"),
     (["--netlist", "plx_lblc=cells/plx_lblc/plx_lblc.cdl", "--corner", "nosuch"], "unknown corner 'nosuch'"),
 ])
@@ -239,3 +243,112 @@ def test_verilog_model_compiles_in_icarus(tmp_path):
     r = subprocess.run(["iverilog", "-g2012", "-gspecify", "-o", str(tmp_path / "m.vvp"), str(model)],
                        capture_output=True, text=True)
     assert r.returncode == 0, r.stderr
+
+
+def _tables_largest(cell: liberty.Group) -> tuple[float, float]:
+    """(largest input transition, largest load) that any table of the cell is indexed by."""
+    slew = load = 0.0
+    for pin in cell.find("pin"):
+        for g in pin.groups:
+            for t in g.groups:
+                i1, i2, _ = liberty.table(t)
+                template = t.args[0] if t.args else ""
+                slew = max([slew] + i1 + (i2 if template.startswith("CONSTRAINT") else []))
+                if not template.startswith("CONSTRAINT"):
+                    load = max([load] + i2)
+    return slew, load
+
+
+@pytest.mark.parametrize("corner", list(tech.CORNERS))
+def test_every_pin_states_the_limits_of_its_tables(corner):
+    """Every signal pin has max_transition = the largest transition the tables hold, every
+    output max_capacitance = their largest load (OpenSTA checks nets against these)."""
+    for cell in liberty.read_liberty(committed(corner)).find("cell"):
+        slew, load = _tables_largest(cell)
+        for pin in cell.find("pin"):
+            assert pin.attr("max_transition") is not None, (cell.name, pin.name)
+            assert float(pin.attr("max_transition")) == pytest.approx(slew), (cell.name, pin.name)
+            if pin.attr("direction") == "output":
+                assert float(pin.attr("max_capacitance")) == pytest.approx(load), (cell.name, pin.name)
+
+
+def _limit_report(lib, tmp_path, wl_slew: float, q_load: float, check: str) -> str:
+    """OpenSTA's `check` (-max_slew or -max_capacitance) on a plx_lblc whose Q drives a
+    port with q_load pF, and a DICE whose WL comes from a port with transition wl_slew ns."""
+    (tmp_path / "lim.v").write_text(
+        "module top (input clk, d, wl, bl, blb, output q, qb, dq, dqb);\n"
+        "  plx_lblc u0 (.D(d), .CLK(clk), .Q(q), .QB(qb));\n"
+        f"  {DICE} u1 (.BL(bl), .BLB(blb), .WL(wl), .Q(dq), .QB(dqb));\nendmodule\n")
+    tcl = (f"read_liberty {lib}\nread_verilog lim.v\nlink_design top\n"
+           "create_clock -name clk -period 30 -waveform {0 15} [get_ports clk]\n"
+           "set_input_transition 0.02 [all_inputs]\n"
+           f"set_input_transition {wl_slew:.4f} [get_ports wl]\n"
+           f"set_load {q_load:.4f} [get_ports q]\n"
+           f"report_check_types {check} -violators\nexit\n")
+    return _sta(tcl, tmp_path)
+
+
+@pytest.mark.parametrize("corner", list(tech.CORNERS))
+def test_opensta_flags_a_net_past_the_tables(corner, tmp_path):
+    """A word line 10 ps slower than the tables' largest transition is a max_transition
+    violation at WL, 10 ps faster is none; a load 1 fF over the tables' largest on Q is a
+    max_capacitance violation, 1 fF under is none."""
+    lib = committed(corner)
+    cell = liberty.read_liberty(lib).find("cell", DICE)[0]
+    slew, load = _tables_largest(cell)
+    ok = _limit_report(lib, tmp_path, slew - 0.01, 0.001, "-max_slew")
+    assert "VIOLATED" not in ok, ok[-1500:]
+    slow = _limit_report(lib, tmp_path, slew + 0.01, 0.001, "-max_slew")
+    assert "VIOLATED" in slow and "u1/WL" in slow and "max slew" in slow.lower(), slow[-1500:]
+    light = _limit_report(lib, tmp_path, slew - 0.01, load - 0.001, "-max_capacitance")
+    assert "VIOLATED" not in light, light[-1500:]
+    heavy = _limit_report(lib, tmp_path, slew - 0.01, load + 0.001, "-max_capacitance")
+    assert "VIOLATED" in heavy and "max capacitance" in heavy.lower() and "u0/Q" in heavy, heavy[-1500:]
+
+
+def slew_at_max_load(cell: liberty.Group) -> dict[str, float]:
+    """output pin -> its largest rise/fall transition at the tables' largest load (ns)."""
+    out = {}
+    for pin in cell.find("pin"):
+        for t in pin.find("timing"):
+            for g in ("rise_transition", "fall_transition"):
+                for tab in t.find(g):
+                    _, i2, rows = liberty.table(tab)
+                    col = i2.index(max(i2))
+                    out[pin.name] = max([out.get(pin.name, 0.0)] + [r[col] for r in rows])
+    return out
+
+
+def over_limit(slews: dict[str, float], limit: float) -> dict[str, float]:
+    """The outputs whose transition at their largest load is past the limit."""
+    return {p: v for p, v in slews.items() if v > limit}
+
+
+@pytest.mark.parametrize("slews,limit,over", [
+    ({"Q": 0.5999}, 0.6, {}), ({"Q": 0.6001}, 0.6, {"Q": 0.6001}),            # just inside, just past
+    ({"Q": 0.6001, "QB": 0.4}, 0.6, {"Q": 0.6001}), ({"Q": 0.4, "QB": 0.6001}, 0.6, {"QB": 0.6001}),
+])
+def test_over_limit_gate(slews, limit, over):
+    assert over_limit(slews, limit) == over
+
+
+UNMET_SLEW_ROW = "| output transition at max_capacitance"
+
+
+def test_output_slew_at_max_load_within_max_transition_or_unmet():
+    """An output that, loaded with its max_capacitance, moves slower than max_transition
+    drives a net past the tables: every such (cell, output, corner) with its worst
+    transition stands in UNMET.md's row, and the row goes once none is left."""
+    misses = []
+    for corner in tech.CORNERS:
+        for cell in liberty.read_liberty(committed(corner)).find("cell"):
+            limit = float(cell.find("pin")[0].attr("max_transition"))
+            for pin, v in over_limit(slew_at_max_load(cell), limit).items():
+                misses.append(f"{cell.name} {pin} {corner} {v:.3f} ns")
+    row = next((ln for ln in (ROOT / "UNMET.md").read_text().splitlines() if ln.startswith(UNMET_SLEW_ROW)), None)
+    if misses:
+        assert row is not None, f"UNMET.md needs the row for {misses}"
+        absent = [m for m in misses if m not in row]
+        assert not absent, f"UNMET.md's row lacks {absent}"
+    else:
+        assert row is None, "every output stays within max_transition: drop the UNMET.md row"

@@ -11,6 +11,12 @@ plexbit.cells.declare makes the cells from these fields; this module knows the f
       latch: enable, level (high/low: the enable level at which it is transparent), data, q, qb,
              and optionally data_bar (an input always driven with data's complement)
       fill:  variants (widths in steps: <name>_<width> each, one .SUBCKT each)
+      combinational: function (every signal output -> a Boolean expression over the
+             signal inputs, plexbit.cells.logic's syntax), and optionally complements
+             (input -> the input it is always driven as the complement of)
+
+A reference declaration (read_reference: a kit cell the characteriser is tried on) has
+neither generator nor schematic: its caller names the schematic, checked alike.
 """
 from __future__ import annotations
 
@@ -20,6 +26,8 @@ from pathlib import Path
 
 import yaml
 
+from plexbit.cells import logic
+
 ROOT = Path(__file__).resolve().parents[2]
 DECLARATION = "cell.yaml"
 DIRECTIONS = ("input", "output", "inout")
@@ -27,8 +35,10 @@ USES = ("signal", "power", "ground")
 COMMON_KEYS = {"name", "generator", "schematic", "ports", "pins", "kind", "internal"}
 KIND_KEYS = {"flop": {"edge", "clock", "data", "q", "qb"},
              "latch": {"enable", "level", "data", "q", "qb", "data_bar"},
-             "fill": {"variants"}}
-OPTIONAL_KEYS = {"internal", "data_bar"}
+             "fill": {"variants"},
+             "combinational": {"function", "complements"}}
+OPTIONAL_KEYS = {"internal", "data_bar", "complements"}
+LIBRARY_ONLY_KEYS = ("generator", "schematic")      # what a reference declaration has not
 EDGES = ("rising", "falling")
 LEVELS = ("high", "low")
 _NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*\Z")
@@ -96,9 +106,10 @@ def subckt(path: Path, name: str) -> tuple[list[str], set[str]] | None:
 class _Reader:
     """Checks one parsed cell.yaml; every complaint is one line naming the file."""
 
-    def __init__(self, path: Path, data):
+    def __init__(self, path: Path, data, reference_schematic: Path | None = None):
         self.path = Path(path)
         self.where = rel(path)
+        self.reference = reference_schematic      # None: a cell of the library
         if not isinstance(data, dict):
             self.fail("not a mapping of keys (name, generator, schematic, ports, pins, kind, ...)")
         self.d = data
@@ -128,10 +139,16 @@ class _Reader:
         if not isinstance(kind, str) or kind not in KIND_KEYS:
             self.fail(f"kind: {kind!r} is not one of {', '.join(KIND_KEYS)}")
         allowed = COMMON_KEYS | KIND_KEYS[kind]
+        if self.reference is not None:
+            given = [k for k in LIBRARY_ONLY_KEYS if k in self.d]
+            if given:
+                self.fail(f"{given[0]}: a reference declaration has none (its schematic is the caller's; "
+                          f"it is drawn by no generator here)")
+            allowed = allowed - set(LIBRARY_ONLY_KEYS)
         unknown = sorted(str(k) for k in self.d if k not in allowed)
         if unknown:
             self.fail(f"unknown key {unknown[0]!r} for kind {kind} (known: {', '.join(sorted(allowed))})")
-        missing = sorted((COMMON_KEYS | KIND_KEYS[kind]) - OPTIONAL_KEYS - set(self.d))
+        missing = sorted(allowed - OPTIONAL_KEYS - set(self.d))
         if missing:
             self.fail(f"missing key {missing[0]!r}")
         return kind
@@ -182,12 +199,18 @@ class _Reader:
 
     def schematic(self, name: str, cells: list[str], ports: tuple[str, ...],
                   internal: tuple[str, ...]) -> Path:
-        file = self.d["schematic"]
-        if not isinstance(file, str) or Path(file).name != file:
-            self.fail(f"schematic: {file!r} is not a file name beside {DECLARATION}")
-        path = self.path.parent / file
-        if not path.is_file():
-            self.fail(f"schematic {file} not found beside {DECLARATION}")
+        if self.reference is not None:
+            path = Path(self.reference)
+            file = str(path)
+            if not path.is_file():
+                self.fail(f"schematic {file} not found")
+        else:
+            file = self.d["schematic"]
+            if not isinstance(file, str) or Path(file).name != file:
+                self.fail(f"schematic: {file!r} is not a file name beside {DECLARATION}")
+            path = self.path.parent / file
+            if not path.is_file():
+                self.fail(f"schematic {file} not found beside {DECLARATION}")
         for cell in cells:
             found = subckt(path, cell)
             if found is None:
@@ -210,8 +233,8 @@ class _Reader:
         """(kind, fields) of every cell the file declares."""
         kind = self.keys()
         name = self.name(self.d["name"], "name")
-        gen = self.d["generator"]
-        if not isinstance(gen, str) or not _GENERATOR.match(gen):
+        gen = self.d.get("generator", "") if self.reference is not None else self.d["generator"]
+        if self.reference is None and (not isinstance(gen, str) or not _GENERATOR.match(gen)):
             self.fail(f"generator: {gen!r} is not 'package.module:function'")
         ports = self.names("ports")
         pins = self.pins(ports)
@@ -227,6 +250,10 @@ class _Reader:
             return [("fill", dict(name=n, family=name, width=w, args=(w,), schematic=sch, **common))
                     for n, w in zip(names, widths)]
         sch = self.schematic(name, [name], ports, internal)
+        if kind == "combinational":
+            function = self.function(pins)
+            return [("combinational", dict(name=name, schematic=sch, function=function,
+                                           complements=self.complements(pins), **common))]
         q, qb = self.pin_of("q", pins, "output"), self.pin_of("qb", pins, "output")
         data = self.pin_of("data", pins, "input")
         if kind == "flop":
@@ -244,9 +271,57 @@ class _Reader:
         return [("latch", dict(name=name, schematic=sch, data=data, enable=self.pin_of("enable", pins, "input"),
                                level=level, q=q, qb=qb, data_bar=data_bar, **common))]
 
+    def function(self, pins: dict[str, Pin]) -> dict[str, str]:
+        """Output -> its expression's text (checked: it parses and names inputs only)."""
+        raw = self.d["function"]
+        if not isinstance(raw, dict) or not raw:
+            self.fail("function: expected a mapping output pin -> Boolean expression")
+        inputs = [p for p, pin in pins.items() if pin.use == "signal" and pin.direction == "input"]
+        outputs = [p for p, pin in pins.items() if pin.use == "signal" and pin.direction == "output"]
+        for o in raw:
+            if o not in outputs:
+                self.fail(f"function: {o} is not a signal output pin")
+        out = {}
+        for o in outputs:
+            if o not in raw:
+                self.fail(f"function: output {o} has none")
+            text = raw[o]
+            if type(text) is int and text in (0, 1):     # yaml reads a bare 0 / 1 as a number
+                text = str(text)
+            try:
+                expr = logic.parse(text)
+            except logic.ExprError as e:
+                self.fail(f"function of {o}: {e}")
+            strangers = [v for v in expr.variables if v not in inputs]
+            if strangers:
+                self.fail(f"function of {o}: {strangers[0]} is not a signal input pin")
+            out[o] = text
+        return out
 
-def read(path: Path) -> list[tuple[str, dict]]:
-    """(kind, fields) of the cells one cell.yaml declares (a filler: one per variant)."""
+    def complements(self, pins: dict[str, Pin]) -> dict[str, str]:
+        """Input -> the input it is always the complement of (none of them chained)."""
+        raw = self.d.get("complements", {})
+        if not isinstance(raw, dict):
+            self.fail("complements: expected a mapping input -> the input it is the complement of")
+        out = {}
+        for bar, true in raw.items():
+            for p in (bar, true):
+                self.name(p, "complements")
+                if p not in pins or pins[p].use != "signal" or pins[p].direction != "input":
+                    self.fail(f"complements: {p} is not a signal input pin")
+            if bar == true:
+                self.fail(f"complements: {bar} is its own complement")
+            out[bar] = true
+        chained = [t for t in out.values() if t in out]
+        if chained:
+            self.fail(f"complements: {chained[0]} is a complement itself; name the pin it follows")
+        return out
+
+
+def read(path: Path, reference_schematic: Path | None = None) -> list[tuple[str, dict]]:
+    """(kind, fields) of the cells one cell.yaml declares (a filler: one per variant);
+    with reference_schematic, of a reference declaration (no generator, no schematic key:
+    that file holds its .SUBCKT)."""
     path = Path(path)
     try:
         data = yaml.load(path.read_text(), Loader=_UniqueKeys)
@@ -257,4 +332,4 @@ def read(path: Path) -> list[tuple[str, dict]]:
         at = f" at line {mark.line + 1}" if mark else ""
         why = getattr(e, "problem", None) or str(e).splitlines()[0]
         raise ValueError(f"{rel(path)}: malformed yaml{at}: {why}") from None
-    return _Reader(path, data).cells()
+    return _Reader(path, data, reference_schematic).cells()

@@ -1,6 +1,6 @@
 """Each cell declared once, in cells/<cell>/cell.yaml beside its schematic: its generator,
 its ports in .SUBCKT order, every pin's direction, use and supply, what it does (flop,
-latch, fill) and the internal nets that benches and damages address by name.  Build,
+latch, fill, combinational) and the internal nets that benches and damages address by name.  Build,
 views, benches, libtruth and the tests read the declaration through this module; none
 repeats it.
 
@@ -8,6 +8,9 @@ repeats it.
 
 Only folders with a cell.yaml are cells of the library.  Library order (LEF, CDL, GDS):
 cells by name, fillers last, a filler's variants as declared.
+
+reference(path, schematic) reads a declaration from outside the library: a kit cell the
+characteriser is tried on, with no generator and its schematic in the kit.
 """
 from __future__ import annotations
 
@@ -19,10 +22,12 @@ import sys
 from pathlib import Path
 from typing import ClassVar
 
+from plexbit.cells import logic
 from plexbit.cells.cellyaml import DECLARATION, ROOT, Pin, read, rel
 
 CELLS_DIR = ROOT / "cells"
-__all__ = ["Cell", "Flop", "Latch", "Fill", "Pin", "CELLS", "DECLARATION", "cell", "discover", "load", "sequential"]
+__all__ = ["Cell", "Flop", "Latch", "Fill", "Comb", "Pin", "CELLS", "DECLARATION", "cell", "discover", "load",
+           "reference", "sequential"]
 
 
 @dataclasses.dataclass(frozen=True, kw_only=True)
@@ -128,12 +133,45 @@ class Fill(Cell):
     kind: ClassVar[str] = "fill"
 
 
-KINDS = {c.kind: c for c in (Flop, Latch, Fill)}
+@dataclasses.dataclass(frozen=True, kw_only=True)
+class Comb(Cell):
+    """A combinational cell: each output's Boolean function of the inputs (Liberty
+    syntax, plexbit.cells.logic).  `complements` maps an input to the input it is always
+    driven as the complement of (a select pair S0B = !S0): benches keep such a pair
+    consistent and move it together."""
+    function: dict[str, str]
+    complements: dict[str, str] = dataclasses.field(default_factory=dict)
+    kind: ClassVar[str] = "combinational"
+
+    def expression(self, output: str) -> logic.Expr:
+        return logic.parse(self.function[output])
+
+    @property
+    def free_inputs(self) -> tuple[str, ...]:
+        """The inputs a bench sets on its own (the others follow as complements), port order."""
+        return tuple(p for p in self.inputs if p not in self.complements)
+
+    def drive(self, state: dict[str, int]) -> dict[str, int]:
+        """Every input's bit from the free inputs' bits (a complement opposite its pin)."""
+        return {p: (1 - state[self.complements[p]]) if p in self.complements else state[p] for p in self.inputs}
+
+
+KINDS = {c.kind: c for c in (Flop, Latch, Fill, Comb)}
 
 
 def load(path: Path) -> list[Cell]:
     """The cells one cell.yaml declares (a filler: one per variant).  ValueError on bad input."""
     return [KINDS[kind](**fields) for kind, fields in read(path)]
+
+
+def reference(path: Path, schematic: Path) -> Cell:
+    """A declaration from outside the library (a kit cell the benches are tried on): the
+    yaml has neither generator nor schematic; `schematic` (e.g. the kit's CDL) must hold
+    its .SUBCKT with the declared ports in order.  ValueError on bad input."""
+    cells = [KINDS[kind](**fields) for kind, fields in read(path, reference_schematic=Path(schematic))]
+    if len(cells) != 1:
+        raise ValueError(f"{rel(path)}: a reference declaration declares one cell, not {len(cells)}")
+    return cells[0]
 
 
 def discover(cells_dir: Path = CELLS_DIR) -> dict[str, Cell]:

@@ -1,22 +1,22 @@
-"""Liberty characterisation of plexbit's sequential cells with ngspice: one library per
-corner holding every sequential cell, in library order.
+"""Liberty characterisation with ngspice: one library per corner holding the declared
+cells that have timing, in library order.
 
     python -m plexbit.views.liberty --netlist plx_cfg_dice_hv=build/pex/plx_cfg_dice_hv/plx_cfg_dice_hv_pex.spice \
         --netlist plx_lblc=build/pex/plx_lblc/plx_lblc_pex.spice --corner all --out build/charlib/
 
-Each cell's declaration (cells/<cell>/cell.yaml) says what it is and names its pins; its
-kind picks the benches: liberty_flop (rising-edge flops: plx_lblc) or liberty_latch
-(latches: plx_cfg_dice_hv).  Every figure comes from a transient run of the given
-netlist (schematic CDL or extracted; ports matched by name) at one corner of
-plexbit/tech.py CORNERS.  The runs of every cell and corner go to one pool of
-kit.cores() workers, each run one ngspice process with one thread in
-build/charlib/<cell>/<corner>/<run>/.  Nothing depends on wall time, so the same
-netlists give the same numbers.
+The characteriser (plexbit/views/char/) is cut by measurement: delay and transition
+tables (delay), setup and hold (constraint), pulse widths and the period (pulse), pin
+capacitance (capacitance), leakage per state (leakage), the energy of an input's own
+pulse (energy) and internal power from them (power); the Liberty text is written once
+(lib, tables).  A cell's declared kind (cells/<cell>/cell.yaml) supplies only what is
+its own (char/kinds/: flop, latch, combinational): its function model, the scenarios
+that put it in a state and its cell group's shape.
 
-Thresholds: delays 50 % of each pin's own supply, transitions 20-80 % (the kit's).
-Energy: a window's energy is what VDD and VDDH deliver in it less the DC leakage of the
-state it ends in times its length; what the input sources deliver is pin capacitance.
-Each cell's conventions are in its module and in the file's header.
+Each cell and corner is a list of tasks (one per arc group, constraint table, pulse
+limit, capacitance, leakage, pin energy); the tasks of every cell and corner go to one
+pool of kit.cores() workers, a task waiting only for the results it needs (a flop's
+pulse trains for its setup tables).  Each ngspice run or session is one process with one
+thread in build/charlib/<cell>/<corner>/<task>/.  Nothing depends on wall time.
 
 The reader (read_liberty, parse_liberty, table, Group) lives in liberty_io and is
 re-exported here for libcheck, verilog and the tests.
@@ -25,6 +25,7 @@ from __future__ import annotations
 
 import argparse
 import concurrent.futures as cf
+import dataclasses
 import itertools
 import sys
 import time
@@ -34,21 +35,16 @@ from plexbit import kit, tech
 from plexbit.cells import declare
 from plexbit.files import write_atomic
 from plexbit.sim import spice
-from plexbit.views import liberty_flop, liberty_latch
-from plexbit.views.liberty_io import (CONSTRAINT_SLEWS, LOADS, SLEWS, CharError, Group, header,  # noqa: F401
-                                      lib_name, parse_liberty, read_liberty, table)
-from plexbit.views.liberty_flop import flop
-from plexbit.views.liberty_run import BUILD
+from plexbit.views.char import capacitance, constraint, delay, energy, leakage, lib, pulse, simulation
+from plexbit.views.char.kinds import KINDS, kind_of
+from plexbit.views.char.stimuli import CharError
+from plexbit.views.liberty_io import (CONSTRAINT_SLEWS, LOADS, SLEWS, Group, header, lib_name,  # noqa: F401
+                                      parse_liberty, read_liberty, table)
 
+BUILD = simulation.BUILD
 __all__ = ["CharError", "Group", "parse_liberty", "read_liberty", "table", "lib_name", "write_atomic",
            "prepare", "sequential_cells", "characterise_all", "library_text", "liberty_text",
-           "pulse_limits_markdown", "flop", "SLEWS", "LOADS", "CONSTRAINT_SLEWS"]
-
-KINDS = {"flop": liberty_flop, "latch": liberty_latch}     # declared kind -> its benches
-
-
-def _bench(kind: str):
-    return KINDS[kind]
+           "pulse_limits_markdown", "SLEWS", "LOADS", "CONSTRAINT_SLEWS"]
 
 
 def sequential_cells() -> list[str]:
@@ -56,64 +52,165 @@ def sequential_cells() -> list[str]:
     return list(declare.sequential())
 
 
-def prepare(netlist: str | Path, cell: str, corner: str, root: Path | None = None):
-    """Check the netlist against the cell's declaration and make its run folder; the job
-    that characterise_all runs."""
-    try:
-        kind = declare.cell(cell).kind
-    except KeyError as e:
-        raise CharError(e.args[0]) from None
-    except ValueError as e:       # a bad cell.yaml
-        raise CharError(str(e)) from None
-    if kind not in KINDS:
-        raise CharError(f"{cell} is declared a {kind}: only {' and '.join(KINDS)} cells have Liberty benches")
-    return _bench(kind).prepare(netlist, cell, corner, root)
+def prepare(netlist: str | Path, cell: str, corner: str, root: Path | None = None,
+            cfg: declare.Cell | None = None):
+    """Check the netlist against the cell's declaration (cfg: a declaration from outside
+    the library, such as a kit cell's) and make its run folder: the job that
+    characterise_all runs."""
+    if cfg is None:
+        try:
+            cfg = declare.cell(cell)
+        except KeyError as e:
+            raise CharError(e.args[0]) from None
+        except ValueError as e:       # a bad cell.yaml
+            raise CharError(str(e)) from None
+    if cfg.kind not in KINDS:
+        raise CharError(f"{cell} is declared a {cfg.kind}: only {', '.join(KINDS)} cells have Liberty benches")
+    kind = kind_of(cfg.kind)
+    kind.check(cfg)
+    job = simulation.load(netlist, cfg, corner, root or BUILD / cell / corner)
+    return dataclasses.replace(job, extra=tuple(kind.prepare(job).items()))
 
 
-def _task(args):
-    fn, job, params = args
-    return fn(job, *params)
+# --- the tasks of one cell at one corner --------------------------------------------------
+def _arcs(job, group):
+    return delay.measure(job, kind_of(job.kind), group, SLEWS, LOADS)
+
+
+def _chain(job, ctype, d_rise):
+    return constraint.run_chain(job, kind_of(job.kind), ctype, d_rise, CONSTRAINT_SLEWS)
+
+
+def _pulses(job, *args):
+    return pulse.min_widths(job, kind_of(job.kind), *args)
+
+
+def _period(job, widths, *args):
+    return pulse.period_ok(job, kind_of(job.kind), widths, *args)
+
+
+def _cap(job):
+    return capacitance.measure(job, kind_of(job.kind))
+
+
+def _leak(job):
+    return leakage.measure(job, kind_of(job.kind))
+
+
+def _pin_energy(job):
+    return energy.measure(job, kind_of(job.kind), SLEWS)
+
+
+# task key -> priority: the long searches first (the pulse trains as soon as they may)
+PRIORITY = {"pulse": 0, "period": 0, "con": 1, "arcs": 2}
+
+
+def tasks(job) -> dict[tuple, tuple]:
+    """key -> (function, args, keys it waits for) of one cell at one corner."""
+    kind = kind_of(job.kind)
+    cfg = job.cfg
+    out = {("arcs", g): (_arcs, (g,), []) for g in kind.arc_groups(cfg)}
+    if kind.constraint_kinds(cfg):
+        out |= {("con", t, r): (_chain, (t, r), []) for t, r in constraint.chains(job, kind, CONSTRAINT_SLEWS)}
+    if kind.pulse_limits(cfg):
+        out[("pulse",)] = (_pulses, (), kind.pulse_needs(cfg))
+    if kind.HAS_PERIOD:
+        out[("period",)] = (_period, (), [("pulse",)])
+    out[("cap",)] = (_cap, (), [])
+    out[("leak",)] = (_leak, (), [])
+    if kind.HAS_PIN_ENERGY:
+        out[("pin_energy",)] = (_pin_energy, (), [])
+    return out
+
+
+def _args(job, key, args, res):
+    """A waiting task's arguments once what it needs is in: a pulse search's from the kind."""
+    kind = kind_of(job.kind)
+    if key[0] == "pulse":
+        return args + kind.pulse_args(res)
+    if key[0] == "period":
+        return (kind.period_widths(res),) + kind.pulse_args(res)
+    return args
+
+
+def _cpu() -> float:
+    import resource
+    return sum(getattr(resource.getrusage(w), f) for w in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)
+               for f in ("ru_utime", "ru_stime"))
+
+
+def _run_task(fn, job, args):
+    simulation.COUNTS.clear()
+    cpu = _cpu()
+    value = fn(job, *args)
+    return value, dict(simulation.COUNTS, cpu_s=_cpu() - cpu)
+
+
+def _store(res: dict, key, value) -> None:
+    """A task's value in the results: a chain's table and a search's width without the counts."""
+    if key[0] == "con":
+        res[key] = value["values"]
+    elif key[0] == "pulse":
+        for which, w in value[0].items():
+            res[("pulse", which)] = w
+    elif key[0] in ("cap", "leak", "pin_energy"):
+        res[key[0]] = value
+    elif key[0] == "arcs":
+        res.setdefault("arcs", {})[key[1]] = value
+    else:
+        res[key] = value
 
 
 def characterise_all(jobs: list, log=print) -> dict[tuple[str, str], dict]:
-    """Characterise several cells and corners in one pool of kit.cores() workers (the long
-    serial searches of one overlap the others' runs); (cell, corner) -> results."""
+    """Characterise several cells and corners in one pool of kit.cores() workers;
+    (cell, corner) -> results (each with its "counts": ngspice processes and transients)."""
     key_of = lambda j: (j.cell, j.corner)  # noqa: E731
     if len({key_of(j) for j in jobs}) != len(jobs):
         raise CharError("the same cell and corner twice in one characterisation")
-    res = {key_of(j): {} for j in jobs}
-    n = {key_of(j): len(_bench(j.kind).tasks(j)) + _bench(j.kind).LATER for j in jobs}
-    done = {key_of(j): 0 for j in jobs}
+    res = {key_of(j): {"counts": {"processes": 0, "transients": 0, "cpu_s": 0.0}} for j in jobs}
+    plan = {key_of(j): tasks(j) for j in jobs}
+    done: dict = {key_of(j): set() for j in jobs}
     order = itertools.count()
-    # (priority, order, job, key, task): each kind's long chains first, then the rest
-    queue = [(_bench(j.kind).PRIORITY.get(k[0], 2), next(order), j, k, t)
-             for j in jobs for k, t in _bench(j.kind).tasks(j).items()]
+    waiting = [(PRIORITY.get(k[0], 3), next(order), j, k) for j in jobs for k in plan[key_of(j)]]
     t0 = time.monotonic()
     workers = kit.cores()
     with cf.ProcessPoolExecutor(max_workers=workers) as pool:
         running: dict = {}
-        while queue or running:
-            queue.sort(key=lambda q: q[:2])
-            while queue and len(running) < workers:
-                _, _, j, k, t = queue.pop(0)
-                running[pool.submit(_task, t)] = (j, k)
+        while waiting or running:
+            waiting.sort(key=lambda q: q[:2])
+            for item in list(waiting):
+                if len(running) >= workers:
+                    break
+                _, _, j, k = item
+                fn, args, needs = plan[key_of(j)][k]
+                if not all(n in done[key_of(j)] for n in needs):
+                    continue
+                waiting.remove(item)
+                running[pool.submit(_run_task, fn, j, _args(j, k, args, res[key_of(j)]))] = (j, k)
+            if not running:
+                raise CharError("tasks wait for results no task gives")
             finished, _ = cf.wait(running, return_when=cf.FIRST_COMPLETED)
             for f in finished:
                 j, k = running.pop(f)
-                bench = _bench(j.kind)
                 try:
-                    res[key_of(j)][k] = f.result()
-                    later = bench.followups(j, res[key_of(j)], k)
+                    value, counts = f.result()
                 except CharError:
                     for g in running:
                         g.cancel()
                     raise
-                queue += [(bench.PRIORITY[k2[0]], next(order), j, k2, t2) for k2, t2 in later]
-                done[key_of(j)] += 1
-                log(f"{j.cell} {j.corner}: arc {done[key_of(j)]} of {n[key_of(j)]} done "
-                    f"({' '.join(map(str, k))}) [{time.monotonic() - t0:.0f} s]", flush=True)
+                r = res[key_of(j)]
+                _store(r, k, value)
+                for c, n in counts.items():
+                    r["counts"][c] += n
+                done[key_of(j)].add(k)
+                kind_of(j.kind).after(j, r, k)
+                log(f"{j.cell} {j.corner}: task {len(done[key_of(j)])} of {len(plan[key_of(j)])} done "
+                    f"({' '.join(map(str, k))}: {counts.get('transients', 0)} transients, "
+                    f"{counts['cpu_s']:.1f} CPU s) [{time.monotonic() - t0:.0f} s]", flush=True)
     for j in jobs:
-        log(f"{j.cell} {j.corner}: {_bench(j.kind).summary(j, res[key_of(j)])}", flush=True)
+        r = res[key_of(j)]
+        log(f"{j.cell} {j.corner}: {kind_of(j.kind).summary(j, r)}; {r['counts']['processes']} ngspice "
+            f"processes, {r['counts']['transients']} transients, {r['counts']['cpu_s']:.0f} CPU s", flush=True)
     return res
 
 
@@ -121,41 +218,46 @@ def characterise(job, log=print) -> dict:
     return characterise_all([job], log)[(job.cell, job.corner)]
 
 
-def library_text(corner: str, cells: list[tuple[object, dict, float]]) -> str:
+COMMENT = [
+    "   Delays: 50 % of the input's supply to 50 % of the output's; transitions 20-80 %.",
+    "   Loads: every output carries the table's load (index_2).",
+    "   Energy: a window's energy is what the supplies deliver in it less the DC leakage of",
+    "   the state it ends in times its length; what the input sources deliver is their pin",
+    "   capacitance, not internal power.  For flops and latches, windows tile a clock's (an",
+    "   enable's) pulses: a rise window runs from 0.2 ns + half the ramp before the rise's 50 %",
+    "   point to as long before the fall, a fall window from there to as long before the next rise.",
+    "   Limits: every signal pin's max_transition is the largest input transition of the",
+    "   tables, every output's max_capacitance their largest load."]
+
+
+def library_text(corner: str, cells: list[tuple[object, dict, float]], order: list[str] | None = None) -> str:
     """The corner's library: the header (with every cell's conventions), then each cell's
-    group in library order; cells = [(job, results, area um^2), ...]."""
-    rank = {name: i for i, name in enumerate(declare.CELLS)}
+    group in library order (or `order`); cells = [(job, results, area um^2), ...]."""
+    rank = {name: i for i, name in enumerate(order or declare.CELLS)}
     cells = sorted(cells, key=lambda e: rank[e[0].cell])
     if any(job.corner != corner for job, _, _ in cells):
         raise CharError(f"library {lib_name(corner)}: a cell characterised at another corner")
     names = ", ".join(Path(job.netlist).name for job, _, _ in cells)
     comment = "\n".join(
         [f"   Cells: {', '.join(job.cell for job, _, _ in cells)}.", f"   Generated by plexbit.views.liberty "
-         f"from {names}; do not edit.",
-         "   Delays: 50 % of the input's supply to 50 % of the output's; transitions 20-80 %.",
-         "   Loads: both outputs carry the table's load (index_2).",
-         "   Energy: a window's energy is what VDD and VDDH deliver in it less the DC leakage of",
-         "   the state it ends in times its length; what the input sources deliver is their pin",
-         "   capacitance, not internal power.  Windows tile a clock's (an enable's) pulses: a rise",
-         "   window runs from 0.2 ns + half the ramp before the rise's 50 % point to as long before",
-         "   the fall, a fall window from there to as long before the next rise."]
-        + [_bench(job.kind).notes(job) for job, _, _ in cells])
-    body = "".join(_bench(job.kind).cell_text(job, res, area) for job, res, area in cells)
+         f"from {names}; do not edit."] + COMMENT + [kind_of(job.kind).notes(job) for job, _, _ in cells])
+    body = "".join(lib.write(kind_of(job.kind).cell_view(job, res, area)) for job, res, area in cells)
     return header(corner, comment) + body + "}\n"
 
 
 def liberty_text(job, res: dict, area: float) -> str:
     """A library of one cell (library_text for several)."""
-    return library_text(job.corner, [(job, res, area)])
+    return library_text(job.corner, [(job, res, area)], [job.cell])
 
 
 def pulse_limits_markdown(files: dict[str, Path], cell: str = "plx_lblc") -> str:
     """The README's table of CLK pulse limits, read from Liberty files (corner -> path)."""
     rows = ["| corner | min_pulse_width_high (ns) | min_pulse_width_low (ns) | min_period (ns) |",
             "|---|---|---|---|"]
+    clock = declare.flop(cell).clock
     for corner, path in files.items():
         cells = read_liberty(path).find("cell", cell)
-        clk = cells[0].find("pin", flop(cell).clock) if cells else []
+        clk = cells[0].find("pin", clock) if cells else []
         if not clk:
             raise CharError(f"{path}: no {cell} clock pin")
         vals = [clk[0].attr(a) for a in ("min_pulse_width_high", "min_pulse_width_low", "min_period")]

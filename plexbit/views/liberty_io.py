@@ -1,8 +1,8 @@
 """Liberty text: the reader (used by libcheck and verilog too) and the writer's pieces
 (numbers, tables, the library header with its shared templates).
 
-One library per corner holds every sequential cell; plexbit.views.liberty assembles it
-from the header written here and each cell's group (liberty_flop, liberty_latch).
+One library per corner holds every characterised cell; plexbit.views.liberty assembles it
+from the header written here and each cell's group (plexbit.views.char.lib).
 """
 from __future__ import annotations
 
@@ -174,7 +174,7 @@ def header(corner: str, comment: str) -> str:
     operating conditions and the templates every cell uses; the cells follow."""
     c = spice.corner(corner)
     name = lib_name(corner)
-    return f"""/* {name}: plexbit sequential cells at corner {corner}
+    return f"""/* {name}: plexbit cells at corner {corner}
    ({c.mos}, VDD={c.vdd:g} V, VDDH={c.vddh:g} V, {c.temp:g} C).
 {comment.rstrip()} */
 library ({name}) {{

@@ -180,7 +180,7 @@ NWell keeps 0.24 + lv_hv_well_gap from either edge; UNMET.md holds the row.
 | tech: kit layers, rules drawn to, the slice numbers | `plexbit/tech.py`, `plexbit/kit.py` |
 | layout: devices on the routing grid, slice frame, placer, grid router | `plexbit/layout/` |
 | cells: one generator a cell; its hand-written schematic and its declaration (ports, pins with direction, use and supply, function, internal nets) side by side, read by `plexbit/cells/declare.py` | `plexbit/cells/<cell>.py`, `cells/<cell>/<cell>.cdl`, `cells/<cell>/cell.yaml` |
-| views: LEF, Liberty, Verilog, areas beside the kit, and their checks | `plexbit/views/` |
+| views: LEF, Liberty (the characteriser in `char/`, a module per measurement, `char/kinds/` per cell kind), Verilog, areas beside the kit, and their checks | `plexbit/views/` |
 | sign-off: kit DRC and LVS runners, own slice deck (well gap; DICE pairs in `dice_pairs.py`), XOR, kpex extraction, abutment; the independent Liberty bench | `plexbit/signoff/`, `plexbit/signoff/libtruth/` |
 | simulation: ngspice decks, benches, bias study, strikes (`qcrit.py`, `qcrit_dice.py`), the DICE write margin (`write_margin.py`, `write_bench.py`), the DICE report (`dice_report.py`) | `plexbit/sim/` |
 | block: OpenROAD-flow-scripts design and its sign-off | `block/plx_demo/`, `plexbit/block/` |
@@ -197,8 +197,8 @@ Liberty corners (`plexbit/tech.py` CORNERS), characterised by
 library per corner holding every sequential cell (plx_cfg_dice_hv, plx_lblc):
 `plx_typ_1p20V_3p30V_25C.lib` (mos_tt), `plx_slow_1p08V_3p00V_125C.lib`
 (mos_ss) and `plx_fast_1p32V_3p60V_m40C.lib` (mos_ff), the kit's own three.
-Each cell's declared kind picks its benches (`liberty_flop.py`,
-`liberty_latch.py`); the runs of both cells and all corners share one pool.
+The characteriser is cut by measurement (below, "The characteriser"); the
+runs of both cells and all corners share one pool.
 
 - plx_lblc (a flop): CLK->Q and CLK->QB delay and transition tables (4 CLK
   slews x 4 loads, both outputs loaded alike), setup and hold of D (3 x 3
@@ -218,7 +218,12 @@ Each cell's declared kind picks its benches (`liberty_flop.py`,
   and has none); internal power of WL (a pulse that writes nothing), of Q
   related to WL (a write) and of Q related to BL (WL high).
 
-Every file has pg_pins and a voltage map for VDD and VDDH. The Verilog model
+Every file has pg_pins and a voltage map for VDD and VDDH, and states the
+limits a tool can check: `max_transition` on every input and output (0.6 ns,
+the largest transition its tables hold) and `max_capacitance` on every output
+(0.025 pF, their largest load), so that OpenSTA flags a net driven past the
+tables (a test tries a word line 10 ps over and under, and a load 1 fF over and
+under). The Verilog model
 (`libs.ref/plx/verilog/plx.v`, both modules) takes its specify delays from the
 typical file; the DICE's model makes the bit x when WL is high with BL = BLB,
 and its `$width` check of WL sits inside `` `ifndef YOSYS `` (Yosys reads no
@@ -272,6 +277,71 @@ What each file assumes, also written in its header:
   pass keeps Q from crossing 50 % and keeps the bit. Energy as above with WL
   pulses (10 ns high, 20 ns low) in place of the clock; what the BL, BLB and WL
   sources deliver is their pin capacitance, not internal power.
+
+### The characteriser: by measurement, in few runs
+
+`plexbit/views/char/` has one module per kind of measurement, written once for
+every cell kind: `delay.py` (delay and transition tables of an arc group, with
+the energy of its events), `constraint.py` (setup and hold), `pulse.py`
+(minimum pulse widths and the period), `capacitance.py`, `leakage.py` (per
+state), `energy.py` (an input's own pulse) and `power.py` (internal power from
+those energies); `lib.py` and `tables.py` write the cell group; `stimuli.py`
+(decks: copies of the cell, their sources, snapshots), `simulation.py` (one
+ngspice run, or one ngspice session that several transients share) and
+`search.py` run them. A cell kind (`char/kinds/`) supplies only what is its
+own: its function model (which input edge moves which output, which states
+exist) and the scenarios that put the cell in a state, in absolute time. Three
+kinds: `flop` (plx_lblc), `latch` (plx_cfg_dice_hv) and `combinational`: a
+combinational cell's declaration lists its outputs' functions (and, optionally,
+input pairs always driven as complements), and the kind derives every arc from
+them (each input to each output, its sense; a select that moves the output both
+ways gets one arc per `when` cube and a non_unate arc with the worst of them, as
+the kit writes its mux4). `tests/test_34_comb_kind.py` tries it on the kit's
+`sg13g2_mux4_1` at typ; plx_rmux4_hv will need a declaration and nothing more
+here.
+
+How the runs are cut down, measured on this machine with `make bench-char`
+(CPU seconds of the characterisation and all its ngspice processes, one
+cell-corner at a time; the README's figures name the commit that made them):
+- **Sessions, not runs.** ngspice is started once per search or table row in
+  pipe mode and its sources (and loads) are altered between transients: a
+  bisection step costs its transient, not a model load. A plx_cfg_dice_hv
+  corner went from 406 ngspice processes to 11.
+- **Snapshots of a history.** plx_lblc's arcs start after a long idle and a
+  20 ns precharge. That history is simulated once per CLK slew (and once per
+  constraint table and CLK slew), every node of the copy is read at a quiet
+  point before the measured edge, and each trial restarts there from a DC point
+  that holds them all (`.ic`), so it simulates only the stretch it measures. A
+  restarted CLK->Q delay agrees with the uninterrupted run within 0.01 ps.
+- **Step limits matched to what is measured.** Delays and transitions keep the
+  5 ps step limit of the committed files (from the snapshot to 0.3 ns after the
+  last output has crossed 80 %); energy windows, histories, pulse trains,
+  constraint trials and leakage runs use error control (reltol 1e-4, trtol 1)
+  with a step limit of 0.2 ns (the flop's), 0.5 ns (the DICE's searches) or
+  20 ns (the flop's parked leakage).
+- **Searches that need fewer trials.** `search.smallest_passing` returns the
+  grid point a bisection of the same steps returns (tested on random monotone
+  functions), opening at the neighbouring table point's answer and stepping by
+  regula falsi on the trial's margin (how far the delay is from the pushout
+  limit).
+
+<!-- bench-char -->
+BENCH-PLACEHOLDER
+<!-- /bench-char -->
+
+**The same numbers.** Regenerated with the new characteriser and compared
+entry by entry with the files it replaces (the 1 % / 0.5 ps regeneration
+gate): every delay, transition, capacitance, leakage and internal-power entry
+of both cells at all three corners, every pulse limit and every constraint of
+plx_cfg_dice_hv but one (fast, BL/BLB setup at 0.02 / 0.15 ns: 0.1855 for 0.1875
+ns, one 2 ps grid step) agree. Where the method changed on purpose: plx_lblc's
+setup and hold trials run with error control in place of a 20 ps step limit,
+and 13 to 20 of their 36 entries per corner moved by one to four grid steps of
+1.95 ps (at most 7.8 ps). Beside a reference run of the same trials with a 5 ps
+step limit (typ, all 36 entries), the new entries lie within 3.9 ps of it and
+the old ones did too. The files are regenerated (`make update`), and the
+independent Liberty bench (below) passes every corner file of both cells
+unchanged.
 
 ### Liberty truth: a second, independent path
 
@@ -363,9 +433,17 @@ internal: [LX, IN, INB, TAIL, NA, OUT, OUTB, VCTRL, VCTRLB, VBIAS, NREF]
 ```
 
 The other kinds: `kind: latch` with `enable`, `level` (the enable level at
-which it is transparent), `data`, `q`, `qb` (plx_cfg_dice_hv); `kind: fill`
-with `variants`, widths in steps (`cells/plx_fill/cell.yaml`: plx_fill_1, _2,
-_4, _8, each drawn by `plx_fill(width)`, one .SUBCKT each in `plx_fill.cdl`).
+which it is transparent), `data`, `q`, `qb` (plx_cfg_dice_hv); `kind:
+combinational` with `function` (each output's Boolean function of the inputs,
+Liberty syntax: `!`, `&` or `*`, `|` or `+`, `^`, parentheses) and optionally
+`complements` (an input always driven as another's complement, such as a
+select's bar); `kind: fill` with `variants`, widths in steps
+(`cells/plx_fill/cell.yaml`: plx_fill_1, _2, _4, _8, each drawn by
+`plx_fill(width)`, one .SUBCKT each in `plx_fill.cdl`). A declaration outside
+the library (a kit cell used as a reference, as in
+`tests/cases/char/sg13g2_mux4_1.yaml`) has no generator and no schematic key:
+`declare.reference(path, schematic)` reads it with the schematic its caller
+names.
 
 ## Layout: drawn, not copied
 
@@ -424,7 +502,9 @@ Metal1 against every cell of the kit's stdcell and io GDS finds no equal
    extractions within 1 % (or 0.5 ps) of the committed files at every corner
    (the gate tried just inside and just past each limit), a halved delay
    caught, the Verilog model regenerated equal, the files read by OpenSTA
-   (CLK and WL pulse limits 10 ps either side), Yosys and Icarus.
+   (CLK and WL pulse limits 10 ps either side; a transition 10 ps past the
+   tables' largest and a load 1 fF past their largest flagged, 10 ps and 1 fF
+   inside not), Yosys and Icarus; every pin states the limits of its tables.
 11. `test_31_libtruth_gates`, `test_32_libtruth`: the independent bench's
    gates just inside and just past each limit; then every committed corner
    file passes it for both cells and every damaged copy fails it.
@@ -436,6 +516,14 @@ Metal1 against every cell of the kit's stdcell and io GDS finds no equal
    layout disagrees from the first write (typ), X2 cut loses its bit in a
    retention (slow). The stimulus's counts and spacings are gated just inside
    and just past their limits.
+13. `test_34_comb_kind`: the combinational kind on the kit's `sg13g2_mux4_1`
+   (its schematic from the kit's CDL, a reference declaration in
+   `tests/cases/char/`) at typ: the file reads in OpenSTA and Yosys, the
+   derived arcs, senses and `when` conditions equal the kit's, the function is
+   the kit's over its whole truth table; our tables beside the kit's (ratios
+   printed, written to `build/char_mux4/compare.md`; a band of 0.2x to 5x only
+   catches a unit or edge error, with scaled copies that must fail it); the
+   arc derivation on small functions and bad declarations.
 
 ## The routed block
 
