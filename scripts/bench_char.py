@@ -10,13 +10,15 @@ Wall time is printed for information only; nothing is judged by it.
     python scripts/bench_char.py [--cells plx_lblc,plx_cfg_dice_hv] [--corners typ,slow,fast]
         [--out build/bench_char]
 
-Prints one row per cell-corner and writes the table to <out>/bench_char.md.  A
-benchmark, not a test: it is not part of the ladder.
+Prints one row per cell-corner and writes the table to <out>/bench_char.md, with the
+transients the characteriser reports running (its closing line per cell-corner; "-"
+where it writes none).  A benchmark, not a test: it is not part of the ladder.
 """
 from __future__ import annotations
 
 import argparse
 import os
+import re
 import resource
 import shutil
 import stat
@@ -76,15 +78,18 @@ def measure(cell: str, corner: str, out: Path) -> dict:
     runs = len(count.read_text().splitlines()) if count.is_file() else 0
     if runs == 0:
         raise SystemExit(f"error: {cell} {corner}: no ngspice run was counted")
-    return {"cell": cell, "corner": corner, "cpu": cpu, "runs": runs, "wall": wall}
+    said = re.search(r"ngspice processes, (\d+) transients", proc.stdout)
+    return {"cell": cell, "corner": corner, "cpu": cpu, "runs": runs, "wall": wall,
+            "transients": said.group(1) if said else "-"}
 
 
 def table(rows: list[dict], head: str) -> str:
     lines = [head, "", f"nproc {kit.cores()}", "",
-             "| cell | corner | CPU s | CPU min | ngspice runs | wall s |", "|---|---|---|---|---|---|"]
+             "| cell | corner | CPU s | CPU min | ngspice runs | transients | wall s |",
+             "|---|---|---|---|---|---|---|"]
     for r in rows:
         lines.append(f"| {r['cell']} | {r['corner']} | {r['cpu']:.0f} | {r['cpu'] / 60:.2f} | {r['runs']} "
-                     f"| {r['wall']:.0f} |")
+                     f"| {r['transients']} | {r['wall']:.0f} |")
     return "\n".join(lines) + "\n"
 
 
