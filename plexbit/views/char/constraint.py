@@ -17,12 +17,23 @@ a trial simulates only the stretch around the edges.
 """
 from __future__ import annotations
 
+import math
+
 from plexbit.views.char import simulation
 from plexbit.views.char.search import smallest_passing
 from plexbit.views.char.stimuli import CharError, Deck, Inst
 
 PUSHOUT = 1.10       # a pass may be at most 10 % slower than nominal
 FAR = 0.5            # a pass with less than half the pushout used is far from the answer
+
+
+def log_margin(ratio: float, limit: float) -> float:
+    """The margin of a delay ratio (delay / its reference) against a pushout limit, as the
+    search steps on it: log((ratio - 1) / (limit - 1)), zero at the limit, negative inside.
+    Near the edge a delay grows about exponentially as the input comes later, so in this
+    measure the margin runs about straight and a line through two trials lands near the
+    answer (a ratio at or under 1 counts as a pushout of 1e-4 of the limit's)."""
+    return math.log(max(ratio - 1, 1e-4 * (limit - 1)) / (limit - 1))
 
 
 def pushout_verdict(delay_s: float | None, nominal: float | None, pushout: float = PUSHOUT):
@@ -34,8 +45,7 @@ def pushout_verdict(delay_s: float | None, nominal: float | None, pushout: float
     d = delay_s * 1e9
     if nominal is None:
         return True, None, d
-    margin = d / nominal - pushout
-    return margin <= 0, margin, d
+    return d <= pushout * nominal, log_margin(d / nominal, pushout), d
 
 
 def chains(job, kind, slews) -> list[tuple]:
@@ -105,7 +115,7 @@ def run_chain(job, kind, ctype: str, d_rise: bool, slews) -> dict:
             lo, hi = kind.CONSTRAINT_WINDOW
             f = smallest_passing(lambda x: trial(x)[:2], lo, hi, kind.CONSTRAINT_STEPS,
                                  f"{job.cell} {job.corner} {run} d{ds:g} c{cs:g}",
-                                 guess=_guess(out, ds, cs, slews), slope=slope, far=FAR * (1 - PUSHOUT))
+                                 guess=_guess(out, ds, cs, slews), slope=slope, far=math.log(FAR))
             out[(ds, cs)] = f.value
             counts[(ds, cs)] = f.trials
             slope = f.slope or slope

@@ -29,7 +29,7 @@ from plexbit.views.char import simulation
 from plexbit.views.char.scenario import Scenario
 from plexbit.views.char.stimuli import CharError, Deck, Inst, node
 
-SETTLE_MARGIN = 0.3     # ns past a stretch's latest 80 % crossing: where its timing run ends
+SETTLE_MARGIN = 0.1     # ns past a stretch's latest 80 % crossing: where its timing run ends
 CROSS_WITHIN = 10.0     # ns after a stretch's last edge: its outputs must have crossed by then
 
 
@@ -119,14 +119,14 @@ def _in_stretches(job, kind, group, scen, slews, loads, run_dir, out) -> dict:
             hist.snapshot(k, t0)
     m = simulation.run(hist, run_dir, "history.sp", kind.NUMERICS["history"],
                        max(t0 for s in slews for t0, *_ in parts[s]) + 0.1)
-    timing, history = kind.NUMERICS["timing"], kind.NUMERICS["history"]
+    timing, energy = kind.NUMERICS["timing"], kind.NUMERICS["energy"]
     for k, s in enumerate(slews):
         for i, (t0, t_next, evs, wins) in enumerate(parts[s]):
             snap = hist.snapshot_from(m, k, t0)
             deck = Deck(job, [Inst(scen[s].waves, loads[0], snap)], t0=t0, pwl=True)
             with simulation.Session(deck, run_dir / f"s{s:g}_stretch{i}", timing) as session:
                 for c in loads:
-                    # 2. from the snapshot, per load: the stretch at the history's numerics
+                    # 2. from the snapshot, per load: the stretch at the energy numerics
                     # (error control): the energy windows and when each output crossed 80 %
                     loaded = {f"C{p}_0": c * 1e-12 for p in job.cfg.outputs}
                     what = f"{group} arcs slew={s:g} load={c:g}"
@@ -138,7 +138,7 @@ def _in_stretches(job, kind, group, scen, slews, loads, run_dir, out) -> dict:
                                ev.after)
                     end = max([w.t2 for w in wins] + [max(e.t for e in evs) + CROSS_WITHIN]) + 0.05
                     m2 = session.trial({d.source(0, p): w for p, w in scen[s].waves.items()}, d.meas, end, loaded,
-                                       numerics=history)
+                                       numerics=energy)
                     simulation.need(m2, [f"x_{ev.tag}" for ev in evs], what)
                     for w in wins:
                         out[(s, c)] |= {f"e_{w.tag}": _energy(d, m2, 0, w.tag, what), f"w_{w.tag}": w.length}

@@ -14,6 +14,7 @@ from __future__ import annotations
 import math
 
 from plexbit.views.char import simulation
+from plexbit.views.char.constraint import log_margin
 from plexbit.views.char.search import smallest_passing
 from plexbit.views.char.stimuli import CharError, Deck, Inst
 
@@ -67,8 +68,8 @@ def min_widths(job, kind, *args) -> tuple[dict, int]:
                 got = trains(*kind.pulse_widths(which, w))
                 if got is None:
                     return False, None
-                margin = max(got[k] / ref[k] for k in ref) - kind.PULSE_PUSHOUT
-                return margin <= 0, margin
+                worst = max(got[k] / ref[k] for k in ref)
+                return worst <= kind.PULSE_PUSHOUT, log_margin(worst, kind.PULSE_PUSHOUT)
 
             lo, hi = kind.pulse_window(which)
             found = smallest_passing(trial, lo, hi, kind.PULSE_STEPS, what, guess=kind.pulse_guess(which, lo, hi),

@@ -77,9 +77,10 @@ def smallest_passing(trial: Trial, lo: float, hi: float, steps: int, what: str,
         if m is None or (far is not None and m <= far):
             step = FAR_STEPS
         elif slope and slope < 0:
-            step = min(JUMP_STEPS, max(1, abs(round(m / slope / h))))
+            step = _steps_to_zero(m, slope * h)
         else:
             step = NEAR_STEPS
+        last = (g, m)
         while True:                # walk away from the guess until the answer is bracketed
             k = max(0, b - step) if ok else min(n, a + step)
             if k in (0, n):
@@ -92,7 +93,15 @@ def smallest_passing(trial: Trial, lo: float, hi: float, steps: int, what: str,
                 b = k
             else:
                 a = k
-            step *= 2
+            # the line through the last two margins says how far zero is; without two
+            # margins (or with a line that points back) the step doubles
+            k0, m0 = last
+            per_step = (m_k - m0) / (k - k0) if m_k is not None and m0 is not None and m_k != m0 else None
+            if per_step is not None and per_step < 0 and (ok == (m_k < 0)):
+                step = _steps_to_zero(m_k, per_step)
+            else:
+                step *= 2
+            last = (k, m_k)
     ma = tried[a][1] if a in tried else None
     mb = tried[b][1] if b in tried else None
     last, slow = None, 0
@@ -121,6 +130,12 @@ def smallest_passing(trial: Trial, lo: float, hi: float, steps: int, what: str,
     if b == n and not at(n)[0]:
         raise CharError(f"{what}: fails at {hi:g} ns, widen the search window")
     return found(b)
+
+
+def _steps_to_zero(m: float, per_step: float) -> int:
+    """Grid steps from a margin m to where a line of slope per_step (margin per grid step,
+    negative) reaches zero, one step past it so that the next trial brackets the answer."""
+    return min(JUMP_STEPS, max(1, abs(round(m / per_step)) + 1))
 
 
 def bisection_steps(lo: float, hi: float, resolution: float) -> int:

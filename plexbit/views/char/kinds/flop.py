@@ -53,7 +53,7 @@ NUMERICS = {
     "constraint": Numerics(0.02, 0.2, reltol=1e-4, trtol=1, gmin=GMIN),
     "train": Numerics(0.02, 0.2, reltol=1e-4, trtol=1, gmin=GMIN),
     "cap": Numerics(0.02, 0.02, gmin=GMIN),
-    "energy": Numerics(0.005, 0.2, reltol=1e-4, trtol=1, gmin=GMIN),
+    "energy": Numerics(0.005, 0.2, reltol=1e-4, trtol=1, gmin=GMIN),   # not coarser: INTEG samples the edges
     "leak": Numerics(1.0, 20.0, reltol=1e-4, trtol=1),     # parked: the same currents as 1 ns steps
 }
 

@@ -23,7 +23,7 @@ from plexbit.cells import declare
 from plexbit.sim import spice
 from plexbit.views.char.scenario import Event, Scenario, Window
 from plexbit.views.char.stimuli import SLEW_FRAC, CharError, Numerics, ramp, wave
-from plexbit.views.liberty_io import LOADS, SLEWS, num
+from plexbit.views.liberty_io import CONSTRAINT_SLEWS, LOADS, SLEWS, num
 
 NAME = "latch"
 HIGH, LOW = 10.0, 20.0          # ns, enable pulses of the delay and power scenarios
@@ -54,7 +54,8 @@ TIMING = Numerics(0.005, 0.1, reltol=1e-4, trtol=1)
 # the searches judge a crossing and a level SETTLE later: the quiet tail needs no 0.1 ns
 # limit (the committed constraints and pulse limits came out the same at 0.5 ns)
 SEARCH = Numerics(0.005, 0.5, reltol=1e-4, trtol=1)
-NUMERICS = {"timing": TIMING, "constraint": SEARCH, "train": SEARCH, "cap": Numerics(0.005, 0.005, 1e-4, 1),
+NUMERICS = {"timing": TIMING, "constraint": SEARCH, "train": SEARCH, "history": SEARCH,
+            "cap": Numerics(0.005, 0.005, 1e-4, 1),
             "leak": Numerics(0.005, 1.0, reltol=1e-4, trtol=1), "energy": TIMING}
 HAS_PERIOD = False
 HAS_PIN_ENERGY = True
@@ -197,7 +198,9 @@ def constraint_scenario(job, ctype: str, d_rise: bool, dslew: float, cslew: floa
     waves = pair(job, v0, moves) | enable(job, 1, [(tf, 0, cslew)])
     ev = Event("q", cfg.enable, False, cfg.q, not d_rise, tf, cslew)
     end = tf + CONSTRAINT_WINDOW[1] + ramp(dslew) + SETTLE + 0.05
-    return Scenario(waves, holds(job, v0), (ev,), (Window("settle", back, back + SETTLE),), end=end)
+    # every hold trial of one edge restarts after the pair has taken v1, before it may return
+    quiet = tf + CONSTRAINT_WINDOW[0] - ramp(max(CONSTRAINT_SLEWS)) / 2 - 0.1
+    return Scenario(waves, holds(job, v0), (ev,), (Window("settle", back, back + SETTLE),), quiet=(quiet,), end=end)
 
 
 def constraint_meas(deck, k: int, scen: Scenario) -> None:
