@@ -10,6 +10,7 @@ told apart by related_pin); a halved delay is caught; the files read in OpenSTA
 delays come from the typical Liberty; bad command lines are one-line errors.  The
 second, independent path is test_32 (plexbit.signoff.libtruth).
 """
+import dataclasses
 import subprocess
 import sys
 
@@ -352,3 +353,80 @@ def test_output_slew_at_max_load_within_max_transition_or_unmet():
         assert not absent, f"UNMET.md's row lacks {absent}"
     else:
         assert row is None, "every output stays within max_transition: drop the UNMET.md row"
+
+
+# --- the characteriser's own pieces, without a cell -------------------------------------------
+def _bisect(ok, lo: float, hi: float, steps: int) -> float:
+    for _ in range(steps):
+        mid = (lo + hi) / 2
+        lo, hi = (lo, mid) if ok(mid) else (mid, hi)
+    return hi
+
+
+@pytest.mark.parametrize("seed", range(4))
+def test_search_finds_the_bisections_grid_point(seed):
+    """smallest_passing returns what a bisection of the same steps returns, with or without
+    a guess, a slope and a far margin, on monotone trials whose margins are straight,
+    exponential or missing on the failing side (fixed seeds)."""
+    import math
+    import random
+    from plexbit.views.char.search import smallest_passing
+    rng = random.Random(seed)
+    for _ in range(50):
+        root, tau, dead = rng.uniform(-1.4, 2.4), rng.choice([0.02, 0.1, 1.0]), rng.uniform(0, 0.2)
+        shape = rng.choice(["line", "exp"])
+
+        def trial(x, root=root, tau=tau, dead=dead, shape=shape):
+            if x < root - dead:
+                return False, None
+            m = (root - x) / tau if shape == "line" else math.log(max(1e-6, math.exp((root - x) / tau)))
+            return x >= root, m
+
+        ref = _bisect(lambda x: trial(x)[0], -1.5, 2.5, 11)
+        guess = root + rng.uniform(-0.2, 0.2)
+        for kw in ({}, {"guess": guess}, {"guess": guess, "slope": -1 / tau, "far": -0.7}):
+            assert smallest_passing(trial, -1.5, 2.5, 11, "t", **kw).value == pytest.approx(ref, abs=1e-12)
+
+
+def test_search_window_ends_are_errors_or_the_floor():
+    from plexbit.views.char.search import smallest_passing
+    with pytest.raises(liberty.CharError, match="passes at"):
+        smallest_passing(lambda x: (True, None), 0.0, 1.0, 4, "t")
+    with pytest.raises(liberty.CharError, match="fails at"):
+        smallest_passing(lambda x: (False, None), 0.0, 1.0, 4, "t")
+    found = smallest_passing(lambda x: (True, None), 0.5, 1.0, 4, "t", floor_passes_is_answer=True)
+    assert found.value == 0.5 and found.trials == 1
+    calls = []
+    found = smallest_passing(lambda x: (calls.append(x) or x >= 0.3, None), 0.0, 1.0, 5, "t")
+    assert found.trials == len(calls) == len(set(calls)), "every trial counted once"
+
+
+@pytest.mark.parametrize("order", [(1.0, 2.0), (2.0, 1.0)])
+def test_worst_of_the_conditional_arcs_is_the_largest(order):
+    """The combinational kind's arc without `when` holds each entry's largest value, in
+    either order of the conditional arcs."""
+    from plexbit.views.char.kinds import comb
+    a, b = ({(0.02, 0.001): {"d_xr": v}} for v in order)
+    assert comb._worst([a, b], ["d_xr"])[(0.02, 0.001)]["d_xr"] == 2.0
+
+
+@pytest.mark.parametrize("loads", [("0.001, 0.025", '"0.1, 0.9"'), ("0.025, 0.001", '"0.9, 0.1"')])
+def test_slew_at_max_load_reads_the_largest_load_in_either_index_order(loads):
+    index_2, row = loads
+    cell = liberty.parse_liberty(f"""library (x) {{ cell (c) {{ pin (Q) {{ direction : output;
+      timing () {{ rise_transition (t) {{ index_1 ("0.02"); index_2 ("{index_2}"); values ({row}); }} }} }} }} }}""")
+    assert slew_at_max_load(cell.find("cell")[0]) == {"Q": 0.9}
+
+
+def test_a_session_that_cannot_load_fails_in_one_line(extracted_dice, tmp_path):
+    """An ngspice session on a deck ngspice refuses is a CharError, not a silent zero."""
+    from plexbit.views.char import simulation
+    from plexbit.views.char.stimuli import Deck, Inst, Numerics, wave
+    job = liberty.prepare(extracted_dice, DICE, "typ", root=tmp_path / "job")
+    cfg = job.cfg
+    waves = {p: wave(0.0) for p in cfg.inputs}
+    broken = dataclasses.replace(job, models=".lib cornerMOShv.lib mos_nosuch\n")
+    with pytest.raises(liberty.CharError, match="ngspice"):
+        with simulation.Session(Deck(broken, [Inst(waves, 0.001, {})], pwl=True), tmp_path / "s",
+                                Numerics(0.005, 0.1)) as s:
+            s.trial({}, ["meas tran x FIND v(q_0) AT=1n"], 2.0)

@@ -314,16 +314,22 @@ cell-corner at a time; the README's figures name the commit that made them):
   that holds them all (`.ic`), so it simulates only the stretch it measures. A
   restarted CLK->Q delay agrees with the uninterrupted run within 0.01 ps.
 - **Step limits matched to what is measured.** Delays and transitions keep the
-  5 ps step limit of the committed files (from the snapshot to 0.3 ns after the
-  last output has crossed 80 %); energy windows, histories, pulse trains,
-  constraint trials and leakage runs use error control (reltol 1e-4, trtol 1)
-  with a step limit of 0.2 ns (the flop's), 0.5 ns (the DICE's searches) or
-  20 ns (the flop's parked leakage).
+  5 ps step limit of the committed files (from the snapshot to 0.1 ns after the
+  last output has crossed 80 %, a time the same load's energy run finds first);
+  energy windows, histories, pulse trains, constraint trials and leakage runs
+  use error control (reltol 1e-4, trtol 1) with a step limit of 0.2 ns (the
+  flop's; coarser, the integral of the supply current misses the charge of a
+  20 ps clock edge), 0.5 ns (the DICE's searches), 1 ns (the DICE's parked
+  leakage) or 20 ns (the flop's, which settles over microseconds: the same
+  currents as with 1 ns steps).
 - **Searches that need fewer trials.** `search.smallest_passing` returns the
   grid point a bisection of the same steps returns (tested on random monotone
-  functions), opening at the neighbouring table point's answer and stepping by
-  regula falsi on the trial's margin (how far the delay is from the pushout
-  limit).
+  functions), opening at the neighbouring table points' answer and stepping by
+  regula falsi on the trial's margin: the log of the delay's pushout over the
+  limit's (near the edge a delay grows about exponentially as the input comes
+  later, so in that measure a line through two trials lands near the answer).
+  Every search of one table shares an ngspice session; the DICE's hold trials
+  restart after the write that sets the bit.
 
 <!-- bench-char -->
 `make bench-char` on this machine (nproc 8), each cell-corner characterised
