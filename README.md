@@ -332,30 +332,30 @@ cell-corner at a time; the README's figures name the commit that made them):
   restart after the write that sets the bit.
 
 <!-- bench-char -->
-`make bench-char` on this machine (nproc 8), each cell-corner characterised
-alone from its kpex extraction; CPU seconds of the characterisation and every
-ngspice process it started. Before: commit 230d79d (one ngspice run, one
-transient, per table point, bisection step, DC point or leakage state). After:
-commit 86c7ee5.
+`make bench-char` on this machine (nproc 8, nothing else running), each
+cell-corner characterised alone from its kpex extraction; CPU seconds of the
+characterisation and every ngspice process it started. Before: commit 230d79d
+(one ngspice run, one transient, per table point, bisection step, DC point or
+leakage state). After: commit b5a2e29.
 
 | cell | corner | before: CPU min | before: ngspice runs (= transients) | after: CPU min | after: ngspice processes | after: transients |
 |---|---|---|---|---|---|---|
-| plx_cfg_dice_hv | typ | 1.52 | 406 | 0.57 | 11 | 302 |
-| plx_cfg_dice_hv | slow | 1.58 | 406 | 0.50 | 11 | 284 |
-| plx_cfg_dice_hv | fast | 1.68 | 406 | 0.60 | 11 | 309 |
-| plx_lblc | typ | 16.18 | 549 | 1.85 | 31 | 344 |
-| plx_lblc | slow | 14.02 | 558 | 2.13 | 31 | 331 |
-| plx_lblc | fast | 14.90 | 549 | 2.02 | 31 | 347 |
+| plx_cfg_dice_hv | typ | 1.52 | 406 | 0.49 | 17 | 287 |
+| plx_cfg_dice_hv | slow | 1.58 | 406 | 0.47 | 17 | 274 |
+| plx_cfg_dice_hv | fast | 1.68 | 406 | 0.52 | 17 | 295 |
+| plx_lblc | typ | 16.18 | 549 | 1.82 | 31 | 325 |
+| plx_lblc | slow | 14.02 | 558 | 1.85 | 31 | 311 |
+| plx_lblc | fast | 14.90 | 549 | 1.78 | 31 | 335 |
 
-Both cells at three corners: 49.9 CPU-min before, 7.7 after (6.5x fewer;
-plx_lblc 6.6 to 8.7x, plx_cfg_dice_hv 2.7 to 3.2x). The targets set for this
-(plx_lblc <= 1.6 CPU-min a corner, plx_cfg_dice_hv <= 0.5) are not met yet:
-UNMET.md holds the row. Where plx_lblc's typ corner goes, from the
-characteriser's own log of the same run: the four setup/hold tables 59 CPU s
-(264 trials of about 0.22 s), the CLK->Q tables 26 s (32 stretches at the 5 ps
-step limit, 32 energy runs, one history), the two pulse-width searches 17 s
-(8 trains of 6 clock cycles), the period train, pin capacitance, leakage and
-CLK's own energy 7 s together.
+Both cells at three corners: 49.9 CPU-min before, 6.9 after (7.2x fewer;
+plx_lblc 7.6 to 8.9x, plx_cfg_dice_hv 3.1 to 3.4x). The targets set for this
+(plx_lblc <= 1.6 CPU-min a corner, plx_cfg_dice_hv <= 0.5) are met by the DICE
+at typ and slow only: UNMET.md holds the row. Where plx_lblc's typ corner goes,
+from the characteriser's own log of the same run: the four setup/hold tables
+56 CPU s (245 trials of about 0.23 s), the CLK->Q tables 25 s (32 stretches at
+the 5 ps step limit, 32 energy runs, one history), the two pulse-width searches
+17 s (8 trains of 6 clock cycles), the period train, pin capacitance, leakage
+and CLK's own energy 8 s together.
 <!-- /bench-char -->
 
 **The same numbers.** Regenerated with the new characteriser and compared
