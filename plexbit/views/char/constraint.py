@@ -115,7 +115,8 @@ def run_chain(job, kind, ctype: str, d_rise: bool, slews) -> dict:
             lo, hi = kind.CONSTRAINT_WINDOW
             f = smallest_passing(lambda x: trial(x)[:2], lo, hi, kind.CONSTRAINT_STEPS,
                                  f"{job.cell} {job.corner} {run} d{ds:g} c{cs:g}",
-                                 guess=_guess(out, ds, cs, slews), slope=slope, far=math.log(FAR))
+                                 guess=_guess(out, ds, cs, slews) if out else kind.CONSTRAINT_GUESS[ctype],
+                                 slope=slope, far=math.log(FAR))
             out[(ds, cs)] = f.value
             counts[(ds, cs)] = f.trials
             slope = f.slope or slope

@@ -32,6 +32,8 @@ DATA_LEAD = 3.0                  # ns, D changes this long before the edge that 
 HOLD_LEAD = 5.0                  # ns, hold trials: D takes v1 this long before the edge
 PIN_LOAD = 0.004                 # pF on Q and QB in the constraint, cap, leakage and pulse runs
 CONSTRAINT_WINDOW = (-1.5, 2.5)  # ns, searched D-to-CLK offset
+CONSTRAINT_GUESS = {"setup": 0.1, "hold": -0.1}   # ns, where a table's first search opens (its
+                                                 # answer does not depend on it: search.py)
 CONSTRAINT_STEPS = 11            # window / 2**11 = 2 ps
 
 CONSTRAINT_SETTLE = 3.0          # ns, Q must hold its new value this long past the window's end

@@ -37,6 +37,8 @@ DATA_WINDOW = 10.0              # ns, a data event's energy window runs this lon
 SETTLE = 10.0                   # ns, the new bit must still hold this long after the last move
 CLEAN = 0.1                     # of the supply: "holds the bit" = beyond 90 % / 10 %
 CONSTRAINT_WINDOW = (-1.0, 1.0)  # ns, searched data-to-enable offset (the DICE: within +-0.5)
+CONSTRAINT_GUESS = {"setup": 0.1, "hold": -0.1}   # ns, where a table's first search opens (its
+                                                 # answer does not depend on it: search.py)
 CONSTRAINT_STEPS = 10           # window / 2**10 = 2 ps
 PIN_LOAD = 0.004                # pF on both outputs in the constraint, cap and leakage runs
 PULSE_SLEW, PULSE_LOAD = SLEWS[-1], LOADS[0]   # min pulse: slowest enable, lightest load
