@@ -336,26 +336,26 @@ cell-corner at a time; the README's figures name the commit that made them):
 cell-corner characterised alone from its kpex extraction; CPU seconds of the
 characterisation and every ngspice process it started. Before: commit 230d79d
 (one ngspice run, one transient, per table point, bisection step, DC point or
-leakage state). After: commit b5a2e29.
+leakage state). After: commit 0343169.
 
 | cell | corner | before: CPU min | before: ngspice runs (= transients) | after: CPU min | after: ngspice processes | after: transients |
 |---|---|---|---|---|---|---|
-| plx_cfg_dice_hv | typ | 1.52 | 406 | 0.49 | 17 | 287 |
-| plx_cfg_dice_hv | slow | 1.58 | 406 | 0.47 | 17 | 274 |
-| plx_cfg_dice_hv | fast | 1.68 | 406 | 0.52 | 17 | 295 |
-| plx_lblc | typ | 16.18 | 549 | 1.82 | 31 | 325 |
-| plx_lblc | slow | 14.02 | 558 | 1.85 | 31 | 311 |
-| plx_lblc | fast | 14.90 | 549 | 1.78 | 31 | 335 |
+| plx_cfg_dice_hv | typ | 1.52 | 406 | 0.47 | 17 | 273 |
+| plx_cfg_dice_hv | slow | 1.58 | 406 | 0.44 | 17 | 262 |
+| plx_cfg_dice_hv | fast | 1.68 | 406 | 0.49 | 17 | 286 |
+| plx_lblc | typ | 16.18 | 549 | 1.64 | 31 | 307 |
+| plx_lblc | slow | 14.02 | 558 | 1.74 | 31 | 296 |
+| plx_lblc | fast | 14.90 | 549 | 1.75 | 31 | 320 |
 
-Both cells at three corners: 49.9 CPU-min before, 6.9 after (7.2x fewer;
-plx_lblc 7.6 to 8.9x, plx_cfg_dice_hv 3.1 to 3.4x). The targets set for this
-(plx_lblc <= 1.6 CPU-min a corner, plx_cfg_dice_hv <= 0.5) are met by the DICE
-at typ and slow only: UNMET.md holds the row. Where plx_lblc's typ corner goes,
-from the characteriser's own log of the same run: the four setup/hold tables
-56 CPU s (245 trials of about 0.23 s), the CLK->Q tables 25 s (32 stretches at
-the 5 ps step limit, 32 energy runs, one history), the two pulse-width searches
-17 s (8 trains of 6 clock cycles), the period train, pin capacitance, leakage
-and CLK's own energy 8 s together.
+Both cells at three corners: 49.9 CPU-min before, 6.5 after (7.6x fewer;
+plx_lblc 8.1 to 9.9x, plx_cfg_dice_hv 3.2 to 3.6x). The targets set for this:
+plx_cfg_dice_hv <= 0.5 CPU-min a corner is met; plx_lblc <= 1.6 is not yet
+(UNMET.md holds the row). Where plx_lblc's typ corner goes, from the
+characteriser's own log of the same run: the four setup/hold tables 50 CPU s
+(227 transients: histories, nominal delays and search trials of about 0.22 s),
+the CLK->Q tables 24 s (32 stretches at the 5 ps step limit, 32 energy runs, one
+history), the two pulse-width searches 14 s (8 trains of 6 clock cycles), the
+period train, pin capacitance, leakage and CLK's own energy 7 s together.
 <!-- /bench-char -->
 
 **The same numbers.** Regenerated with the new characteriser and compared

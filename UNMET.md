@@ -11,4 +11,4 @@ One row each. No release is cut while this list holds a row.
 | 8-bit x 4-mux demonstrator macro (tiler, block LEF, Verilog model) | routed, DRC/LVS clean | not built | 14 |
 | the ladder (`.ci/run`) on a 2-core machine | <= 60 min | 90 min 28 s on nproc 2 (170 CPU-min; Liberty regeneration of both cells at three corners 33 min, libtruth 8 min, the kit DRC deck ~100 s a cell) | 11 |
 | output transition at max_capacitance (25 fF) within max_transition (0.6 ns, the tables' largest input transition) | a net that an output drives up to its max_capacitance stays inside the tables | plx_lblc Q typ 0.603 ns, plx_lblc Q slow 0.988 ns, plx_lblc QB slow 0.965 ns: a word line that plx_lblc drives at slow is past the DICE's WL tables beyond about 10 fF (OpenSTA flags it now that the files state max_transition) | 27 |
-| Liberty characterisation cost per cell and corner (`make bench-char`) | plx_lblc <= 1.6 CPU-min, plx_cfg_dice_hv <= 0.5 CPU-min | plx_lblc 1.82 / 1.85 / 1.78 CPU-min (typ / slow / fast), plx_cfg_dice_hv 0.49 / 0.47 / 0.52 (nproc 8, commit b5a2e29; 16.2 / 14.0 / 14.9 and 1.52 / 1.58 / 1.68 before): plx_lblc's setup/hold chains and pulse trains still take 73 of its 106 CPU s at typ | 20 |
+| Liberty characterisation cost of plx_lblc per corner (`make bench-char`) | <= 1.6 CPU-min | 1.64 / 1.74 / 1.75 CPU-min at typ / slow / fast (nproc 8, commit 0343169; 16.2 / 14.0 / 14.9 before): its setup/hold tables and pulse trains take 64 of its 96 characterisation CPU s at typ (plx_cfg_dice_hv meets its 0.5: 0.44 to 0.49) | 20 |
