@@ -430,3 +430,14 @@ def test_a_session_that_cannot_load_fails_in_one_line(extracted_dice, tmp_path):
         with simulation.Session(Deck(broken, [Inst(waves, 0.001, {})], pwl=True), tmp_path / "s",
                                 Numerics(0.005, 0.1)) as s:
             s.trial({}, ["meas tran x FIND v(q_0) AT=1n"], 2.0)
+
+
+@pytest.mark.parametrize("module", ["plexbit.views.verilog", "plexbit.views.libcheck"])
+def test_a_missing_liberty_file_is_one_line(module, tmp_path):
+    """The reader's errors and the characteriser's are one class: a command that reads a
+    Liberty file says one line for a missing one, never a traceback."""
+    args = ["--lib", str(tmp_path / "nosuch.lib")] if module.endswith("verilog") else \
+        ["--new", str(tmp_path / "nosuch.lib"), "--ref", str(committed("typ"))]
+    r = subprocess.run([sys.executable, "-m", module, *args], capture_output=True, text=True, cwd=ROOT)
+    assert r.returncode != 0 and r.stderr.startswith("error: ") and r.stderr.count("\n") == 1, r.stderr
+    assert "not found" in r.stderr, r.stderr

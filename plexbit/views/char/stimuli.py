@@ -19,12 +19,9 @@ import dataclasses
 import re
 
 from plexbit.sim import spice
+from plexbit.views.liberty_io import CharError  # noqa: F401  (one error class for reader and characteriser)
 
 SLEW_FRAC = 0.6                 # 20-80 % of a linear ramp
-
-
-class CharError(RuntimeError):
-    """Bad input or a run that could not be characterised (one-line message)."""
 
 
 def ramp(slew: float) -> float:
