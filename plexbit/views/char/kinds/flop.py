@@ -14,9 +14,6 @@ point.
 """
 from __future__ import annotations
 
-import math
-
-from plexbit.cells import declare
 from plexbit.sim import bench_lblc
 from plexbit.views.char.scenario import Event, Scenario, Window
 from plexbit.views.char.stimuli import CharError, Deck, Inst, Numerics, ramp, wave
@@ -48,6 +45,14 @@ CAP_SLEW = 0.08
 
 # numerics per use (see the README's Liberty section): delays and transitions with a 5 ps
 # step limit, the runs that only carry the state or integrate energy with error control
+PULSE_SLEW = SLEWS[-1]           # the tables' slowest CLK: a slow ramp eats into a short phase
+PULSE_REF = {"low": LOW, "high": HIGH}   # the reference train: the tables' clock
+TRAIN_LOAD = PIN_LOAD
+CAP_LESS_DC = True               # pin capacitance: the driving source's DC current taken out
+LEAK_WINDOW = (LEAK_SETTLE - LEAK_AVG, LEAK_SETTLE)
+HAS_NOMINAL = {"setup": True, "hold": True}   # both judged against a nominal CLK->Q delay
+HAS_PERIOD = True                # min_period: one more train at both pulse limits
+HAS_PIN_ENERGY = True            # CLK's own internal power
 GMIN = 1e-12                     # ngspice's default, in the decks that the committed files came from
 NUMERICS = {
     "timing": Numerics(0.005, 0.005, gmin=GMIN),
@@ -208,11 +213,6 @@ def pulse_limits(cfg) -> list[str]:
     return ["low", "high"]
 
 
-PULSE_SLEW = 0.6                 # the tables' slowest CLK: a slow ramp eats into a short phase
-PULSE_REF = {"low": LOW, "high": HIGH}
-TRAIN_LOAD = PIN_LOAD
-
-
 def pulse_widths(which: str, w: float) -> tuple[float, float]:
     """(high, low) of a train trying `which` at w ns, the other phase at the tables' clock."""
     return (HIGH, w) if which == "low" else (w, LOW)
@@ -282,7 +282,6 @@ def train_result(job, m: dict, scens: list) -> dict | None:
 
 
 # --- pin capacitance and leakage --------------------------------------------------------------------
-CAP_LESS_DC = True
 
 
 def cap_scenario(job) -> tuple[Scenario, list[tuple[str, int, float]], float]:
@@ -313,10 +312,6 @@ def leak_scenario(job, state: dict) -> Scenario:
     d = state[cfg.data]
     waves = {cfg.clock: wave(c.vdd * state[cfg.clock]), cfg.data: wave(c.vdd * d)}
     return Scenario(waves, holds(job, d, job.get("vbias")[d]), end=LEAK_SETTLE)
-
-
-LEAK_WINDOW = (LEAK_SETTLE - LEAK_AVG, LEAK_SETTLE)
-HAS_NOMINAL = {"setup": True, "hold": True}
 
 
 def pin_energy_scenarios(job, slew: float) -> list[Scenario]:
@@ -390,8 +385,6 @@ def cell_view(job, res: dict, area: float):
                for pg, v in pw.items()]
     state = f'    ff (IQ, IQN) {{\n      next_state : "{d}";\n      clocked_on : "{ck}";\n    }}\n'
     return lib.CellView(job.cell, area, leakage, cfg.powers, cfg.ground, state, pins)
-HAS_PERIOD = True
-HAS_PIN_ENERGY = True
 
 
 def check(cfg) -> None:
