@@ -533,7 +533,13 @@ Metal1 against every cell of the kit's stdcell and io GDS finds no equal
    caught, the Verilog model regenerated equal, the files read by OpenSTA
    (CLK and WL pulse limits 10 ps either side; a transition 10 ps past the
    tables' largest and a load 1 fF past their largest flagged, 10 ps and 1 fF
-   inside not), Yosys and Icarus; every pin states the limits of its tables.
+   inside not), Yosys and Icarus; every pin states the limits of its tables,
+   and an output whose transition at its max_capacitance is past its
+   max_transition stands in UNMET.md. The characteriser's own pieces: the
+   search returns a bisection's grid point (fixed seeds, with and without a
+   guess), the window's ends are errors (or the floor), worst values are the
+   largest in either order, an ngspice session that cannot load fails, a
+   missing Liberty file is one line.
 11. `test_31_libtruth_gates`, `test_32_libtruth`: the independent bench's
    gates just inside and just past each limit; then every committed corner
    file passes it for both cells and every damaged copy fails it.
