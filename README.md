@@ -358,6 +358,11 @@ history), the two pulse-width searches 14 s (8 trains of 6 clock cycles), the
 period train, pin capacitance, leakage and CLK's own energy 7 s together.
 <!-- /bench-char -->
 
+In the ladder on 2 cores (`.ci/run` on a clean clone of 5061a72, `taskset -c 0,1`,
+nproc 2, an empty HOME) the Liberty regeneration of both cells at three corners
+took 152 s of the ladder's 42 min 27 s (78 CPU-min); the independent Liberty
+bench 327 s, the combinational kind's test 23 s.
+
 **The same numbers.** Regenerated with the new characteriser and compared
 entry by entry with the files it replaces (the 1 % / 0.5 ps regeneration
 gate): every delay, transition, capacitance, leakage and internal-power entry

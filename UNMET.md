@@ -9,6 +9,5 @@ One row each. No release is cut while this list holds a row.
 | word line of a frame driven by one plx_lblc (the brief's frame configuration) | a frame of 8 DICE: 8 x 9.19 fF of WL pins + wire | plx_lblc's Q is characterised to 0.025 pF (max_capacitance): 2 DICE; the routed block's frames hold 2 bits | 14 |
 | plx_rmux4_hv, plx_cap_gr and the next slices (rmux2/rmux8, cfg_shift, rdbk, TMR voter, tristate drivers, hv decap) | DRC/LVS clean, extracted, abutting, routed | not built | 10, 14 |
 | 8-bit x 4-mux demonstrator macro (tiler, block LEF, Verilog model) | routed, DRC/LVS clean | not built | 14 |
-| the ladder (`.ci/run`) on a 2-core machine | <= 60 min | 90 min 28 s on nproc 2 (170 CPU-min; Liberty regeneration of both cells at three corners 33 min, libtruth 8 min, the kit DRC deck ~100 s a cell) | 11 |
 | output transition at max_capacitance (25 fF) within max_transition (0.6 ns, the tables' largest input transition) | a net that an output drives up to its max_capacitance stays inside the tables | plx_lblc Q typ 0.603 ns, plx_lblc Q slow 0.988 ns, plx_lblc QB slow 0.965 ns: a word line that plx_lblc drives at slow is past the DICE's WL tables beyond about 10 fF (OpenSTA flags it now that the files state max_transition) | 27 |
 | Liberty characterisation cost of plx_lblc per corner (`make bench-char`) | <= 1.6 CPU-min | 1.64 / 1.74 / 1.75 CPU-min at typ / slow / fast (nproc 8, commit 0343169; 16.2 / 14.0 / 14.9 before): its setup/hold tables and pulse trains take 64 of its 96 characterisation CPU s at typ (plx_cfg_dice_hv meets its 0.5: 0.44 to 0.49) | 20 |
