@@ -111,7 +111,7 @@ def tasks(job) -> dict[tuple, tuple]:
     cfg = job.cfg
     out = {("arcs", g): (_arcs, (g,), []) for g in kind.arc_groups(cfg)}
     if kind.constraint_kinds(cfg):
-        out |= {("con", t, r): (_chain, (t, r), []) for t, r in constraint.chains(job, kind, CONSTRAINT_SLEWS)}
+        out |= {("con", t, r): (_chain, (t, r), []) for t, r in constraint.CHAINS}
     if kind.pulse_limits(cfg):
         out[("pulse",)] = (_pulses, (), kind.pulse_needs(cfg))
     if kind.HAS_PERIOD:
@@ -147,11 +147,10 @@ def _run_task(fn, job, args):
 
 
 def _store(res: dict, key, value) -> None:
-    """A task's value in the results: a chain's table and a search's width without the counts."""
-    if key[0] == "con":
-        res[key] = value["values"]
-    elif key[0] == "pulse":
-        for which, w in value[0].items():
+    """A task's value in the results: each pulse limit, each arc group's table, the pin
+    measurements by their own names, the rest under the task's key."""
+    if key[0] == "pulse":
+        for which, w in value.items():
             res[("pulse", which)] = w
     elif key[0] in ("cap", "leak", "pin_energy"):
         res[key[0]] = value

@@ -48,9 +48,8 @@ def pushout_verdict(delay_s: float | None, nominal: float | None, pushout: float
     return d <= pushout * nominal, log_margin(d / nominal, pushout), d
 
 
-def chains(job, kind, slews) -> list[tuple]:
-    """(type, constrained pin edge rising?) of every table: one chain each."""
-    return [(ctype, d_rise) for ctype in ("setup", "hold") for d_rise in (True, False)]
+# (type, constrained pin edge rising?) of every table: one chain each
+CHAINS = [(ctype, d_rise) for ctype in ("setup", "hold") for d_rise in (True, False)]
 
 
 def _order(slews) -> list[tuple[float, float]]:
@@ -63,8 +62,7 @@ def _order(slews) -> list[tuple[float, float]]:
 
 
 def run_chain(job, kind, ctype: str, d_rise: bool, slews) -> dict:
-    """{(constrained slew, related slew): constraint ns} of one table, and the trials run
-    under key "trials"."""
+    """{(constrained slew, related slew): constraint ns} of one table."""
     pairs = _order(slews)
     edge = "rise" if d_rise else "fall"
     run = f"{ctype}_{edge}"
@@ -80,7 +78,7 @@ def run_chain(job, kind, ctype: str, d_rise: bool, slews) -> dict:
         m = simulation.run(hist, root, "history.sp", kind.NUMERICS["history"],
                            max(sc.quiet[0] for sc in probe.values()) + 0.1)
         starts = {cs: hist.snapshot_from(m, k, probe[cs].quiet[0]) for k, cs in enumerate(slews)}
-    out, trials, counts = {}, 0, {}
+    out = {}
     sessions: dict = {}
     try:
         nominal, slope = {}, None
@@ -96,8 +94,6 @@ def run_chain(job, kind, ctype: str, d_rise: bool, slews) -> dict:
             session, holds, t0 = sessions[skey]
 
             def trial(offset, ds=ds, cs=cs):
-                nonlocal trials
-                trials += 1
                 sc = kind.constraint_scenario(job, ctype, d_rise, ds, cs, offset)
                 d = Deck(job, [Inst(sc.waves, kind.PIN_LOAD, holds)], t0=t0)
                 kind.constraint_meas(d, 0, sc)
@@ -118,20 +114,17 @@ def run_chain(job, kind, ctype: str, d_rise: bool, slews) -> dict:
                                  guess=_guess(out, ds, cs, slews) if out else kind.CONSTRAINT_GUESS[ctype],
                                  slope=slope, far=math.log(FAR))
             out[(ds, cs)] = f.value
-            counts[(ds, cs)] = f.trials
             slope = f.slope or slope
     finally:
         for s, _, _ in sessions.values():
             s.close()
-    return {"values": out, "trials": trials, "per_point": counts}
+    return out
 
 
-def _guess(known: dict, ds: float, cs: float, slews) -> float | None:
-    """The answer at (ds, cs) from the answers found so far: the parallelogram of three
-    known neighbours where there is one, else the line through the two nearest known
-    points of the same row or column, else the nearest known point."""
-    if not known:
-        return None
+def _guess(known: dict, ds: float, cs: float, slews) -> float:
+    """The answer at (ds, cs) from the answers found so far (at least one): the
+    parallelogram of three known neighbours where there is one, else the line through
+    the two nearest known points of the same row or column, else the nearest known point."""
     for a in slews:
         for b in slews:
             if a != ds and b != cs and {(a, cs), (ds, b), (a, b)} <= known.keys():

@@ -5,18 +5,19 @@ load) point of the tables: one copy of the cell per point, all in the same decks
 kind's scenario says what the inputs do, which output moves to measure and which
 energy windows to integrate.
 
-  * A scenario without quiet points runs whole in one deck at the kind's "timing"
-    numerics: delays, transitions and energies together.
+  * A scenario without quiet points: every (slew, load) point is one transient of one
+    copy from the DC point, at the kind's "timing" numerics, all in one ngspice session
+    (the inputs' waves and the loads altered between transients): delays, transitions
+    and energies together.
   * A scenario with quiet points (a long history before the measured edges, such as a
-    precharge) runs whole once per slew, with the heaviest load, at the "history"
-    numerics (error-controlled steps).  That run snapshots the copy at each quiet point,
-    finds (roughly) when its outputs have crossed 80 % after each edge, and integrates
-    each energy window's quiet end, from that settling time on.  Then each stretch from
-    a quiet point to its edges' settling runs at the "timing" numerics (the step limit
-    the delays and transitions need) with every (slew, load) copy restarted from its
-    slew's snapshot (the state there does not depend on the load: the outputs sit
-    still): delays, transitions and the energy windows up to the settling time.  A
-    window's energy is the sum of the two parts.
+    precharge) runs once per slew, up to its last quiet point, at the "history"
+    numerics (error-controlled steps), snapshotting the copy at each quiet point (the
+    state there does not depend on the load: the outputs sit still).  Then, per slew
+    and stretch (a quiet point and its edges), one session restarted from the
+    snapshot runs each load twice: its energy windows at the "energy" numerics (error
+    control), which also find when each output crossed 80 %; then its edges at the
+    "timing" numerics (the step limit delays and transitions need), ending
+    SETTLE_MARGIN after that crossing.
 
 Delays: 50 % of the related pin's supply to 50 % of the output's, counted from the
 start of the related pin's ramp; transitions 20-80 % of the output's supply.
@@ -31,19 +32,6 @@ from plexbit.views.char.stimuli import CharError, Deck, Inst, node
 
 SETTLE_MARGIN = 0.1     # ns past a stretch's latest 80 % crossing: where its timing run ends
 CROSS_WITHIN = 10.0     # ns after a stretch's last edge: its outputs must have crossed by then
-
-
-def _charge_meas(deck: Deck, k: int, tag: str, t1: float, t2: float) -> None:
-    for p in deck.job.cfg.powers:
-        deck.charge(f"{tag}_{p.lower()}_{k}", deck.supply(k, p), t1, t2)
-
-
-def _energy(deck: Deck, m: dict, k: int, tag: str, what: str) -> float:
-    """pJ the copy's supplies delivered (a supply delivering energy draws current out of
-    its + node: the charge reads negative)."""
-    keys = [f"q_{tag}_{p.lower()}_{k}" for p in deck.job.cfg.powers]
-    simulation.need(m, keys, what)
-    return -sum(m[key] * deck.job.volts[p] for key, p in zip(keys, deck.job.cfg.powers)) * 1e12
 
 
 def _timing_meas(deck: Deck, k: int, events) -> None:
@@ -84,14 +72,11 @@ def _from_dc(job, kind, group, scen, points, run_dir, out) -> dict:
             sc = scen[s]
             d = Deck(job, [Inst(sc.waves, c, sc.holds)])
             _timing_meas(d, 0, sc.events)
-            for w in sc.windows:
-                _charge_meas(d, 0, w.tag, w.t1, w.t2)
+            d.window_meas(0, sc.windows)
             loads = {f"C{p}_0": c * 1e-12 for p in job.cfg.outputs}
             m = session.trial({d.source(0, p): w for p, w in sc.waves.items()}, d.meas, sc.end, loads)
             what = f"{group} arcs slew={s:g} load={c:g}"
-            out[(s, c)] |= _timings(m, 0, sc.events, what)
-            for w in sc.windows:
-                out[(s, c)] |= {f"e_{w.tag}": _energy(d, m, 0, w.tag, what), f"w_{w.tag}": w.length}
+            out[(s, c)] |= _timings(m, 0, sc.events, what) | d.window_energies(m, 0, sc.windows, what)
     return out
 
 
@@ -131,8 +116,7 @@ def _in_stretches(job, kind, group, scen, slews, loads, run_dir, out) -> dict:
                     loaded = {f"C{p}_0": c * 1e-12 for p in job.cfg.outputs}
                     what = f"{group} arcs slew={s:g} load={c:g}"
                     d = Deck(job, [Inst(scen[s].waves, c, snap)], t0=t0)
-                    for w in wins:
-                        _charge_meas(d, 0, w.tag, w.t1, w.t2)
+                    d.window_meas(0, wins)
                     for ev in evs:
                         d.when(f"x_{ev.tag}", node(ev.out, 0), job.swing(ev.out) * (0.8 if ev.out_rise else 0.2),
                                ev.after)
@@ -140,8 +124,7 @@ def _in_stretches(job, kind, group, scen, slews, loads, run_dir, out) -> dict:
                     m2 = session.trial({d.source(0, p): w for p, w in scen[s].waves.items()}, d.meas, end, loaded,
                                        numerics=energy)
                     simulation.need(m2, [f"x_{ev.tag}" for ev in evs], what)
-                    for w in wins:
-                        out[(s, c)] |= {f"e_{w.tag}": _energy(d, m2, 0, w.tag, what), f"w_{w.tag}": w.length}
+                    out[(s, c)] |= d.window_energies(m2, 0, wins, what)
                     # 3. the edges again at the timing numerics (the step limit delays and
                     # transitions need), until every output has crossed (WHEN reads deck time)
                     settle = t0 + max(m2[f"x_{ev.tag}"] for ev in evs) * 1e9 + SETTLE_MARGIN

@@ -24,15 +24,7 @@ def measure(job, kind, slews) -> dict:
             for s in slews:
                 sc = scens[s][i]
                 d = Deck(job, [Inst(sc.waves, kind.PIN_LOAD, sc.holds)])
-                for w in sc.windows:
-                    for p in job.cfg.powers:
-                        d.charge(f"{w.tag}_{p.lower()}", d.supply(0, p), w.t1, w.t2)
+                d.window_meas(0, sc.windows)
                 m = session.trial({d.source(0, p): w for p, w in sc.waves.items()}, d.meas, sc.end)
-                res = {}
-                for w in sc.windows:
-                    keys = [f"q_{w.tag}_{p.lower()}" for p in job.cfg.powers]
-                    simulation.need(m, keys, f"pin energy slew={s:g}")
-                    res[f"e_{w.tag}"] = -sum(m[key] * job.volts[p] for key, p in zip(keys, job.cfg.powers)) * 1e12
-                    res[f"w_{w.tag}"] = w.length
-                out[s][i] = res
+                out[s][i] = d.window_energies(m, 0, sc.windows, f"pin energy slew={s:g}")
     return out

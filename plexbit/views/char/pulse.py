@@ -25,7 +25,6 @@ class Trains:
     def __init__(self, job, kind, which: str, *args):
         self.job, self.kind, self.which, self.args = job, kind, which, args
         self.session = None
-        self.n = 0
 
     def __call__(self, *widths: float):
         job, kind = self.job, self.kind
@@ -38,7 +37,6 @@ class Trains:
         for k, sc in enumerate(scens):
             kind.train_meas(d, k, sc, widths)
         waves = {d.source(k, p): w for k, inst in enumerate(insts) for p, w in inst.waves.items()}
-        self.n += 1
         m = self.session.trial(waves, d.meas, max(sc.end for sc in scens))
         return kind.train_result(job, m, scens)
 
@@ -47,9 +45,9 @@ class Trains:
             self.session.close()
 
 
-def min_widths(job, kind, *args) -> tuple[dict, int]:
-    """({limit: the smallest passing width ns, rounded up to 10 ps} for every pulse limit
-    the kind names, trains run).  The limits share one session and one reference train."""
+def min_widths(job, kind, *args) -> dict:
+    """{limit: the smallest passing width ns, rounded up to 10 ps} for every pulse limit the
+    kind names.  The limits share one session and one reference train."""
     trains = Trains(job, kind, "widths", *args)
     out = {}
     try:
@@ -77,7 +75,7 @@ def min_widths(job, kind, *args) -> tuple[dict, int]:
             out[which] = math.ceil(found * 100 - 1e-6) / 100
     finally:
         trains.close()
-    return out, trains.n
+    return out
 
 
 def period_ok(job, kind, widths: tuple, *args) -> bool:

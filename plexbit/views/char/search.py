@@ -21,7 +21,6 @@ floor that may pass.  Trials are counted, never timed.
 from __future__ import annotations
 
 import dataclasses
-import math
 from typing import Callable
 
 from plexbit.views.char.stimuli import CharError
@@ -136,8 +135,3 @@ def _steps_to_zero(m: float, per_step: float) -> int:
     """Grid steps from a margin m to where a line of slope per_step (margin per grid step,
     negative) reaches zero, one step past it so that the next trial brackets the answer."""
     return min(JUMP_STEPS, max(1, abs(round(m / per_step)) + 1))
-
-
-def bisection_steps(lo: float, hi: float, resolution: float) -> int:
-    """Steps for a window to reach a resolution (ns)."""
-    return max(1, math.ceil(math.log2((hi - lo) / resolution)))

@@ -18,7 +18,7 @@ from plexbit import kit, tech
 from plexbit.cells import declare
 from plexbit.files import write_atomic
 from plexbit.sim import spice
-from plexbit.views.char.stimuli import CharError, Deck, Numerics, circuit_nodes
+from plexbit.views.char.stimuli import CharError, Deck, Numerics, circuit_nodes, need  # noqa: F401
 
 BUILD = Path("build") / "charlib"
 # ngspice sometimes stops with "timestep too small" exactly at tstop (a ~1e-23 s leftover
@@ -137,12 +137,28 @@ def _ended_at_stop(log: str, t_end: float) -> bool:
     return bool(end) and float(end.group(1)) >= t_end * 1e-9 * (1 - 1e-9)
 
 
-def run(deck: Deck, run_dir: Path, name: str, numerics: Numerics, tstop: float) -> dict[str, float]:
-    """One batch ngspice run of the deck to scenario time tstop; its measurements (a
-    failed .meas is simply absent)."""
-    env = _env()
+def _measured(attempt, tstop: float, tstep: float, t0: float, where: str) -> dict[str, float]:
+    """The measurements of attempt(t_end) -> (ngspice output, return code), run to scenario
+    time tstop; a run that stops with "timestep too small" exactly at its end (a ~1e-23 s
+    leftover step, the circuit quiet) is repeated with tstop nudged by END_RETRIES x tstep,
+    so the outcome stays deterministic.  A failed .meas is simply absent."""
     for nudge in END_RETRIES:
-        t_end = tstop + nudge * numerics.tstep
+        t_end = tstop + nudge * tstep
+        log, rc = attempt(t_end)
+        if _ended_at_stop(log, t_end - t0):
+            continue
+        bad = _BAD.search(_MEAS_FAIL.sub("", log))
+        if rc != 0 or bad:
+            raise CharError(f"ngspice failed {where}: {bad.group(1).strip() if bad else f'rc={rc}'}")
+        return spice.parse_values(log)
+    raise CharError(f"ngspice failed {where}: timestep too small at the end of the run, {len(END_RETRIES)} times")
+
+
+def run(deck: Deck, run_dir: Path, name: str, numerics: Numerics, tstop: float) -> dict[str, float]:
+    """One batch ngspice run of the deck to scenario time tstop; its measurements."""
+    env = _env()
+
+    def attempt(t_end: float) -> tuple[str, int]:
         path = spice.write_deck(run_dir, name, deck.text(numerics, t_end))
         _count("processes")
         _count("transients")
@@ -150,15 +166,9 @@ def run(deck: Deck, run_dir: Path, name: str, numerics: Numerics, tstop: float) 
                               capture_output=True, text=True)
         log = proc.stdout + proc.stderr
         (path.parent / (path.stem + ".log")).write_text(log)
-        if _ended_at_stop(log, t_end - deck.t0):
-            continue
-        bad = _BAD.search(_MEAS_FAIL.sub("", log))
-        if proc.returncode != 0 or bad:
-            why = bad.group(1).strip() if bad else f"rc={proc.returncode}"
-            raise CharError(f"ngspice failed on {path}: {why}")
-        return spice.parse_values(log)
-    raise CharError(f"ngspice failed on {path}: timestep too small at the end of the run, "
-                    f"{len(END_RETRIES)} times")
+        return log, proc.returncode
+
+    return _measured(attempt, tstop, numerics.tstep, deck.t0, f"on {Path(run_dir) / name}")
 
 
 class Session:
@@ -213,18 +223,12 @@ class Session:
         alters = [f"alter @{src}[pwl] = {w.vector(self.deck.t0)}" for src, w in waves.items()]
         alters += [f"alter {elem} = {value:.6g}" for elem, value in (values or {}).items()]
         alters += [f"option {o}" for o in num.options(self.deck.job.gmin, defaults=True).split()]
-        for nudge in END_RETRIES:
-            t_end = tstop + nudge * num.tstep
+
+        def attempt(t_end: float) -> tuple[str, int]:
             _count("transients")
-            out = self._send(["destroy all"] + alters + [num.tran(t_end - self.deck.t0)] + meas)
-            if _ended_at_stop(out, t_end - self.deck.t0):
-                continue
-            bad = _BAD.search(_MEAS_FAIL.sub("", out))
-            if bad:
-                raise CharError(f"ngspice failed in session {self.path}, trial {self.n}: {bad.group(1).strip()}")
-            return spice.parse_values(out)
-        raise CharError(f"ngspice failed in session {self.path}, trial {self.n}: timestep too small at the "
-                        f"end of the run, {len(END_RETRIES)} times")
+            return self._send(["destroy all"] + alters + [num.tran(t_end - self.deck.t0)] + meas), 0
+
+        return _measured(attempt, tstop, num.tstep, self.deck.t0, f"in session {self.path}, trial {self.n}")
 
     def close(self) -> None:
         if self.proc.poll() is None:
@@ -242,9 +246,3 @@ class Session:
 
     def __exit__(self, *exc):
         self.close()
-
-
-def need(m: dict, keys: list[str], what: str) -> None:
-    miss = [k for k in keys if k not in m]
-    if miss:
-        raise CharError(f"{what}: measurement(s) {', '.join(miss)} failed (no output transition?)")

@@ -24,6 +24,13 @@ from plexbit.views.liberty_io import CharError  # noqa: F401  (one error class f
 SLEW_FRAC = 0.6                 # 20-80 % of a linear ramp
 
 
+def need(m: dict, keys: list[str], what: str) -> None:
+    """Every named measurement is there (a failed .meas is absent), or a one-line error."""
+    miss = [k for k in keys if k not in m]
+    if miss:
+        raise CharError(f"{what}: measurement(s) {', '.join(miss)} failed (no output transition?)")
+
+
 def ramp(slew: float) -> float:
     """Length (ns) of the linear ramp whose 20-80 % transition is `slew`."""
     return slew / SLEW_FRAC
@@ -178,6 +185,29 @@ class Deck:
     def charge(self, tag: str, source: str, t1: float, t2: float) -> None:
         """Charge (C) through voltage source `source` from t1 to t2 (positive into its + node)."""
         self.meas.append(f"meas tran q_{tag} INTEG i({source}) FROM={self.at(t1)} TO={self.at(t2)}")
+
+    def energy_meas(self, k: int, tag: str, t1: float, t2: float) -> None:
+        """The charge every supply of copy k delivers from t1 to t2 (read by `energy`)."""
+        for p in self.job.cfg.powers:
+            self.charge(f"{tag}_{p.lower()}_{k}", self.supply(k, p), t1, t2)
+
+    def energy(self, m: dict, k: int, tag: str, what: str) -> float:
+        """pJ copy k's supplies delivered in window `tag` (a supply delivering energy draws
+        current out of its + node: the charge reads negative)."""
+        keys = {p: f"q_{tag}_{p.lower()}_{k}" for p in self.job.cfg.powers}
+        need(m, list(keys.values()), what)
+        return -sum(m[key] * self.job.volts[p] for p, key in keys.items()) * 1e12
+
+    def window_meas(self, k: int, windows) -> None:
+        for w in windows:
+            self.energy_meas(k, w.tag, w.t1, w.t2)
+
+    def window_energies(self, m: dict, k: int, windows, what: str) -> dict:
+        """{e_<window> pJ, w_<window> ns} of copy k."""
+        out = {}
+        for w in windows:
+            out |= {f"e_{w.tag}": self.energy(m, k, w.tag, what), f"w_{w.tag}": w.length}
+        return out
 
     def average(self, tag: str, source: str, t1: float, t2: float) -> None:
         self.meas.append(f"meas tran i_{tag} AVG i({source}) FROM={self.at(t1)} TO={self.at(t2)}")

@@ -15,6 +15,7 @@ point.
 from __future__ import annotations
 
 from plexbit.sim import bench_lblc
+from plexbit.views.char import simulation
 from plexbit.views.char.scenario import Event, Scenario, Window
 from plexbit.views.char.stimuli import CharError, Deck, Inst, Numerics, ramp, wave
 from plexbit.views.liberty_io import CONSTRAINT_SLEWS, LOADS, SLEWS, num
@@ -95,15 +96,11 @@ def holds(job, q: int, vbias: float | None = None) -> dict:
 
 def prepare(job) -> dict:
     """VBIAS of the CLK-high DC point with each stored bit (VCTRL at a first guess), one run."""
-    from plexbit.views.char import simulation
     c = job.c
     cfg = job.cfg
     guess = c.vddh - 0.3
-    insts = []
-    for d in (0, 1):
-        h = {k[3:].upper() if k.startswith("x1.") else k.upper(): v
-             for k, v in bench_lblc.initial_state(c, d, guess).items()}
-        insts.append(Inst({cfg.clock: wave(c.vdd), cfg.data: wave(c.vdd * d)}, PIN_LOAD, h))
+    insts = [Inst({cfg.clock: wave(c.vdd), cfg.data: wave(c.vdd * d)}, PIN_LOAD, holds(job, d, guess))
+             for d in (0, 1)]
     deck = Deck(job, insts)
     for k in (0, 1):
         deck.find(f"vbias{k}", f"v(xc{k}.vbias)", 0.0)
