@@ -28,10 +28,14 @@ LAYERS = {
     "Metal5": (67, 0),
     "TopVia1": (125, 0),
     "TopMetal1": (126, 0),
+    "TEXT": (63, 0),
     "prBoundary": (189, 4),
 }
 PIN_DATATYPE = 2     # <layer>/2: pin shapes
 TEXT_DATATYPE = 25   # <layer>/25: pin labels, read by the kit's LVS deck
+# the kit's TEXT layer names internal nets (the DICE's X1..X4): neither the kit's KLayout
+# LVS nor Magic makes a pin of a text there, and our deck and benches read it
+NOTE_LAYER = "TEXT"
 
 # --- kit rules the generators draw to (libs.tech/klayout/tech/drc) ----------
 GRID = 0.005

@@ -244,15 +244,50 @@ DAMAGES = {
 }
 
 
+# what each case breaks: the first lines of its file
+WHAT = {
+    "typ_delay_halved": "plx_lblc's Q cell_rise table halved",
+    "typ_transition_doubled": "plx_lblc's Q rise_transition table doubled",
+    "typ_rise_fall_swapped": "plx_lblc's Q cell_rise and cell_fall tables exchanged",
+    "typ_q_qb_swapped": "plx_lblc's Q and QB pin groups exchanged",
+    "typ_setup_hold_swapped": "plx_lblc's D setup and hold tables exchanged",
+    "typ_falling_edge": "plx_lblc's Q arc made falling_edge",
+    "typ_positive_unate": "plx_lblc's Q arc made positive_unate",
+    "typ_leakage_min": "plx_lblc's leakage written as its smallest state for every state",
+    "typ_d_cap_doubled": "plx_lblc's D capacitances doubled",
+    "typ_d_power_vddh": "plx_lblc's D related_power_pin made its output supply",
+    "typ_dice_wl_delay_halved": "plx_cfg_dice_hv's WL->Q cell_rise table halved",
+    "typ_dice_bl_rise_fall_swapped": "plx_cfg_dice_hv's BL->Q cell_rise and cell_fall exchanged",
+    "typ_dice_setup_hold_swapped": "plx_cfg_dice_hv's BL setup and hold tables exchanged",
+    "typ_dice_blb_like_bl": "plx_cfg_dice_hv's BLB tables made BL's (not rise/fall exchanged)",
+    "typ_dice_functions_swapped": "plx_cfg_dice_hv's Q and QB functions exchanged",
+    "typ_dice_bl_sense_flipped": "plx_cfg_dice_hv's BL->Q arc made negative_unate",
+    "typ_dice_falling_edge": "plx_cfg_dice_hv's WL->Q arc made falling_edge",
+    "typ_dice_leakage_halved": "plx_cfg_dice_hv's leakage halved",
+    "typ_dice_bl_cap_doubled": "plx_cfg_dice_hv's BL capacitances doubled",
+    "typ_dice_pulse_halved": "plx_cfg_dice_hv's WL min_pulse_width_high halved",
+    "typ_dice_bl_power_vdd": "plx_cfg_dice_hv's BL related_power_pin made VDD",
+    "typ_dice_latch_pins_exchanged": "plx_cfg_dice_hv's latch enable and data_in exchanged",
+}
+
+
+def header(name: str) -> str:
+    return (f"/* Deliberate test bug: {WHAT[name]}, in a copy of the typical file\n"
+            f"   (scripts/liberty_damage.py, case {name}); libtruth must report it. */\n")
+
+
 def damaged() -> dict[Path, str]:
-    """Case file -> its text."""
+    """Case file -> its text: the first lines say what the damage breaks."""
     text = SOURCE.read_text()
+    missing = set(DAMAGES) ^ set(WHAT)
+    if missing:
+        raise DamageError(f"cases without a description or damage: {', '.join(sorted(missing))}")
     out = {}
     for name, damage in DAMAGES.items():
         new = damage(text)
         if new == text:
             raise DamageError(f"{name}: the damage changed nothing")
-        out[CASES / name / SOURCE.name] = new
+        out[CASES / name / SOURCE.name] = header(name) + new
     return out
 
 

@@ -41,20 +41,6 @@ def extracted(library) -> Path:
                        "plx_lblc", BUILD / "pex" / "plx_lblc")
 
 
-def damaged_gds(kind: str, folder: Path, cell: str = "plx_lblc") -> Path:
-    """The cell drawn by its declared generator with one of the generator's named damages
-    (its DAMAGES, the one list of them), as folder/<kind>/<cell>.gds."""
-    from plexbit.layout.geom import new_layout, write_gds
-    declared = declare.cell(cell)
-    if kind not in declared.damages:
-        raise ValueError(f"{cell}: unknown damage {kind!r} (known: {', '.join(declared.damages) or 'none'})")
-    path = folder / kind / f"{cell}.gds"
-    ly = new_layout()
-    declared.make(damage=kind).write(ly)
-    write_gds(ly, path)
-    return path
-
-
 def run_dir(step: str, cell: str) -> Path:
     """One run folder per step and cell: build/<step>/<cell>."""
     d = BUILD / step / cell

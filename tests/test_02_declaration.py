@@ -91,10 +91,8 @@ def test_internal_nets_are_device_nets(cell):
 
 
 @pytest.mark.parametrize("cell", CELLS)
-def test_generator_and_damages(cell):
-    c = declare.cell(cell)
-    assert callable(c.generator_function())
-    assert all(isinstance(k, str) and v for k, v in c.damages.items())
+def test_generator(cell):
+    assert callable(declare.cell(cell).generator_function())
 
 
 def _lef_pins(text: str) -> dict[str, dict[str, tuple[str, str]]]:

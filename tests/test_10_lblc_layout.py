@@ -44,7 +44,8 @@ def test_slice_deck(library, cell):
 
 @pytest.mark.parametrize("cell", LVS_CELLS)
 def test_kit_lvs(library, cell):
-    v = lvs.run(library["gds"] / f"{cell}.gds", library["cdl"], cell, run_dir("lvs", cell))
+    """Through the port-order wrapper, strict pins (lvs.run_cell); Magic with netgen is test_09's."""
+    v = lvs.run_cell(library["gds"] / f"{cell}.gds", library["cdl"], cell, run_dir("lvs", cell))
     assert v.match, v.line(cell)
 
 

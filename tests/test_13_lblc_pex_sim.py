@@ -14,13 +14,16 @@ from plexbit import tech
 from plexbit.signoff import pex
 from plexbit.sim import cosim
 
-from conftest import BUILD, damaged_gds, ncpu
+import damages
+from conftest import BUILD, ncpu
 
 SCHEMATIC = cosim.DECLARED.schematic
-# connectivity damages that change what the cell does, and the corner that shows it. With
-# VBIAS cut the precharge pMOS gates float up to VDDH (off): at 25 C the cross-coupled pair
-# still holds OUT/OUTB for 32 cycles; at 125 C the nMOS leakage VBIAS is there to match wins.
-DAMAGES = {"swap_in": "typ", "vbias_cut": "slow"}
+# connectivity damages that change what the cell does, and the corner that shows it (the
+# damage table's cosim rows). With VBIAS cut the precharge pMOS gates float up to VDDH
+# (off): at 25 C the cross-coupled pair still holds OUT/OUTB for 32 cycles; at 125 C the
+# nMOS leakage VBIAS is there to match wins.
+COSIM = damages.by_stem("plx_lblc", "cosim")
+DAMAGES = {stem: d.expect for stem, d in COSIM.items()}
 OUT = BUILD / "cosim"
 
 
@@ -46,7 +49,7 @@ def runs(library):
     except cosim.CosimError as e:
         pytest.fail(str(e), pytrace=False)
     gds = {"intact": library["gds"] / "plx_lblc.gds"}
-    gds.update({k: damaged_gds(k, OUT / "damage") for k in DAMAGES})
+    gds.update({k: damages.layout(COSIM[k], "plx_lblc", gds["intact"]) for k in DAMAGES})
     with ProcessPoolExecutor(min(ncpu(), len(gds))) as pool:
         netlists = dict(zip(gds, pool.map(_extract, [(g, case) for case, g in gds.items()])))
     jobs = {("intact", c): (netlists["intact"], model, c, OUT / c, stim) for c in tech.CORNERS}

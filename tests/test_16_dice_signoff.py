@@ -1,57 +1,51 @@
 """Level 1: plx_cfg_dice_hv beyond the checks every cell gets in test_10/test_11 (kit DRC,
-our slice deck, kit LVS, XOR, LEF and CDL): damaged copies caught by LVS, the storage
-nodes named in the layout and in the extraction, the LVS verdict's rule for labelled
-internal nets, and its area beside the kit's latch and flop (UNMET.md holds a miss)."""
+our slice deck, kit LVS, XOR, LEF and CDL; its damages are test_12's): the storage nodes
+named in the layout (on a layer that makes no pin) and in the extraction, strict pins on
+both LVS engines, and its area beside the kit's latch and flop (UNMET.md holds a miss)."""
 import re
 
 import pytest
 
+import klayout.db as db
+
+from plexbit import tech
 from plexbit.cells import declare
-from plexbit.signoff import lvs
-from plexbit.views import area, lefcheck
+from plexbit.signoff import lvs, netgen_lvs
+from plexbit.views import area
 
-from conftest import BUILD, DICE, ROOT, damaged_gds, run_dir
-
-LVS_DAMAGES = ("contact", "x2_cut", "swap_bl")
-
-
-@pytest.mark.parametrize("kind", LVS_DAMAGES)
-def test_damage_caught_by_lvs(pdk, kind):
-    v = lvs.run(damaged_gds(kind, BUILD / "damage", DICE), declare.cell(DICE).schematic, DICE,
-                run_dir("damage_lvs", f"{DICE}_{kind}"))
-    assert not v.match, f"{kind}: LVS did not see the damage"
-
+from conftest import DICE, ROOT, run_dir
 
 def test_storage_nodes_named_in_layout_and_extraction(library, extracted_dice):
     cv = library["canvases"][DICE]
-    labels = {lb.text for lb in cv.labels}
-    assert set(declare.cell(DICE).internal) == {"X1", "X2", "X3", "X4"} <= labels
+    notes = {lb.text for lb in cv.notes}
+    assert set(declare.cell(DICE).internal) == {"X1", "X2", "X3", "X4"} == notes
+    assert not {"X1", "X2", "X3", "X4"} & {lb.text for lb in cv.labels}, "a storage node labelled as a pin"
     text = extracted_dice.read_text()
     nets = set(re.findall(r"\b(X[1-4])\b", " ".join(ln.split(None, 1)[1] for ln in text.splitlines()
                                                       if ln[:1] in "XC" and " " in ln)))
     assert nets == {"X1", "X2", "X3", "X4"}, nets
 
 
-def test_unpaired_pin_is_a_mismatch_unless_declared_internal(library, monkeypatch):
-    """KLayout pairs nothing with the labelled X1..X4 (the schematic has no such port) and
-    still gives them status 1: the verdict accepts that only for declared internal nets."""
-    v = lvs.run(library["gds"] / f"{DICE}.gds", declare.cell(DICE).schematic, DICE, run_dir("lvs_xref", DICE))
-    assert v.match, v.line(DICE)
-    db = next(run_dir("lvs_xref", DICE).glob("*.lvsdb"))
-    monkeypatch.setattr(lvs, "_internal_nets", lambda cell: {"X1", "X2", "X3"})
-    strict = lvs.read_xref(db)
-    assert not strict.match and any("pin X4" in r for r in strict.reasons), strict.reasons
-
-
-def test_moved_lef_pin_caught(library):
-    text = library["lef"].read_text()
-    block = re.search(rf"MACRO {DICE}\n.*?END {DICE}\n", text, re.S).group(0)
-    pin = re.search(r"  PIN WL\n.*?  END WL\n", block, re.S).group(0)
-    rect = re.search(r"RECT ([-0-9.]+) ([-0-9.]+) ([-0-9.]+) ([-0-9.]+) ;", pin)
-    x0, y0, x1, y1 = (float(v) for v in rect.groups())
-    moved = pin.replace(rect.group(0), f"RECT {x0} {y0 + 1:.3f} {x1} {y1 + 1:.3f} ;", 1)
-    misses = lefcheck.check(text.replace(pin, moved), library["gds"] / "plx.gds", [DICE])
-    assert any(f"{DICE}/WL" in m for m in misses), misses
+@pytest.mark.parametrize("engine", ["klayout", "netgen"])
+def test_a_storage_node_made_a_pin_fails_lvs(library, tmp_path, engine):
+    """Strict pins: a copy whose X1 is labelled on Metal1's pin text layer over a pin
+    shape (as the DICE's labels once were) has a layout pin that the schematic has no
+    port for, and both engines fail it; the intact cell (test_10, test_09) passes."""
+    ly = db.Layout()
+    ly.read(str(library["gds"] / f"{DICE}.gds"))
+    top = ly.cell(DICE)
+    note = next(s.text for s in top.shapes(ly.layer(*tech.LAYERS[tech.NOTE_LAYER])).each()
+                if s.is_text() and s.text_string == "X1")
+    m1 = db.Region(top.shapes(ly.layer(*tech.LAYERS["Metal1"])))
+    under = next(p for p in m1.merged().each() if p.bbox().contains(note.trans.disp.to_p()))
+    top.shapes(ly.layer(tech.LAYERS["Metal1"][0], tech.PIN_DATATYPE)).insert(under)
+    top.shapes(ly.layer(tech.LAYERS["Metal1"][0], tech.TEXT_DATATYPE)).insert(note)
+    gds = tmp_path / f"{DICE}.gds"
+    ly.write(str(gds))
+    run = {"klayout": lvs.run_cell, "netgen": netgen_lvs.run_cell}[engine]
+    v = run(gds, declare.cell(DICE).schematic, DICE, run_dir(f"lvs_pin_{engine}", DICE))
+    assert not v.match, v.line(DICE)
+    assert any("X1" in r for r in v.reasons), v.reasons[:4]
 
 
 def test_area_beside_the_kit_latch_and_flop(library):

@@ -4,7 +4,7 @@ First its gates, on small layouts drawn here in tmp_path (Activ, GatPoly, Cont, 
 and labels; a cell named like the DICE, so the deck takes it for one): each pair just
 inside and just past dice_pair_sep, straight and diagonal, a missing label, nodes
 traced through a poly jumper and the via stack, and instances side by side and
-flipped. Then the real cell, its damages and the abutment array.
+flipped. Then the real cell and the abutment array (its damaged copies are test_12's).
 """
 from __future__ import annotations
 
@@ -17,7 +17,7 @@ import pytest
 from plexbit import tech
 from plexbit.signoff import dice_pairs, slice_deck
 
-from conftest import BUILD, DICE, ROOT, damaged_gds
+from conftest import BUILD, DICE, ROOT
 
 SEP = tech.slice_value("dice_pair_sep")
 W, H = 14 * tech.STEP_W, 2 * tech.ROW_H     # 6.72 x 7.56, two kit rows like the DICE
@@ -95,8 +95,9 @@ def test_pair_gap_gate(tmp_path, pair, gap, fails):
     hits = [m for m in inst.items if "dice_pair_sep" in m and key in m]
     assert bool(hits) == fails, inst.items
     assert len(inst.items) == len(hits), inst.items     # nothing else is wrong with the sketch
-    # and the deck's one entry point reports the same
-    misses = slice_deck.check(at_gap(gap, pair, tmp_path), DICE)
+    # and the deck's one entry point reports the same (the sketch draws no rails: its
+    # rail items, which test_08 judges, are left aside)
+    misses = [m for m in slice_deck.check(at_gap(gap, pair, tmp_path), DICE) if "dice_pair_sep" in m]
     assert bool(misses) == fails, misses
 
 
@@ -130,7 +131,7 @@ def test_measure_agrees_with_klayout_separation_check(tmp_path):
 def test_missing_label_is_an_item(tmp_path, node):
     inst = only(dice_pairs.check(dice(tmp_path, skip_label=node), DICE))
     assert any(f"no label {node}" in m for m in inst.items), inst.items
-    assert slice_deck.check(tmp_path / f"{DICE}.gds", DICE)
+    assert any(f"no label {node}" in m for m in slice_deck.check(tmp_path / f"{DICE}.gds", DICE))
 
 
 def test_node_without_diffusion_is_an_item(tmp_path):
@@ -224,7 +225,8 @@ def test_every_instance_reported_and_checked_alone(tmp_path):
     for i in insts:
         assert i.separations == {"X1-X3": pytest.approx(5.2), "X2-X4": pytest.approx(5.2)}, i.name
         assert not i.items, i.items       # A's X3 next to B's X1 is no pair
-    assert not slice_deck.check(path, "arr")
+    # the sketches draw no rails (test_08 judges the deck's rail items): no pair item
+    assert not [m for m in slice_deck.check(path, "arr") if "dice_pair_sep" in m or "node" in m]
     md = dice_pairs.markdown([("arr", insts)])
     assert all(i.name in md for i in insts)
 
@@ -291,19 +293,6 @@ def test_built_cell_passes(library):
     report = dice_pairs.report_section([(library["gds"] / f"{DICE}.gds", DICE)])
     print(report)
     assert f"| {inst.separations['X1-X3']:.3f} | {inst.separations['X2-X4']:.3f} | 0 |" in report
-
-
-@pytest.mark.parametrize("kind,sep13,fails", [("pair_4p99", 4.99, True), ("pair_5p00", 5.00, False),
-                                              ("pair_near", None, True)])
-def test_pair_damage(pdk, kind, sep13, fails):
-    path = damaged_gds(kind, BUILD / "damage", DICE)
-    inst = only(dice_pairs.check(path, DICE))
-    if sep13 is not None:
-        assert inst.separations["X1-X3"] == pytest.approx(sep13, abs=1e-9), inst.separations
-    assert bool(inst.items) == fails, inst.items
-    assert all("dice_pair_sep" in m for m in inst.items), inst.items
-    misses = slice_deck.check(path, DICE)
-    assert bool(misses) == fails, misses
 
 
 def test_committed_report_states_the_measured_separations(library):

@@ -10,6 +10,7 @@ import sys
 
 import pytest
 
+import damages
 from plexbit import tech
 from plexbit.signoff.libtruth import check_files
 
@@ -118,8 +119,11 @@ def test_dice_damage_is_caught(dice_findings, case):
 
 
 def test_every_case_is_tested():
+    """Every case on disk is tested here, and is the damage table's libtruth row of its cell."""
     on_disk = {p.name for p in CASES.iterdir() if p.is_dir()}
     assert on_disk == set(DAMAGES) | set(DICE_DAMAGES)
+    assert set(damages.by_stem("plx_lblc", "libtruth")) == set(DAMAGES)
+    assert set(damages.by_stem(DICE, "libtruth")) == set(DICE_DAMAGES)
 
 
 def test_damage_cases_are_current():

@@ -25,10 +25,12 @@ from plexbit.signoff import pex
 from plexbit.sim import cosim, cosim_latch
 from plexbit.views import liberty, verilog
 
-from conftest import BUILD, DICE, DICE_SCHEMATIC, ROOT, damaged_gds, ncpu
+import damages
+from conftest import BUILD, DICE, DICE_SCHEMATIC, ROOT, ncpu
 
 CORNERS = ("typ", "slow")
-DAMAGES = {"swap_bl": "typ", "x2_cut": "slow"}   # damage: the corner where it bites
+COSIM = damages.by_stem(DICE, "cosim")
+DAMAGES = {stem: d.expect for stem, d in COSIM.items()}   # damage: the corner where it bites
 OUT = BUILD / "cosim" / DICE
 LIBDIR = ROOT / "libs.ref" / "plx" / "lib"
 MODEL = ROOT / "libs.ref" / "plx" / "verilog" / "plx.v"
@@ -278,7 +280,7 @@ def runs(extracted_dice):
         model = cosim.verilog_model(OUT, cell=DICE)
     except cosim.CosimError as e:
         pytest.fail(str(e), pytrace=False)
-    gds = {k: damaged_gds(k, OUT / "damage", DICE) for k in DAMAGES}
+    gds = {k: damages.layout(COSIM[k], DICE, BUILD / "cells" / "gds" / f"{DICE}.gds") for k in DAMAGES}
     with ProcessPoolExecutor(min(ncpu(), len(gds))) as pool:
         netlists = dict(zip(gds, pool.map(_extract, [(g, case) for case, g in gds.items()])))
     netlists["intact"] = extracted_dice

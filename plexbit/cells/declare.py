@@ -1,6 +1,6 @@
 """Each cell declared once, in cells/<cell>/cell.yaml beside its schematic: its generator,
 its ports in .SUBCKT order, every pin's direction, use and supply, what it does (flop,
-latch, fill, combinational) and the internal nets that benches and damages address by name.  Build,
+latch, fill, combinational) and the internal nets that benches and tests address by name.  Build,
 views, benches, libtruth and the tests read the declaration through this module; none
 repeats it.
 
@@ -36,7 +36,7 @@ class Cell:
     name: str
     ports: tuple[str, ...]          # .SUBCKT port order of the schematic and the extraction
     pins: dict[str, Pin]
-    internal: tuple[str, ...] = ()  # schematic nets addressed by name (benches, damages)
+    internal: tuple[str, ...] = ()  # schematic nets addressed by name (benches, tests)
     generator: str = ""             # "module:function"
     args: tuple = ()                # positional arguments of the generator (a filler's width)
     schematic: Path | None = None
@@ -90,13 +90,8 @@ class Cell:
             raise ValueError(f"{self.name}: generator {self.generator} is not a function")
         return fn
 
-    @property
-    def damages(self) -> dict[str, str]:
-        """The generator's named damages (its module's DAMAGES: name -> what it breaks)."""
-        return dict(getattr(self._module(), "DAMAGES", {}))
-
     def make(self, **kw):
-        """The cell's layout canvas from its generator (kw: e.g. damage=, which it checks)."""
+        """The cell's layout canvas from its generator (kw: the generator's own arguments)."""
         return self.generator_function()(*self.args, **kw)
 
 

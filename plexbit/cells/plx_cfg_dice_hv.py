@@ -20,10 +20,12 @@ only says where each device goes.
 from __future__ import annotations
 
 import math
+from pathlib import Path
+
 from plexbit import tech
 from plexbit.cells import declare
 from plexbit.layout import devices as dv
-from plexbit.layout.geom import Canvas, Label, Rect
+from plexbit.layout.geom import Canvas, Rect
 from plexbit.layout.netlist import read_subckt
 from plexbit.layout.place import band_width, place_band
 from plexbit.layout import cellroute
@@ -44,11 +46,6 @@ BANDS = {
                                          "MA_X3", "MN_X3", "MN_X4", "MA_X4"]),
     "hvp": dict(j0=12, lift=0.0, order=["MP_X1", "MP_X2", "MP_Q", "MP_QB", "MP_X3", "MP_X4"]),
 }
-# "pair_near" draws the two halves side by side: X1 then sits next to X3
-NEAR_ORDER = {
-    "hvn": ["MA_X1", "MN_X1", "MN_X2", "MA_X2", "MA_X4", "MN_X4", "MN_X3", "MA_X3", "MN_Q", "MN_QB"],
-    "hvp": ["MP_X1", "MP_X2", "MP_X3", "MP_X4", "MP_Q", "MP_QB"],
-}
 HV_MARGIN_COLS = 2        # first nMOS contact column: ThickGateOx stays 0.5 um inside the slice
 TGO_EDGE = 0.5
 TGO_FROM_BOTTOM = tech.RULES["TGO.e"] / 2   # two cells may meet bottom to bottom
@@ -62,31 +59,6 @@ WELL_ENC = tech.RULES["NW.c1"]    # NWell over thick-oxide Activ (P+ devices and
 TAP_Y = 4.30              # N+ tap strip centre: its Metal1 keeps M1.e (0.22, wide rail) from the VDD rail
 TAP_H = 0.30
 TGO_OVER_HEADS = 0.27     # ThickGateOx past the pMOS gate heads
-
-# Damaged copies; each must be caught by the check named.
-DAMAGES = {
-    "pair_4p99": "an X3 diffusion drawn 4.99 um from the nearest X1 diffusion (own deck: fails)",
-    "pair_5p00": "the same at exactly 5.00 um (own deck: passes)",
-    "pair_near": "the X1/X2 and X3/X4 halves drawn side by side (own deck)",
-    "contact": "the only contact of X2's pull-down gate removed (LVS)",
-    "x2_cut": "X2 cut between its pull-up and its pull-down (LVS)",
-    "swap_bl": "BL and BLB swapped at the access devices (LVS)",
-}
-PAIR_DAMAGES = {"pair_4p99": 4.99, "pair_5p00": 5.00}
-
-
-def _devices(damage: str | None) -> list[dv.Mos]:
-    _, devs = read_subckt(SCHEMATIC, CELL)
-    by = {d.name: d for d in devs}
-    if damage == "contact":
-        by["MN_X1"].gate_contact = False          # MN_X1's gate is X2 (from the X2 node)
-    elif damage == "x2_cut":
-        by["MP_X2"].d = "X2_CUT"                  # the pull-up drives a stub, not X2
-    elif damage == "swap_bl":
-        for n in ("MA_X1", "MA_X2", "MA_X3", "MA_X4"):
-            by[n].s = {"BL": "BLB", "BLB": "BL"}[by[n].s]
-    return devs
-
 
 def _band(devs: list[dv.Mos], order: list[str]) -> list[dv.Mos]:
     by = {d.name: d for d in devs}
@@ -117,21 +89,14 @@ def _tap_strip(cv: Canvas, placed) -> list[Rect]:
         cv.centred("Cont", x, TAP_Y, dv.CNT, dv.CNT)
     strip = cv.rect("Metal1", xs[0] - dv.CNT / 2 - dv.M1_END, TAP_Y - dv.CNT / 2,
                     xs[-1] + dv.CNT / 2 + dv.M1_END, TAP_Y + dv.CNT / 2, "VDDH")
+    # one finger per VDDH source column; two devices of a chain share one column
+    columns = {id(c): c for p in placed for c in (p.left, p.right) if c.net == "VDDH"}
     fingers = []
-    for p in placed:
-        for s in p.pins.get("VDDH", []):
-            # as wide as a routed wire: a via pad on the finger then leaves no notch
-            xc = (s.x0 + s.x1) / 2
-            fingers.append(cv.rect("Metal1", xc - WIRE / 2, TAP_Y, xc + WIRE / 2, s.y0 + 0.01, "VDDH"))
+    for s in (c.strap for c in columns.values()):
+        # as wide as a routed wire: a via pad on the finger then leaves no notch
+        xc = (s.x0 + s.x1) / 2
+        fingers.append(cv.rect("Metal1", xc - WIRE / 2, TAP_Y, xc + WIRE / 2, s.y0 + 0.01, "VDDH"))
     return [strip] + fingers
-
-
-def _pair_damage(cv: Canvas, placed, at: float) -> None:
-    """Extend X3's first pMOS diffusion to the left until it is `at` um from X1's."""
-    p1 = next(p for p in placed if p.mos.name == "MP_X1")
-    p3 = next(p for p in placed if p.mos.name == "MP_X3")
-    x1_right = p1.activ.x0 + 0.15 + dv.COL - p1.mos.l / 2     # X1 side: contact column to gate
-    cv.rect("Activ", x1_right + at, p3.activ.y0, p3.activ.x0 + 0.01, p3.activ.y1)
 
 
 def _well_and_oxide(cv: Canvas, nmos, pmos) -> None:
@@ -152,22 +117,22 @@ def _well_and_oxide(cv: Canvas, nmos, pmos) -> None:
     cv.rect("ThickGateOx", TGO_EDGE, y0, cv.width - TGO_EDGE, heads + TGO_OVER_HEADS)
 
 
-def _label_storage(cv: Canvas) -> None:
-    """Name X1..X4 in the layout (Metal1 text, like the pins) for the deck, LVS and kpex."""
+def _label_storage(cv: Canvas, placed) -> None:
+    """Name X1..X4 in the layout for our deck and the benches: on the kit's TEXT layer
+    over a Metal1 shape of the node, where neither LVS makes a pin of them. The shape is
+    the node's lowest device terminal (its own contact rows, or its gate pad), so that a
+    strap stretched over a neighbour's rows in a diffusion chain does not move the label."""
     for net in STORAGE:
-        m1 = [r for r in cv.rects if r.net == net and r.layer == "Metal1"]
+        m1 = [r for band in placed.values() for p in band for r in p.pins.get(net, [])]
         if not m1:
-            raise ValueError(f"{CELL}: storage node {net} has no Metal1")
+            raise ValueError(f"{CELL}: storage node {net} has no device terminal")
         r = min(m1, key=lambda r: (r.y0, r.x0))
-        cv.labels.append(Label("Metal1", net, (r.x0 + r.x1) / 2, (r.y0 + r.y1) / 2))
+        cv.note(net, (r.x0 + r.x1) / 2, (r.y0 + r.y1) / 2)
 
 
-def plx_cfg_dice_hv(damage: str | None = None, route: bool = True) -> Canvas:
-    if damage is not None and damage not in DAMAGES:
-        raise ValueError(f"unknown damage {damage!r} (known: {', '.join(DAMAGES)})")
-    devs = _devices(damage)
-    orders = NEAR_ORDER if damage == "pair_near" else {b: s["order"] for b, s in BANDS.items()}
-    bands = {b: _band(devs, orders[b]) for b in BANDS}
+def plx_cfg_dice_hv(schematic: Path = SCHEMATIC, route: bool = True) -> Canvas:
+    _, devs = read_subckt(schematic, CELL)
+    bands = {b: _band(devs, s["order"]) for b, s in BANDS.items()}
     starts = {"hvn": HV_MARGIN_COLS}
     starts["hvp"] = _pmos_cols()
     ends = {b: starts[b] + band_width(bands[b]) for b in bands}
@@ -181,8 +146,6 @@ def plx_cfg_dice_hv(damage: str | None = None, route: bool = True) -> Canvas:
         placed[b], _ = place_band(cv, bands[b], starts[b], spec["j0"], True, spec["lift"])
     tap = _tap_strip(cv, placed["hvp"])
     _well_and_oxide(cv, placed["hvn"], placed["hvp"])
-    if damage in PAIR_DAMAGES:
-        _pair_damage(cv, placed["hvp"], PAIR_DAMAGES[damage])
 
     strap = vddh_strap(cv)
     pins = terminal_pins(placed.values())
@@ -193,5 +156,5 @@ def plx_cfg_dice_hv(damage: str | None = None, route: bool = True) -> Canvas:
         return cv
     cellroute.route(cv, pins, ("VSS", "VDDH"))
     mark_signal_pins(cv, SIGNAL_PINS)
-    _label_storage(cv)
+    _label_storage(cv, placed)
     return cv

@@ -160,49 +160,8 @@ def _hv_well(cv: Canvas, placed, starts) -> list:
     return taps
 
 
-# Damaged copies: each must be caught by the check named in its comment.
-DAMAGES = {
-    "m1_space": "a Metal1 shape 0.10 um from the top VDD rail (kit DRC M1.b)",
-    "well_gap": "the VDDH NWell grown to 1.90 um from the 1.2 V NWell (own deck; kit NW.b1 floor is 1.80)",
-    "contact": "the only contact of MP_B's gate (VBIAS) removed (LVS)",
-    "swap_in": "IN and INB swapped at the input pair (LVS, simulation)",
-    "vbias_cut": "VBIAS cut from the restore switches MP_R1/MP_R2 (LVS, simulation)",
-}
-
-
-def _damage_devices(devs: list[dv.Mos], damage: str | None) -> list[dv.Mos]:
-    devs = [copy.copy(d) for d in devs]
-    by = {d.name: d for d in devs}
-    if damage == "contact":
-        by["MP_B"].gate_contact = False
-    elif damage == "swap_in":
-        by["MN_I1"].g, by["MN_I2"].g = by["MN_I2"].g, by["MN_I1"].g
-    elif damage == "vbias_cut":
-        for n in ("MP_R1", "MP_R2"):
-            by[n].s = "VBIAS_CUT" if by[n].s == "VBIAS" else by[n].s
-            by[n].d = "VBIAS_CUT" if by[n].d == "VBIAS" else by[n].d
-    return devs
-
-
-def _damage_shapes(cv: Canvas, damage: str | None) -> None:
-    if damage == "m1_space":
-        # just outside the top rail, where nothing else is drawn
-        y = cv.height + tech.RAIL_W / 2 + 0.10
-        cv.rect("Metal1", cv.width / 2, y, cv.width / 2 + 0.3, y + 0.3)
-    elif damage == "well_gap":
-        hv = [r for r in cv.rects if r.layer == "NWell" and r.net == "VDDH"]
-        top = max(r.y1 for r in hv)
-        lv_bottom = min(r.y0 for r in cv.rects if r.layer == "NWell" and r.net == "VDD")
-        x0, x1 = min(r.x0 for r in hv), max(r.x1 for r in hv)
-        cv.rect("NWell", x0, top - 0.1, x1, lv_bottom - 1.90, "VDDH")
-
-
-def plx_lblc(schematic: Path = SCHEMATIC, name: str = "plx_lblc", route: bool = True,
-             damage: str | None = None) -> Canvas:
-    if damage is not None and damage not in DAMAGES:
-        raise ValueError(f"unknown damage {damage!r} (known: {', '.join(DAMAGES)})")
+def plx_lblc(schematic: Path = SCHEMATIC, name: str = "plx_lblc", route: bool = True) -> Canvas:
     ports, devs = read_subckt(schematic, "plx_lblc")
-    devs = _damage_devices(devs, damage)
     bands = _bands(devs)
     # columns: hv nMOS start at HV_MARGIN_COLS, hv pMOS leave room for well margin + tap column
     well_cols = math.ceil((WELL_MARGIN + tech.RULES["NW.c1"] + 0.15 - dv.X0) / dv.COL)
@@ -240,5 +199,4 @@ def plx_lblc(schematic: Path = SCHEMATIC, name: str = "plx_lblc", route: bool = 
         return cv
     cellroute.route(cv, pins, ("VSS", "VDD", "VDDH"), debug=route == "debug")
     mark_signal_pins(cv, SIGNAL_PINS)
-    _damage_shapes(cv, damage)
     return cv

@@ -62,7 +62,6 @@ class Mos:
     b: str
     w: float
     l: float
-    gate_contact: bool = True   # False only in a damaged copy (the test of LVS)
 
     @property
     def hv(self) -> bool:
@@ -79,16 +78,32 @@ class Mos:
 
 
 @dataclass
+class SdColumn:
+    """One drawn source/drain contact column: its contact rows and the Metal1 strap over
+    them (shared by two devices of a diffusion chain)."""
+    x: float
+    net: str
+    ys: list[float]
+    strap: Rect
+
+
+@dataclass
 class Placed:
-    """A drawn device: its pin shapes on Metal1 by net, and its outline."""
+    """A drawn device: its pin shapes on Metal1 by net, its outline and its two contact
+    columns (a diffusion chain shares one with the next device).
+
+    A source/drain pin is the strap over the device's own contact rows, where the router
+    lands on this terminal; the drawn strap of a shared column covers both devices'."""
     mos: Mos
     pins: dict[str, list[Rect]]
     activ: Rect
     gate_node: tuple[int, int]
+    left: SdColumn
+    right: SdColumn
 
 
 def draw_mos(cv: Canvas, m: Mos, k: int, j0: int, gate_up: bool = True, flip_sd: bool = False,
-             lift: float = 0.0) -> Placed:
+             lift: float = 0.0, shared: SdColumn | None = None) -> Placed:
     """Draw device m with its left contact column at col(k); its lowest contact on row(j0).
 
     The Activ bottom is 0.15 below row(j0) (contact half width plus enclosure)
@@ -96,6 +111,10 @@ def draw_mos(cv: Canvas, m: Mos, k: int, j0: int, gate_up: bool = True, flip_sd:
     Activ holds. Narrow devices (W < 0.30) get a dogbone: a contact pad of
     Activ at each end of the channel. `lift` moves Activ and contacts up off the
     grid by a few nm (the Metal1 straps still cover the grid nodes).
+
+    `shared` is the previous device's right column when m abuts it on a common net (a
+    diffusion chain): that column is already drawn, so m adds only the contact rows it
+    lacks and stretches the strap over m's own rows; each contact is drawn once.
     """
     if m.kind not in KINDS:
         raise ValueError(f"unknown device kind {m.kind}")
@@ -111,19 +130,37 @@ def draw_mos(cv: Canvas, m: Mos, k: int, j0: int, gate_up: bool = True, flip_sd:
         ya0, ya1 = yc0 - m.w / 2, yc0 + m.w / 2
     activ = cv.rect("Activ", xs - pad, ya0, xd + pad, ya1)
     if ya1 - ya0 < 2 * pad - 1e-9:
-        for x in (xs, xd):
+        # a shared column already has its pad (or the previous device's wider Activ)
+        for x in (xs, xd)[shared is not None:]:
             cv.rect("Activ", x - pad, yc0 - pad, x + pad, yc0 + pad)
     # contact rows
     n_rows = max(1, int(math.floor((ya1 - pad - yc0) / ROW + 1e-9)) + 1)
     ys = [yc0 + i * ROW for i in range(n_rows)]
+    if shared is not None and (abs(shared.x - xs) > 1e-9 or shared.net != left_net
+                               or abs(shared.ys[0] - ys[0]) > 1e-9):
+        raise ValueError(f"{m.name}: shares no column with the previous device "
+                         f"({shared.net} at ({shared.x}, {shared.ys[0]}), wants {left_net} at ({xs}, {ys[0]}))")
     pins: dict[str, list[Rect]] = {}
-    for x, net in ((xs, left_net), (xd, right_net)):
-        for y in ys:
-            cv.centred("Cont", x, y, CNT, CNT)
+    columns = []
+    for x, net, prior in ((xs, left_net, shared), (xd, right_net, None)):
         y0, y1 = ys[0] - CNT / 2 - M1_END, ys[-1] + CNT / 2 + M1_END
         grow = max(0.0, (STRAP_MIN_LEN - (y1 - y0)) / 2)   # M1.d: 0.09 um2 on its own
-        strap = cv.rect("Metal1", x - CNT / 2, y0 - grow, x + CNT / 2, y1 + grow, net)
-        pins.setdefault(net, []).append(strap)
+        # this terminal's pin: its own rows (a rect of its own, so that stretching a shared
+        # strap never moves where the router lands on the other device)
+        own = Rect("Metal1", x - CNT / 2, y0 - grow, x + CNT / 2, y1 + grow, net)
+        if prior is None:
+            for y in ys:
+                cv.centred("Cont", x, y, CNT, CNT)
+            column = SdColumn(x, net, ys, cv.rect(own.layer, own.x0, own.y0, own.x1, own.y1, net))
+        else:
+            # rows start on one grid row in a band: a longer device only adds rows above
+            for y in ys[len(prior.ys):]:
+                cv.centred("Cont", x, y, CNT, CNT)
+            prior.strap.y0, prior.strap.y1 = min(prior.strap.y0, own.y0), max(prior.strap.y1, own.y1)
+            prior.ys = max(prior.ys, ys, key=len)
+            column = prior
+        columns.append(column)
+        pins.setdefault(net, []).append(own)
     # gate and its contact head on the grid row beyond the Activ edge
     if gate_up:
         jg = int(math.ceil((ya1 + HEAD_FROM_ACTIV) / ROW - 1e-9))
@@ -140,11 +177,10 @@ def draw_mos(cv: Canvas, m: Mos, k: int, j0: int, gate_up: bool = True, flip_sd:
     else:
         cv.rect("GatPoly", xg - m.l / 2, yg, xg + m.l / 2, ya1 + end)
     cv.centred("GatPoly", xg, yg, head_w, POLY_HEAD)
-    if m.gate_contact:
-        cv.centred("Cont", xg, yg, CNT, CNT)
+    cv.centred("Cont", xg, yg, CNT, CNT)
     gpad = cv.centred("Metal1", xg, yg, CNT + 2 * M1_END, GATE_PAD_H, m.g)
     pins.setdefault(m.g, []).append(gpad)
-    return Placed(m, pins, activ, (k + span // 2, jg))
+    return Placed(m, pins, activ, (k + span // 2, jg), *columns)
 
 
 def width_cols(m: Mos) -> int:

@@ -49,6 +49,7 @@ class Canvas:
     rects: list[Rect] = field(default_factory=list)
     labels: list[Label] = field(default_factory=list)
     pins: dict[str, list[Rect]] = field(default_factory=dict)  # net -> pin shapes
+    notes: list[Label] = field(default_factory=list)  # internal net names, on tech.NOTE_LAYER
 
     def rect(self, layer: str, x0: float, y0: float, x1: float, y1: float, net: str | None = None) -> Rect:
         if x1 < x0:
@@ -62,12 +63,19 @@ class Canvas:
     def centred(self, layer: str, cx: float, cy: float, w: float, h: float, net: str | None = None) -> Rect:
         return self.rect(layer, cx - w / 2, cy - h / 2, cx + w / 2, cy + h / 2, net)
 
-    def pin(self, net: str, r: Rect, label_xy: tuple[float, float] | None = None) -> None:
-        """Mark r as a pin of net: drawn again on <layer>/pin and labelled on <layer>/text."""
+    def pin(self, net: str, r: Rect, label_xy: tuple[float, float] | None = None,
+            labelled: bool = False) -> None:
+        """Mark r as a pin of net: drawn again on <layer>/pin and labelled on <layer>/text.
+        Only a net's first pin shape gets a label, unless `labelled`: a shape that is its
+        own polygon (a rail) carries its own, so that a break in it cannot hide."""
         self.pins.setdefault(net, []).append(r)
         x, y = label_xy or ((r.x0 + r.x1) / 2, (r.y0 + r.y1) / 2)
-        if len(self.pins[net]) == 1:
+        if len(self.pins[net]) == 1 or labelled:
             self.labels.append(Label(r.layer, net, x, y))
+
+    def note(self, net: str, x: float, y: float) -> None:
+        """Name an internal net at (x, y), on a shape of it, without making it a pin."""
+        self.notes.append(Label(tech.NOTE_LAYER, net, x, y))
 
     def on(self, layer: str) -> list[Rect]:
         return [r for r in self.rects if r.layer == layer]
@@ -92,6 +100,10 @@ class Canvas:
             t = db.Text(lb.text, db.Trans(nm(lb.x), nm(lb.y)))
             t.size = nm(0.1)
             cell.shapes(idx(lb.layer, tech.TEXT_DATATYPE)).insert(t)
+        for lb in self.notes:
+            t = db.Text(lb.text, db.Trans(nm(lb.x), nm(lb.y)))
+            t.size = nm(0.1)
+            cell.shapes(idx(lb.layer)).insert(t)
         cell.shapes(idx("prBoundary")).insert(db.Box(0, 0, nm(self.width), nm(self.height)))
         return cell
 

@@ -53,7 +53,9 @@ def place_band(cv: Canvas, devs: list[Mos], k0: int, j0: int, gate_up: bool,
     for m, flip, joins in plan(devs):
         if not first and not joins:
             k += CHAIN_GAP
-        placed.append(draw_mos(cv, m, k, j0, gate_up=gate_up, flip_sd=flip, lift=lift))
+        # a joining device shares the previous one's right contact column: drawn once
+        shared = placed[-1].right if joins else None
+        placed.append(draw_mos(cv, m, k, j0, gate_up=gate_up, flip_sd=flip, lift=lift, shared=shared))
         k += m.span()
         first = False
     if placed and placed[0].mos.ptype:

@@ -308,26 +308,27 @@ class Router:
             nodes = set(itertools.chain.from_iterable(paths))
             for L, i, j in nodes:
                 cv.centred(LAYERS[L], _x(i), _y(j), WIRE, WIRE, net)
-            for path in paths:
-                for a, b in zip(path, path[1:]):
-                    if a[0] == b[0]:
-                        x0, y0, x1, y1 = _x(a[1]), _y(a[2]), _x(b[1]), _y(b[2])
-                        cv.rect(LAYERS[a[0]], min(x0, x1) - HALF, min(y0, y1) - HALF,
-                                max(x0, x1) + HALF, max(y0, y1) + HALF, net)
-        # close the gaps between neighbouring nodes of one net: a 0.21 um slot between
-        # two same-net wires would be a notch
+        # one wire between every two neighbouring nodes of one net whose segment is free:
+        # that is every step of every path (a step is taken only over a free segment),
+        # and it also closes the gaps between wires of one net (a 0.21 um slot there
+        # would be a notch). Each such pair is drawn here once.
         for (L, i, j), net in self.occ.items():
             for di, dj in ((1, 0), (0, 1)):
                 if self.occ.get((L, i + di, j + dj)) == net and self._seg_free(net, L, (i, j), (i + di, j + dj)):
                     cv.rect(LAYERS[L], _x(i) - HALF, _y(j) - HALF, _x(i + di) + HALF, _y(j + dj) + HALF, net)
+        # a via pad on each layer node a via lands on; in a stack Via1 and Via2 share
+        # their Metal2 node, and its pad is one pad
+        pads: dict[tuple[int, int, int], str] = {}
         for (lo, i, j), net in self.vias.items():
-            x, y = _x(i), _y(j)
-            cv.centred(VIAS[lo], x, y, VIA, VIA)
+            cv.centred(VIAS[lo], _x(i), _y(j), VIA, VIA)
             for L in (lo, lo + 1):
-                lone = not any(self.occ.get((L, i + di, j + dj)) == net for di, dj in ((1, 0), (-1, 0), (0, 1), (0, -1)))
-                if L == 1 and lone:
-                    cv.centred(LAYERS[L], x, y, WIRE, STACK_PAD_LEN, net)
-                elif PAD_DIR[L][0] == (0, 1):
-                    cv.centred(LAYERS[L], x, y, WIRE, 2 * PAD_HALF, net)
-                else:
-                    cv.centred(LAYERS[L], x, y, 2 * PAD_HALF, WIRE, net)
+                pads[(L, i, j)] = net
+        for (L, i, j), net in pads.items():
+            x, y = _x(i), _y(j)
+            lone = not any(self.occ.get((L, i + di, j + dj)) == net for di, dj in ((1, 0), (-1, 0), (0, 1), (0, -1)))
+            if L == 1 and lone:
+                cv.centred(LAYERS[L], x, y, WIRE, STACK_PAD_LEN, net)
+            elif PAD_DIR[L][0] == (0, 1):
+                cv.centred(LAYERS[L], x, y, WIRE, 2 * PAD_HALF, net)
+            else:
+                cv.centred(LAYERS[L], x, y, 2 * PAD_HALF, WIRE, net)

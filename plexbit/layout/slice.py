@@ -62,7 +62,7 @@ def frame(cv: Canvas, rows: int, lv_rows: set[int], guard: bool = True) -> None:
         y = k * ROW_H
         net = rail_net(k)
         r = cv.rect("Metal1", 0, y - RAIL_W / 2, cv.width, y + RAIL_W / 2, net)
-        cv.pin(net, r)
+        cv.pin(net, r, labelled=True)   # every rail its label: our deck checks each one
         below, above = k - 1, k
         touches_lv = (below in lv_rows) or (above in lv_rows)
         is_edge = k in (0, rows)

@@ -5,7 +5,8 @@ flips it only if it hits both nodes of a pair. So every drain/source diffusion
 (Activ not under GatPoly) of X1 must lie at least dice_pair_sep (plexbit/tech.py)
 from every one of X3, and X2 from X4 (Euclidean). The nodes are found by net: S/D
 Activ, Cont, GatPoly (a poly jumper must not hide a diffusion) and the metal stack up
-to TopMetal1, named by the labels on each metal's text layer (datatype 25).
+to TopMetal1, named by the labels on each metal's text layer (datatype 25) and by the
+internal-net names on the kit's TEXT layer over Metal1 (tech.NOTE_LAYER).
 
 The layout is flattened in memory and extracted once. Each labelled node net goes
 to the DICE instance whose box (prBoundary) holds it, and its diffusion is clipped
@@ -93,14 +94,19 @@ def _extract(ly: db.Layout, top: db.Cell):
     l2n.connect(L["GatPoly"], L["Cont"])
     for m in METALS:
         l2n.connect(L[m], l2n.make_text_layer(_layer(ly, m, tech.TEXT_DATATYPE), m + "_t"))
+    l2n.connect(L["Metal1"], l2n.make_text_layer(_note_layer(ly), "notes"))
     l2n.extract_netlist()
     return l2n, L, sd
 
 
+def _note_layer(ly: db.Layout) -> int:
+    return ly.layer(*tech.LAYERS[tech.NOTE_LAYER])
+
+
 def _labels(ly: db.Layout, top: db.Cell) -> list[tuple[str, db.Point]]:
     out = []
-    for m in METALS:
-        for s in top.shapes(_layer(ly, m, tech.TEXT_DATATYPE)).each():
+    for li in [_layer(ly, m, tech.TEXT_DATATYPE) for m in METALS] + [_note_layer(ly)]:
+        for s in top.shapes(li).each():
             if s.is_text():
                 out.append((s.text_string, s.text.trans.disp.to_p()))
     return out
@@ -174,7 +180,7 @@ def _judge(i: Instance, node: dict[str, db.Region], labels, sep: float, dbu: flo
     present = {t for t, p in labels if t in NODES and i.box.contains(p)}
     for n in NODES:
         if n not in present:
-            i.items.append(f"{i.name}: node {n}: no label {n} on a metal text layer (datatype {tech.TEXT_DATATYPE})")
+            i.items.append(f"{i.name}: node {n}: no label {n} on the TEXT layer or a metal text layer")
         elif node[n].is_empty():
             i.items.append(f"{i.name}: node {n}: no drain/source diffusion on a net labelled {n}"
                            " (label off its metal, or the node has no diffusion)")

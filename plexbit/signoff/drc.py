@@ -6,6 +6,7 @@ under the run folder is counted, by rule.
 from __future__ import annotations
 
 import argparse
+import re
 import shutil
 import subprocess
 import sys
@@ -27,6 +28,30 @@ def count_items(run_dir: Path) -> Counter:
             cat = item.findtext("category", "?").strip("'")
             counts[cat] += 1
     return counts
+
+
+_NUMBER = re.compile(r"-?\d+(?:\.\d+)?(?:[eE]-?\d+)?")
+
+
+def item_boxes(run_dir: Path) -> list[tuple[str, str, tuple[float, float, float, float]]]:
+    """(rule, cell, bounding box in um in that cell) of every item, from its geometry values
+    ("edge-pair: (x,y;x,y)/(x,y;x,y)", "polygon: (x,y;...)", "box: ...", "edge: ..."); the
+    deck reports an item in the cell that holds it.  An item whose geometry cannot be read
+    is an error, not a skip."""
+    out = []
+    dbs = sorted(run_dir.glob("*.lyrdb"))
+    if not dbs:
+        raise RuntimeError(f"DRC wrote no .lyrdb in {run_dir}")
+    for path in dbs:
+        for item in ET.parse(path).getroot().iter("item"):
+            rule = item.findtext("category", "?").strip("'")
+            nums = [float(v) for value in item.iter("value") for v in _NUMBER.findall((value.text or "").split(":", 1)[-1])]
+            if len(nums) < 2 or len(nums) % 2:
+                raise RuntimeError(f"{path.name}: item of {rule} without readable geometry")
+            xs, ys = nums[0::2], nums[1::2]
+            cell = (item.findtext("cell") or "").split(":")[0]
+            out.append((rule, cell, (min(xs), min(ys), max(xs), max(ys))))
+    return out
 
 
 def run(gds: Path, top: str, run_dir: Path, mp: int | None = None, extra: list[str] | None = None) -> Counter:

@@ -15,6 +15,8 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
+import klayout.db as db
+
 from plexbit import kit
 
 
@@ -58,26 +60,16 @@ def _layout_pins(lines: list[str]) -> dict[str, list[str]]:
     return pins
 
 
-def _internal_nets(cell: str) -> set[str]:
-    """Nets a cell's declaration names on purpose (labelled in its layout, so KLayout makes
-    them pins of the layout circuit that the schematic has no port for)."""
-    from plexbit.cells import declare
-    try:
-        return set(declare.cell(cell).internal)
-    except (KeyError, ValueError):
-        return set()
-
-
 def read_xref(lvsdb: Path) -> Verdict:
     """Parse the Z(...) cross-reference section of a KLayout .lvsdb (short format): every
     entry must have the comparer's status 1 (match), and no pair may carry an error.
 
     KLayout gives status 1 to a pin it could not pair, too. A layout pin without a
-    schematic partner is a mismatch here (a label the schematic has no port for), unless
-    its name is one the cell's declaration lists among its internal nets (the DICE's
-    labelled X1..X4). A schematic pin without a layout partner stays KLayout's call: a
-    kit cell whose output drives nothing in a block has no layout pin there, and the
-    block's nets still match; a missing top-level port is flag_missing_ports' to catch."""
+    schematic partner is a mismatch here (a label the schematic has no port for), with no
+    exception: internal nets are named on a layer that makes no pin (tech.NOTE_LAYER). A
+    schematic pin without a layout partner stays KLayout's call: a kit cell whose output
+    drives nothing in a block has no layout pin there, and the block's nets still match; a
+    missing top-level port is flag_missing_ports' to catch."""
     v = Verdict(match=True)
     lines = lvsdb.read_text().splitlines()
     try:
@@ -85,7 +77,7 @@ def read_xref(lvsdb: Path) -> Verdict:
     except StopIteration:
         return Verdict(False, ["no cross-reference in the lvsdb"])
     layout_pins = _layout_pins(lines)
-    circuit, allowed = None, set()
+    circuit = None
     for ln in lines[start + 1:]:
         err = _ERROR.match(ln.strip())
         if err:
@@ -95,7 +87,6 @@ def read_xref(lvsdb: Path) -> Verdict:
         opener = re.match(r"^ X\((\S+) (\S+) (\S+)$", ln)
         if opener:
             circuit = opener.group(1)
-            allowed = _internal_nets(circuit)
         m = _ENTRY.match(ln.strip())
         if not m:
             continue
@@ -106,14 +97,34 @@ def read_xref(lvsdb: Path) -> Verdict:
         elif kind == "P" and args[1] == "()":
             names = layout_pins.get(circuit or "", [])
             name = names[int(args[0])] if args[0] != "()" and int(args[0]) < len(names) else None
-            if name is None or name not in allowed:
-                v.match = False
-                v.reasons.append(f"pin {name or ' '.join(args)} of {circuit} unpaired")
+            v.match = False
+            v.reasons.append(f"pin {name or ' '.join(args)} of {circuit} unpaired")
         elif kind == "P":
             v.pins += 1
         elif kind == "D":
             v.devices += 1
     return v
+
+
+def device_differences(lvsdb: Path) -> list[str]:
+    """Each paired device whose parameters differ (the comparer's MatchWithWarning: the
+    kit's deck sets no W/L tolerance on MOS devices, so any difference is one), with the
+    layout's and the schematic's value of every compared parameter that differs."""
+    lvs = db.LayoutVsSchematic()
+    lvs.read(str(lvsdb))
+    xref, out = lvs.xref(), []
+    for cp in xref.each_circuit_pair():
+        for dp in xref.each_device_pair(cp):
+            a, b = dp.first(), dp.second()
+            if dp.status() == db.NetlistCrossReference.Match or a is None or b is None:
+                continue
+            diffs = [f"{p.name} {a.parameter(p.name):.6g} (layout) / {b.parameter(p.name):.6g} (schematic)"
+                     for p in a.device_class().parameter_definitions()
+                     if p.name in ("W", "L", "NF", "M")
+                     and abs(a.parameter(p.name) - b.parameter(p.name)) > 1e-9 * max(1.0, abs(b.parameter(p.name)))]
+            if diffs:
+                out.append(f"device {b.expanded_name()} parameters differ: " + ", ".join(diffs))
+    return out
 
 
 def run(gds: Path, netlist: Path, top: str, run_dir: Path, mode: str = "flat") -> Verdict:
@@ -129,9 +140,28 @@ def run(gds: Path, netlist: Path, top: str, run_dir: Path, mode: str = "flat") -
     if not dbs:
         return Verdict(False, ["run_lvs.py wrote no .lvsdb (see lvs.out)"])
     v = read_xref(dbs[0])
+    if not v.match:
+        v.reasons[:0] = device_differences(dbs[0])
     if "Netlists match" not in logs:
         v.match = False
         v.reasons.insert(0, "log does not say 'Netlists match'")
+    return v
+
+
+def run_cell(gds: Path, netlist: Path, cell: str, run_dir: Path) -> Verdict:
+    """One declared cell, compared through its port-order wrapper (portwrap) in deep mode:
+    the wrapper instantiates the cell by position in its declared port order."""
+    from plexbit.cells import declare
+    from plexbit.signoff import portwrap
+    if run_dir.exists():
+        shutil.rmtree(run_dir)
+    ports = declare.cell(cell).ports
+    g, n, top = portwrap.wrap(Path(gds), Path(netlist), cell, ports, run_dir / "wrap")
+    v = run(g, n, top, run_dir / "klayout", mode="deep")
+    pins = portwrap.pin_errors(Path(gds), cell, ports)
+    if pins:
+        v.match = False
+        v.reasons[:0] = pins
     return v
 
 
@@ -142,12 +172,15 @@ def main(argv=None) -> int:
     ap.add_argument("top")
     ap.add_argument("--run-dir", type=Path)
     ap.add_argument("--mode", default="flat", choices=["flat", "deep"])
+    ap.add_argument("--ports", action="store_true",
+                    help="top is a declared cell: compare it through its port-order wrapper (deep)")
     a = ap.parse_args(argv)
     for f in (a.gds, a.netlist):
         if not f.is_file():
             print(f"error: no such file {f}", file=sys.stderr)
             return 2
-    v = run(a.gds, a.netlist, a.top, a.run_dir or Path("build/lvs") / a.top, a.mode)
+    where = a.run_dir or Path("build/lvs") / a.top
+    v = run_cell(a.gds, a.netlist, a.top, where) if a.ports else run(a.gds, a.netlist, a.top, where, a.mode)
     print(v.line(a.top))
     return 0 if v.match else 1
 

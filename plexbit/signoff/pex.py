@@ -46,7 +46,7 @@ def net_names(lvsdb: Path) -> dict[str, str]:
     lvs.read(str(path))
     # Only unlabelled layout nets ($n) are renamed: on a mismatching layout the matcher may
     # pair a labelled net with another schematic net (a Q/QB swap pairs Q with QB), and
-    # renaming it would undo the very damage the extraction is meant to show.  A name
+    # renaming it would undo the very fault the extraction is meant to show.  A name
     # that a labelled net already has, or that two nets would get, is not given either.
     pairs, labelled = [], set()
     xref = lvs.xref()

@@ -1,8 +1,9 @@
 """plexbit's own deck: the slice numbers the kit's deck cannot see.
 
-Two checks: the lv-to-hv NWell gap (here) and the DICE node-pair separation per
-placed plx_cfg_dice_hv (plexbit/signoff/dice_pairs.py); check() returns the items
-of both.
+Three checks: the lv-to-hv NWell gap (here), the DICE node-pair separation per
+placed plx_cfg_dice_hv (plexbit/signoff/dice_pairs.py) and the rails and VDDH strap
+of every placed slice, unbroken and labelled (plexbit/signoff/rails.py); check()
+returns the items of all three.
 
 lv-to-hv NWell spacing by net. The kit's NW.b1 (1.80 um between NWells on
 different nets) traces nets through transistor channels, so in a CMOS cell
@@ -22,7 +23,7 @@ from pathlib import Path
 import klayout.db as db
 
 from plexbit import tech
-from plexbit.signoff import dice_pairs
+from plexbit.signoff import dice_pairs, rails
 
 SUPPLIES = ("VDD", "VDDH")
 
@@ -47,6 +48,8 @@ def _l2n(ly: db.Layout, cell: db.Cell):
 
 
 def check(gds: Path, top: str, gap: float = tech.LV_HV_WELL_GAP) -> list[str]:
+    if not Path(gds).is_file():
+        raise SystemExit(f"error: no such file {gds}")
     ly = db.Layout()
     ly.read(str(gds))
     cell = ly.cell(top)
@@ -77,11 +80,12 @@ def check(gds: Path, top: str, gap: float = tech.LV_HV_WELL_GAP) -> list[str]:
         overlap = wells["VDD"] & wells["VDDH"]
         if not overlap.is_empty():
             misses.append(f"VDD and VDDH NWells touch at {overlap.bbox().to_dtype(ly.dbu)}")
-    return misses + dice_pairs.items(dice_pairs.check(gds, top))
+    return misses + dice_pairs.items(dice_pairs.check(gds, top)) + rails.check(gds, top)
 
 
 def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(description="plexbit slice deck (lv-to-hv NWell gap by net, DICE node pairs per instance)")
+    ap = argparse.ArgumentParser(description="plexbit slice deck (lv-to-hv NWell gap by net, DICE node pairs "
+                                             "per instance, rails and VDDH strap per slice)")
     ap.add_argument("gds", type=Path)
     ap.add_argument("top")
     a = ap.parse_args(argv)

@@ -185,7 +185,7 @@ def run_icarus(model: Path, stim: Stimulus, run_dir: Path) -> list[tuple[int, in
 
 
 def _present(netlist: str, nodes: dict[str, float]) -> dict[str, float]:
-    """Keep the .ic entries whose node exists (a damaged netlist may lack a name)."""
+    """Keep the .ic entries whose node exists (a faulty layout's netlist may lack a name)."""
     toks = _tokens(netlist)
     return {k: v for k, v in nodes.items() if not k.startswith("x1.") or k[3:] in toks}
 

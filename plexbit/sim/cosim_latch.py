@@ -47,7 +47,7 @@ BUILD = REPO / "build" / "cosim" / CELL
 SEED = 7                # stimulus seed (fixed)
 OPERATIONS = {"write": 8, "rewrite": 4, "hold": 10, "transparent": 10, "retain": 2}   # shuffled
 STEP_NS = 5.0           # one change per step: every BL change and WL edge this far apart
-# A retention step's length. A storage node left floating (layout damage x2_cut: X2 with
+# A retention step's length. A storage node left floating (a layout whose X2 has
 # no pull-up) leaks away at 125 C: in this sequence the extracted cell's Q leaves a clean
 # level 0.49 ms into the retention of a 0 and crosses VDDH/2 at 0.72 ms (at 25 C X2 loses
 # about 10 mV per ms: no flip in any affordable run). The intact DICE is static.

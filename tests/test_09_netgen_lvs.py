@@ -1,0 +1,135 @@
+"""Second LVS engine (Magic extraction + netgen): the good cells match through their port
+wrapper, the setup's W/L tolerance is what the README says, the report parser passes only
+a clean match, and a missing tool fails, never passes.  The damaged copies (W, L, port
+order, contacts, cuts) run on both engines in test_12."""
+from __future__ import annotations
+
+import re
+from pathlib import Path
+
+import pytest
+
+from conftest import DICE, run_dir
+from plexbit import kit
+from plexbit.cells import declare
+from plexbit.signoff import netgen_lvs
+
+CELLS = ("plx_lblc", DICE)
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_good_cell_matches(library, cell):
+    v = netgen_lvs.run_cell(library["gds"] / f"{cell}.gds", declare.cell(cell).schematic, cell,
+                            run_dir("netgen_lvs", cell) / "good")
+    assert v.match, v.line(cell)
+    assert v.devices > 0 and v.pins == len(declare.cell(cell).ports), v.line(cell)
+
+
+def test_setup_tolerance_of_one_percent(library, tmp_path):
+    """The kit's netgen setup compares W and L within 1 % (KLayout's deck: exactly).  A
+    deliberate test edit, 5 nm on MN_TAIL's 1 um W (0.5 %), is inside it: netgen passes,
+    KLayout fails.  The damage table's W and L cases sit on devices where 5 nm is past 1 %
+    (test_12 runs them on both engines)."""
+    from plexbit.signoff import lvs
+    text = declare.cell("plx_lblc").schematic.read_text()
+    edited = re.sub(r"^(MN_TAIL .*) w=1\.00u", r"\1 w=1.005u", text, count=1, flags=re.M)
+    assert edited != text
+    cdl = tmp_path / "plx_lblc.cdl"
+    cdl.write_text(edited)
+    gds = library["gds"] / "plx_lblc.gds"
+    assert netgen_lvs.run_cell(gds, cdl, "plx_lblc", run_dir("netgen_lvs", "plx_lblc") / "tolerance").match
+    v = lvs.run_cell(gds, cdl, "plx_lblc", run_dir("lvs_tolerance", "plx_lblc"))
+    assert not v.match and any("N_TAIL parameters differ: W" in r for r in v.reasons), v.reasons[:3]
+
+
+# --- the report parser, on short literal reports --------------------------------------------
+
+_SUMMARY = """
+Subcircuit summary:
+Circuit 1: inv                             |Circuit 2: inv                             
+-------------------------------------------|-------------------------------------------
+sg13_lv_nmos (1)                           |sg13_lv_nmos (1)                           
+sg13_lv_pmos (2->1)                        |sg13_lv_pmos (1)                           
+Number of devices: 2                       |Number of devices: 2                       
+Number of nets: 4                          |Number of nets: 4                          
+---------------------------------------------------------------------------------------
+{result}
+
+Subcircuit pins:
+Circuit 1: inv                             |Circuit 2: inv                             
+-------------------------------------------|-------------------------------------------
+A                                          |A                                          
+Y                                          |Y                                          
+VDD                                        |VDD                                        
+VSS                                        |VSS                                        
+---------------------------------------------------------------------------------------
+Cell pin lists are equivalent.
+Device classes inv and inv are equivalent.
+
+Final result: Circuits match uniquely.
+.
+"""
+MATCH = _SUMMARY.format(result="Netlists match uniquely.")
+PORT_ERRORS = _SUMMARY.format(result="Netlists match uniquely with port errors.")
+PROPERTY_ERRORS = _SUMMARY.format(result="""Netlists match uniquely with property errors.
+sg13_lv_nmos:1 vs. sg13_lv_nmos:MN1:
+ w circuit1: 3e-07   circuit2: 3.05e-07   (delta=1.65%, cutoff=1%)""") + """
+The following cells had property errors:
+ inv
+"""
+
+
+def test_report_clean_match_passes():
+    v = netgen_lvs.read_report(MATCH, "inv")
+    assert v.match, v.reasons
+    assert (v.devices, v.pins) == (2, 4)
+
+
+@pytest.mark.parametrize("report, says", [
+    (PORT_ERRORS, "port errors"),
+    (PROPERTY_ERRORS, "property w of sg13_lv_nmos:1 vs sg13_lv_nmos:MN1"),
+    (MATCH.replace("Netlists match uniquely.", "Netlists do not match."), "netlists do not match"),
+    (MATCH.replace("A                                          |A",
+                   "A                                          |Y **Mismatch**"), "pin mismatch"),
+    ("", "empty"),
+    (MATCH.split("Final result")[0], "no final result"),
+])
+def test_report_with_errors_fails(report, says):
+    v = netgen_lvs.read_report(report, "inv")
+    assert not v.match
+    assert any(says in r for r in v.reasons), v.reasons
+
+
+def test_report_of_another_top_fails():
+    assert not netgen_lvs.read_report(MATCH, "nand2").match
+
+
+def test_missing_report_fails(tmp_path):
+    v = netgen_lvs.verdict_of(tmp_path / "netgen.report", "inv")
+    assert not v.match and "no report" in v.reasons[0]
+
+
+# --- a missing tool fails, never passes ------------------------------------------------------
+
+@pytest.mark.parametrize("missing", ["magic", "netgen"])
+def test_tool_that_cannot_run_fails(library, monkeypatch, missing):
+    real = kit.tool
+    monkeypatch.setattr(kit, "tool", lambda name: f"/nonexistent/{name}" if name == missing else real(name))
+    v = netgen_lvs.run_cell(library["gds"] / "plx_lblc.gds", declare.cell("plx_lblc").schematic, "plx_lblc",
+                            run_dir("netgen_lvs", "plx_lblc") / f"no_{missing}")
+    assert not v.match
+    assert any(f"cannot run /nonexistent/{missing}" in r for r in v.reasons), v.reasons
+
+
+def test_tool_not_on_path_is_nokit(library, monkeypatch, tmp_path):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(kit.NoKit, match="nokit: tool 'magic'"):
+        netgen_lvs.run_cell(library["gds"] / "plx_lblc.gds", declare.cell("plx_lblc").schematic, "plx_lblc",
+                            run_dir("netgen_lvs", "plx_lblc") / "no_path")
+
+
+def test_timeout_fails(library, monkeypatch):
+    monkeypatch.setattr(netgen_lvs, "TIMEOUT_S", 0)
+    v = netgen_lvs.run_cell(library["gds"] / "plx_lblc.gds", declare.cell("plx_lblc").schematic, "plx_lblc",
+                            run_dir("netgen_lvs", "plx_lblc") / "timeout")
+    assert not v.match and "timed out" in v.reasons[0], v.reasons
