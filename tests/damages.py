@@ -212,16 +212,16 @@ def load_script(path: Path):
     return mod
 
 
-def edited_gds(d: Damage, cell: str, good: Path, trace: "Trace | None", out: Path) -> Path:
+def edited_gds(script: Path, cell: str, good: Path, trace: "Trace | None", out: Path) -> Path:
     """A copy of the built GDS with the script's edit; an edit that changes nothing is an
     error (the damage would be silent)."""
     ly = db.Layout()
     ly.read(str(good))
     top = ly.cell(cell)
     before = _fingerprint(ly, top)
-    load_script(d.path).damage(top, trace)
+    load_script(script).damage(top, trace)
     if _fingerprint(ly, top) == before:
-        raise RuntimeError(f"{d.id()}: the edit changed nothing in {cell}")
+        raise RuntimeError(f"{script.parent.name}/{script.name}: the edit changed nothing in {cell}")
     path = out / f"{cell}.gds"
     write_gds(ly, path)
     return path
@@ -377,7 +377,7 @@ def layout(d: Damage, cell: str, good: Path) -> Path:
     out = BUILD / cell / d.stem
     out.mkdir(parents=True, exist_ok=True)
     if d.name.endswith(".py"):
-        return edited_gds(d, cell, good, _LazyTrace(cell, good), out)
+        return edited_gds(d.path, cell, good, _LazyTrace(cell, good), out)
     if d.name.endswith(".src.patch"):
         return draw_patched_source(d, cell, out)
     if d.name.endswith(".cdl.patch") and d.use == "draw":
@@ -395,3 +395,18 @@ def lvs_inputs(d: Damage, cell: str, good: Path) -> tuple[Path, Path]:
 def by_stem(cell: str, check: str) -> dict[str, Damage]:
     """A declared cell's damages that a check must catch, by file stem."""
     return {d.stem: d for d in table() if d.cell == cell and check in d.checks}
+
+
+def metal1_above_top_rail(cell: db.Cell, gap: float, size: float = 0.30) -> None:
+    """A Metal1 square gap um above the top rail's edge, at the middle of the slice."""
+    b = boundary(cell).to_dtype(0.001)
+    x, y = (b.left + b.right) / 2, b.top + tech.RAIL_W / 2 + gap
+    add_box(cell, "Metal1", x, y, x + size, y + size)
+
+
+def cut_rail(cell: db.Cell, k: int, gap: float = 0.10) -> None:
+    """A gap um wide cut across the rail on row boundary k, in the middle of the slice,
+    drawing and pin shapes alike (its label stays)."""
+    r = rail_box(cell, k)
+    x, half = (r.left + r.right) // 2, um(gap) // 2
+    cut(cell, "Metal1", db.Box(x - half, r.bottom, x + half, r.top), datatypes=(0, tech.PIN_DATATYPE))

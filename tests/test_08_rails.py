@@ -1,9 +1,9 @@
 """Level 0: our deck's rail check (plexbit/signoff/rails.py) and shapes drawn once.
 
-Every built slice and the abutment array pass; copies of the built cells, edited here
-with klayout.db and written to tmp_path, each break one rail (a cut, a narrowed or
-shifted rail, a rail short of an edge, the VDDH strap cut, a wrong or missing label)
-and must give one item naming that rail. Then: no built cell holds one shape twice.
+Every built slice and the abutment array pass; deliberate test bugs, copies of the
+built cells edited here with klayout.db and written to tmp_path, each break one rail (a
+cut, a narrowed or shifted rail, a rail short of an edge, the VDDH strap cut, a wrong or
+missing label) and must give one item naming that rail. Then: no built cell holds one shape twice.
 """
 from __future__ import annotations
 

@@ -133,3 +133,37 @@ def test_timeout_fails(library, monkeypatch):
     v = netgen_lvs.run_cell(library["gds"] / "plx_lblc.gds", declare.cell("plx_lblc").schematic, "plx_lblc",
                             run_dir("netgen_lvs", "plx_lblc") / "timeout")
     assert not v.match and "timed out" in v.reasons[0], v.reasons
+
+
+# --- strict pins, both engines: portwrap.pin_errors ---------------------------------------
+
+def _relabelled(src: Path, cell: str, out: Path, drop: str | None = None, add: str | None = None) -> Path:
+    """A deliberate test bug: a copy of the cell with one pin label dropped, or one more
+    label (on the first pin label's place) on a pin text layer."""
+    import klayout.db as db
+    from plexbit import tech
+    ly = db.Layout()
+    ly.read(str(src))
+    top = ly.cell(cell)
+    for li in ly.layer_indexes():
+        if ly.get_info(li).datatype != tech.TEXT_DATATYPE:
+            continue
+        texts = [s for s in top.shapes(li).each() if s.is_text()]
+        for s in [s for s in texts if s.text_string == drop]:
+            top.shapes(li).erase(s)
+        if add and texts:
+            top.shapes(li).insert(db.Text(add, texts[0].text.trans))
+            add = None
+    ly.write(str(out))
+    return out
+
+
+def test_pin_labels_strict(library, tmp_path):
+    from plexbit.signoff import portwrap
+    gds, ports = library["gds"] / "plx_lblc.gds", declare.cell("plx_lblc").ports
+    assert portwrap.pin_errors(gds, "plx_lblc", ports) == []
+    extra = _relabelled(gds, "plx_lblc", tmp_path / "extra.gds", add="LX")
+    assert portwrap.pin_errors(extra, "plx_lblc", ports) == ["layout pin LX of plx_lblc has no schematic port"]
+    gone = _relabelled(gds, "plx_lblc", tmp_path / "gone.gds", drop="D")
+    assert portwrap.pin_errors(gone, "plx_lblc", ports) == ["port D of plx_lblc has no layout pin label"]
+    assert portwrap.pin_errors(gds, "nosuchcell", ports) == [f"no cell nosuchcell in {gds}"]

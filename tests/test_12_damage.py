@@ -140,3 +140,34 @@ def test_caught_by_lef_check(library, case):
     lef = dm.lef_copy(d, library["lef"], BUILD / "damage" / cell / d.stem)
     misses = lefcheck.check(lef.read_text(), library["gds"] / "plx.gds", [cell])
     assert any(f"{cell}/{d.expect}" in m for m in misses), misses
+
+
+# --- the harness itself fails loudly --------------------------------------------------------
+
+def test_a_patch_that_does_not_apply_is_an_error(tmp_path):
+    """A damage whose diff no longer fits its target must fail, never pass unapplied."""
+    d = next(d for d in dm.table() if d.name == "swap_in.cdl.patch")
+    garbled = tmp_path / "garbled.cdl.patch"
+    garbled.write_text(d.path.read_text().replace("-MN_I1 NA IN TAIL", "-MN_I1 NA NOWHERE TAIL"))
+    src = dm.declare.cell("plx_lblc").schematic
+    with pytest.raises(RuntimeError, match="does not apply"):
+        dm.patched_file(garbled, src, src.relative_to(ROOT).as_posix(), tmp_path / "tree")
+
+
+def test_an_edit_that_changes_nothing_is_an_error(library, tmp_path):
+    script = tmp_path / "nothing.py"
+    script.write_text('"""Deliberate test bug: none; the edit draws nothing."""\n\ndef damage(cell, trace):\n    pass\n')
+    with pytest.raises(RuntimeError, match="changed nothing"):
+        dm.edited_gds(script, "plx_lblc", library["gds"] / "plx_lblc.gds", None, tmp_path)
+
+
+def test_a_drc_item_without_geometry_is_an_error(tmp_path):
+    (tmp_path / "x.lyrdb").write_text(
+        "<report-database><items><item><category>'M1.b'</category><cell>c</cell>"
+        "<values><value>text: 'nothing here'</value></values></item></items></report-database>")
+    with pytest.raises(RuntimeError, match="without readable geometry"):
+        drc.item_boxes(tmp_path)
+    (tmp_path / "x.lyrdb").write_text(
+        "<report-database><items><item><category>'M1.b'</category><cell>c</cell>"
+        "<values><value>edge-pair: (1,2;3,4)/(5,6;7,8)</value></values></item></items></report-database>")
+    assert drc.item_boxes(tmp_path) == [("M1.b", "c", (1.0, 2.0, 7.0, 8.0))]

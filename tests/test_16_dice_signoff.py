@@ -28,9 +28,9 @@ def test_storage_nodes_named_in_layout_and_extraction(library, extracted_dice):
 
 @pytest.mark.parametrize("engine", ["klayout", "netgen"])
 def test_a_storage_node_made_a_pin_fails_lvs(library, tmp_path, engine):
-    """Strict pins: a copy whose X1 is labelled on Metal1's pin text layer over a pin
-    shape (as the DICE's labels once were) has a layout pin that the schematic has no
-    port for, and both engines fail it; the intact cell (test_10, test_09) passes."""
+    """Strict pins.  A deliberate test bug: a copy whose X1 is labelled on Metal1's pin
+    text layer over a pin shape has a layout pin that the schematic has no port for, and
+    both engines fail it; the intact cell (test_10, test_09) passes."""
     ly = db.Layout()
     ly.read(str(library["gds"] / f"{DICE}.gds"))
     top = ly.cell(DICE)

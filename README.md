@@ -123,9 +123,11 @@ it and its nMOS by the node after it; WL high connects X1, X3 to BL and X2, X4
 to BLB (transparent: Q follows BL), WL low holds. Q = !X2 and QB = !X3 come
 through inverters, so a select line's load never sits on a storage node; each
 drives the gates of eight pass switches (the write bench loads them so).
-Schematic: `cells/plx_cfg_dice_hv/plx_cfg_dice_hv.cdl`; the layout labels
-X1..X4 (our deck, LVS and kpex name them; the LVS verdict accepts an unpaired
-layout pin only for a net the cell declares as internal).
+Schematic: `cells/plx_cfg_dice_hv/plx_cfg_dice_hv.cdl`; the layout names
+X1..X4 on the kit's TEXT layer (63/0), where neither LVS engine makes a pin of
+them: our deck reads them there, kpex names the nets from its own LVS
+cross-reference, and LVS pairs every layout pin with a schematic port of the
+same name, no exception.
 
 Floor plan: row 0 holds the hv nMOS (BL-X1-VSS-X2-BLB | the output nMOS |
 BL-X3-VSS-X4-BLB), row 1 the hv pMOS in one VDDH NWell over an N+ tap strip
@@ -136,9 +138,10 @@ of X3, and X2 against X4, traced by net from the labels, per placed instance,
 must be at least `dice_pair_sep` apart; it runs on the cell and on the
 abutment array, where DICE meets DICE flipped in x and in y (a two-row cell
 sits on even rows only, as the kit's rails alternate), beside plx_lblc,
-plx_fill and kit cells. Damages: an X3 diffusion drawn 4.99 um from X1 fails,
-the same at exactly 5.00 passes, the two halves side by side fail; LVS catches
-X2's pull-down gate without its only contact, X2 cut, and BL/BLB swapped.
+plx_fill and kit cells. Damaged copies (see "LVS and planted faults"): an X3
+diffusion drawn 4.99 um from X1 fails, the same at exactly 5.00 passes, the
+two halves side by side fail; LVS catches X2's pull-down gate without its only
+contact, X2 cut, BL/BLB swapped, a W and an L 5 nm off and two ports swapped.
 
 Strikes: double exponential (5 / 50 ps) on X1..X4, Q and QB of the extracted
 cell at typ, WL low, both bits, bisected up to 1 pC; then the same pulse on X1
@@ -181,10 +184,10 @@ NWell keeps 0.24 + lv_hv_well_gap from either edge; UNMET.md holds the row.
 | layout: devices on the routing grid, slice frame, placer, grid router | `plexbit/layout/` |
 | cells: one generator a cell; its hand-written schematic and its declaration (ports, pins with direction, use and supply, function, internal nets) side by side, read by `plexbit/cells/declare.py` | `plexbit/cells/<cell>.py`, `cells/<cell>/<cell>.cdl`, `cells/<cell>/cell.yaml` |
 | views: LEF, Liberty (the characteriser in `char/`, a module per measurement, `char/kinds/` per cell kind), Verilog, areas beside the kit, and their checks | `plexbit/views/` |
-| sign-off: kit DRC and LVS runners, own slice deck (well gap; DICE pairs in `dice_pairs.py`), XOR, kpex extraction, abutment; the independent Liberty bench | `plexbit/signoff/`, `plexbit/signoff/libtruth/` |
+| sign-off: kit DRC, LVS on two engines (`lvs.py` the kit's KLayout deck, `netgen_lvs.py` Magic and netgen, both through `portwrap.py`), own slice deck (well gap; DICE pairs in `dice_pairs.py`; rails in `rails.py`), XOR, kpex extraction, abutment; the independent Liberty bench | `plexbit/signoff/`, `plexbit/signoff/libtruth/` |
 | simulation: ngspice decks, benches, bias study, strikes (`qcrit.py`, `qcrit_dice.py`), the DICE write margin (`write_margin.py`, `write_bench.py`), the DICE report (`dice_report.py`) | `plexbit/sim/` |
 | block: OpenROAD-flow-scripts design and its sign-off | `block/plx_demo/`, `plexbit/block/` |
-| tests: the ladder, numbered by level | `tests/` |
+| tests: the ladder, numbered by level; inputs we wrote in `tests/cases/` (planted faults in `tests/cases/damage/`, their table `damages.yaml`, applied by `tests/damages.py`) | `tests/` |
 
 Built views land in `build/` (never committed): `build/cells/gds/<cell>.gds`
 and the merged `build/cells/gds/plx.gds`; run folders `build/<step>/<cell>/`.
@@ -436,9 +439,10 @@ is not a cell of the library). From it the build draws the cell with its
 generator, writes its LEF pins with the declared direction and use (antenna
 areas from the schematic's devices) and appends its schematic to `plx.cdl`
 (library order: cells by name, fillers last); Liberty, the Verilog model,
-libtruth, the benches and the tests' damage helpers take ports, supplies and
-function from it. The named damages stay in the generator module's `DAMAGES`
-(`declare.cell(name).damages`, `.make(damage=...)`).
+libtruth, the benches and the tests take ports, supplies and function from
+it. The product holds no planted fault: a new slice adds its damage files
+(below) to `tests/cases/damage/<cell>/` and its rows to `damages.yaml`, and
+test_12 fails until every kind of the specification is there.
 `python -m plexbit.cells.declare` lists the declared cells; a bad declaration
 stops every command with one line naming its file and what is wrong (the
 README's example below is checked against the real file).
@@ -489,6 +493,67 @@ its taps swap width and length, so devices, vias and taps are drawn by
 Metal1 against every cell of the kit's stdcell and io GDS finds no equal
 (test `test_own_layout_xor`; a renamed kit cell is caught by the same code).
 
+## LVS and planted faults
+
+**Two LVS engines, each cell by port order.** Every cell with devices is
+compared by the kit's KLayout deck (`run_lvs.py --run_mode=deep`,
+`plexbit/signoff/lvs.py`) and by Magic extraction with the kit's magicrc and
+netgen with the kit's setup (`plexbit/signoff/netgen_lvs.py`); both tools exit
+0 on a mismatch, so each verdict is parsed (KLayout: the log and every pair of
+the cross-reference; netgen: "Circuits match uniquely." and no port, pin or
+property error anywhere in the report). Both pair a cell's pins by the nets
+they sit on, so a `.SUBCKT` line with two ports in the wrong order would
+match; every positional instance depends on that order, so each cell is
+compared as a wrapper (`plexbit/signoff/portwrap.py`): one instance of the
+cell with its pins copied up, against `X0 <declared ports> <cell>`. Pins are
+strict: every label on a metal's pin text layer names a declared port and
+every port has one (internal nets are named on the kit's TEXT layer).
+
+**MOS W/L tolerance of the LVS setups.** The kit's KLayout deck compares MOS
+W and L exactly (it sets a tolerance on inductors and diodes only); the kit's
+netgen setup allows 1 % on W and L (relative to the mean). A W or L one grid
+step (5 nm) off fails KLayout on any device and netgen where 5 nm is over
+1 %: the damage table's W and L cases sit on 300 / 400 / 450 nm devices
+(1.1-1.7 %), and test_09 shows 5 nm on a 1 um device passing netgen and
+failing KLayout.
+
+**Rails that pass through.** A rail that feeds no device (the DICE's VDD) is
+dropped by LVS on both sides, and a rail cut in two passes DRC and LVS alike.
+Our deck (`plexbit/signoff/rails.py`) checks that every Metal1 rail and the
+VDDH strap is one unbroken polygon at its declared height and width from the
+left edge to the right edge of every placed slice, carrying its net's label.
+
+**Planted faults.** The product has no damage switch. Each planted fault is a
+file under `tests/cases/damage/<cell>/` whose first lines say it is a
+deliberate test bug and what it breaks: a klayout.db script that edits a copy
+of the built GDS (finding what it edits by tracing the good cell's LVS
+database: the only contact of a device's gate, a node's diffusion), or a
+unified diff applied to a copy of the schematic (compared against the built
+layout, or drawn by the generator and compared against the intact
+schematic), of the LEF, or of a source module in a temporary copy of the
+package; the damaged Liberty copies of `tests/cases/liberty/` carry the same
+first lines. `tests/cases/damage/damages.yaml` lists, for every declared cell,
+each damage, its kind and the check that must catch it, and CI runs every row
+(`test_12_damage`; the co-simulation rows in test_13 and test_33, the Liberty
+rows in test_32). Every cell must have a damage of each kind of the
+specification that applies to it:
+
+| kind | plx_lblc | plx_cfg_dice_hv | plx_fill (every width) | caught by |
+|---|---|---|---|---|
+| spacing cut below the rule | M1 square 0.10 um from the top rail; VDDH well 1.90 um from the 1.2 V well | M1 square; X3 diffusion 4.99 um from X1 (5.00 passes); halves side by side | M1 square | kit DRC (M1.b, one run over every copy); our deck |
+| only contact of a node removed | MP_B's gate (VBIAS) | MN_X1's gate (X2) | - (no devices) | LVS, both engines |
+| inputs swapped or inner node cut | IN/INB at the input pair; VBIAS cut from MP_R1/MP_R2 | BL/BLB at the access devices; X2 cut | - | LVS, both engines; co-simulation (typ / slow) |
+| LEF pin moved off its shape | D | WL | VDD | LEF check |
+| Liberty delay halved (and 9 / 11 more) | Q cell_rise | WL->Q cell_rise | - (no timing) | libtruth |
+| W one grid step wider | MN_TGF 300 -> 305 nm | MP_X1 300 -> 305 nm | - | LVS, both engines (the device's W named) |
+| L one grid step longer | MP_X1 400 -> 405 nm | MA_X1 450 -> 455 nm | - | LVS, both engines (the device's L named) |
+| two ports swapped in `.SUBCKT` | D, CLK | BL, WL | - | LVS, both engines (through the wrapper) |
+| rail cut | VSS | VSS; the pass-through VDD | VSS | our deck's rail check |
+
+A filler has no devices: the kit's LVS does not compare it (it is a
+sub-circuit of its block's LVS), so no contact, input, W, L or port order of
+it can be checked, and it has no Liberty timing.
+
 ## Sign-off ladder (CI order)
 
 `make test` runs `tests/` in file order; every step fails CI on a miss, and
@@ -504,15 +569,22 @@ Metal1 against every cell of the kit's stdcell and io GDS finds no equal
    themselves, flipped in x, beside plx_fill and kit cells including the tie
    and fill cells, stacked on kit rows and 3.3 V row on 3.3 V row; a column of
    plx_cfg_dice_hv beside itself flipped in x, mirrored in y, through every
-   row pair); our slice deck on both (well gap; DICE pairs in every instance);
-   kit LVS (log verdict and every pair of the .lvsdb cross-reference); XOR
+   row pair); our slice deck on both (well gap; DICE pairs in every instance;
+   rails and strap); kit LVS through the port-order wrapper (log verdict and
+   every pair of the .lvsdb cross-reference, strict pins); XOR
    against every kit cell.
 3. `test_11_lblc_views`: LEF and CDL equal to the committed ones, LEF pins on
    their metal.
-4. `test_12_lblc_damage`: damaged copies, each caught by its check: an M1
-   spacing cut (kit DRC), the lv-hv well gap cut (our deck), the only contact
-   of VBIAS's gate removed, IN/INB swapped, VBIAS cut (kit LVS), a LEF pin
-   moved (LEF check).
+4. `test_08_rails`, `test_09_netgen_lvs`, `test_12_damage`: our deck's rail
+   check (each rail and the VDDH strap one unbroken, labelled polygon at its
+   declared height and width in every placed slice; cut, narrowed by 5 nm,
+   5 nm short of an edge, shifted, unlabelled and one-of-five cases fail) and
+   no shape drawn twice; the second LVS engine (Magic and netgen, its report
+   parsed: only a clean "Circuits match uniquely." with no port or property
+   error passes; a missing tool, a crash, a time-out or an unreadable report
+   fails) and its setup's 1 % W/L tolerance; then every planted fault of
+   `tests/cases/damage/damages.yaml` applied to a copy and caught by the
+   check the table names (see "LVS and planted faults").
 5. `test_13_lblc_pex_sim`: kpex 2.5D extraction; ngspice on the extracted
    netlist (one thread a run) and Icarus on the Verilog model see the same Q
    after each of 32 fixed-seed rising edges at typ, slow and fast; the IN/INB swap
@@ -522,12 +594,11 @@ Metal1 against every cell of the kit's stdcell and io GDS finds no equal
    margins of the extracted converter are >= 10 at all 15.
 7. `test_15_lblc_qcrit`: the stored bit needs at least twice the charge that
    flips the kit's sg13g2_dfrbp_1 (both extracted).
-8. `test_16_dice_signoff` .. `test_19_dice_write`: plx_cfg_dice_hv's damages
-   caught by LVS (X2's only contact, X2 cut, BL/BLB swapped), X1..X4 named in
-   layout and extraction, the LVS rule for labelled internal nets, a moved LEF
-   pin, its area beside the kit (and the UNMET row while it is over target);
-   the pair deck's gate at 4.99 / 5.00 / 5.01 um on drawn cases and on the
-   cell's damages; no single-node strike up to 1 pC flips the extracted cell
+8. `test_16_dice_signoff` .. `test_19_dice_write`: plx_cfg_dice_hv's X1..X4
+   named in layout (on the TEXT layer) and extraction, a copy with X1 made a
+   pin failing both LVS engines, its area beside the kit (and the UNMET row
+   while it is over target); the pair deck's gate at 4.99 / 5.00 / 5.01 um on
+   drawn cases; no single-node strike up to 1 pC flips the extracted cell
    (the gate tried at 999.9 fC, a plain latch made of it fails); the write
    succeeds at all 17 points with the fabric's WL (the gate tried at 19.99 and
    20.01 ns, starved access devices fail); each report's numbers regenerate.

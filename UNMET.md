@@ -11,4 +11,3 @@ One row each. No release is cut while this list holds a row.
 | 8-bit x 4-mux demonstrator macro (tiler, block LEF, Verilog model) | routed, DRC/LVS clean | not built | 14 |
 | output transition at max_capacitance (25 fF) within max_transition (0.6 ns, the tables' largest input transition) | a net that an output drives up to its max_capacitance stays inside the tables | plx_lblc Q typ 0.603 ns, plx_lblc Q slow 0.988 ns, plx_lblc QB slow 0.965 ns: a word line that plx_lblc drives at slow is past the DICE's WL tables beyond about 10 fF (OpenSTA flags it now that the files state max_transition) | 27 |
 | Liberty characterisation cost of plx_lblc per corner (`make bench-char`) | <= 1.6 CPU-min | 1.64 / 1.74 / 1.75 CPU-min at typ / slow / fast (nproc 8, commit 0343169; 16.2 / 14.0 / 14.9 before): its setup/hold tables and pulse trains take 64 of its 96 characterisation CPU s at typ (plx_cfg_dice_hv meets its 0.5: 0.44 to 0.49) | 20 |
-| planted faults as patches that a test applies to a copy (the specification's checks 6 and 7) | no damage switch in the product; LVS fails a W/L one step past its tolerance and a port-order swap in each cell | the damages are `DAMAGES` tables and a `damage=` argument of `plexbit/cells/plx_lblc.py` and `plx_cfg_dice_hv.py`, `Mos.gate_contact` in `plexbit/layout/devices.py` and `.make(damage=...)` in `plexbit/cells/declare.py`; no W/L or port-swap damage yet | 21 |
