@@ -167,3 +167,25 @@ def test_pin_labels_strict(library, tmp_path):
     gone = _relabelled(gds, "plx_lblc", tmp_path / "gone.gds", drop="D")
     assert portwrap.pin_errors(gone, "plx_lblc", ports) == ["port D of plx_lblc has no layout pin label"]
     assert portwrap.pin_errors(gds, "nosuchcell", ports) == [f"no cell nosuchcell in {gds}"]
+
+
+def test_same_label_on_two_nets_is_not_joined(library, tmp_path):
+    """A deliberate test bug: a copy with a Metal1 island, joined to nothing, labelled VSS
+    as a pin.  Magic would join it to VSS by name (every rail is labelled, so an open
+    between two pieces of VSS would hide the same way); the engine extracts with unique
+    labels and fails it."""
+    import klayout.db as db
+    ly = db.Layout()
+    ly.read(str(library["gds"] / "plx_lblc.gds"))
+    top = ly.cell("plx_lblc")
+    m1 = db.Region(top.shapes(ly.layer(8, 0)))
+    spot = next(db.Box(x, y, x + 300, y + 300) for x in range(1000, 27000, 200) for y in range(1000, 10000, 200)
+                if (m1 & db.Region(db.Box(x - 300, y - 300, x + 600, y + 600))).is_empty())
+    top.shapes(ly.layer(8, 0)).insert(spot)
+    top.shapes(ly.layer(8, 2)).insert(spot)
+    top.shapes(ly.layer(8, 25)).insert(db.Text("VSS", db.Trans(spot.center().x, spot.center().y)))
+    gds = tmp_path / "plx_lblc.gds"
+    ly.write(str(gds))
+    v = netgen_lvs.run_cell(gds, declare.cell("plx_lblc").schematic, "plx_lblc",
+                            run_dir("netgen_lvs", "plx_lblc") / "island")
+    assert not v.match, v.line("plx_lblc")

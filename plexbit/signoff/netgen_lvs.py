@@ -87,12 +87,16 @@ def extract(gds: Path, top: str, run_dir: Path) -> tuple[Path | None, str | None
     """Magic's hierarchical LVS netlist of top: (layout.spice, None) or (None, why not)."""
     out = run_dir / "layout.spice"
     # ext2spice lvs: hierarchy on, no parasitics, no renumbering; the top written as a
-    # subcircuit even without ports, so that a wrapper whose pins Magic missed fails on pins
+    # subcircuit even without ports, so that a wrapper whose pins Magic missed fails on pins.
+    # extract unique: Magic joins nets that carry the same label (every rail of a slice is
+    # labelled), which would hide an open between two pieces of VSS; unique keeps them
+    # apart (the wrapper's own copied-up ports excepted)
     script = "\n".join([
         f"gds read {{{gds.resolve()}}}",
         f"if {{[cellname list exists {{{top}}}] == 0}} {{puts \"plexbit: no cell {top}\"; quit -noprompt}}",
         f"load {{{top}}}",
         f"extract path {{{run_dir.resolve()}}}",
+        "extract unique notopports",
         "extract all",
         "ext2spice lvs",
         "ext2spice subcircuit top on",

@@ -498,7 +498,9 @@ Metal1 against every cell of the kit's stdcell and io GDS finds no equal
 **Two LVS engines, each cell by port order.** Every cell with devices is
 compared by the kit's KLayout deck (`run_lvs.py --run_mode=deep`,
 `plexbit/signoff/lvs.py`) and by Magic extraction with the kit's magicrc and
-netgen with the kit's setup (`plexbit/signoff/netgen_lvs.py`); both tools exit
+netgen with the kit's setup (`plexbit/signoff/netgen_lvs.py`; Magic extracts
+with unique labels, so two pieces of a net that carry the same label are not
+joined by name: every rail of a slice is labelled); both tools exit
 0 on a mismatch, so each verdict is parsed (KLayout: the log and every pair of
 the cross-reference; netgen: "Circuits match uniquely." and no port, pin or
 property error anywhere in the report). Both pair a cell's pins by the nets
