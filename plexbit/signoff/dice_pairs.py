@@ -31,6 +31,7 @@ import klayout.db as db
 
 from plexbit import tech
 from plexbit.cells import declare
+from plexbit.signoff import placed
 
 DICE = "plx_cfg_dice_hv"
 NODES = declare.cell(DICE).internal          # X1..X4, labelled in its layout
@@ -56,28 +57,7 @@ def _layer(ly: db.Layout, name: str, datatype: int | None = None) -> int:
 
 def _instances(ly: db.Layout, top: db.Cell, cell_name: str) -> list[Instance]:
     """Every placed instance of cell_name below top (or top itself), with its box in top."""
-    dice = ly.cell(cell_name)
-    if dice is None:
-        return []
-    bound = dice.bbox_per_layer(_layer(ly, "prBoundary"))
-    if bound.empty():
-        bound = dice.bbox()
-    if top.cell_index() == dice.cell_index():
-        trans = [db.ICplxTrans()]
-    else:
-        it = db.RecursiveInstanceIterator(ly, top)
-        it.targets = [dice.cell_index()]
-        trans = []
-        while not it.at_end():
-            if it.inst_cell().cell_index() == dice.cell_index():
-                trans.append(it.trans() * it.inst_trans())
-            it.next()
-    out = []
-    for t in trans:
-        box = bound.transformed(t)
-        orient = t.s_trans().to_s().split(" ")[0]
-        out.append(Instance(f"{cell_name} at ({box.left * ly.dbu:.3f}, {box.bottom * ly.dbu:.3f}) {orient}", box))
-    return sorted(out, key=lambda i: (i.box.bottom, i.box.left))
+    return [Instance(p.name, p.box) for p in placed.placements(ly, top, [cell_name])]
 
 
 def _extract(ly: db.Layout, top: db.Cell):
@@ -198,11 +178,7 @@ def _judge(i: Instance, node: dict[str, db.Region], labels, sep: float, dbu: flo
 
 def check(gds: Path, top: str, sep: float = tech.slice_value("dice_pair_sep"), cell: str = DICE) -> list[Instance]:
     """Every instance of cell in top (top itself if it is the cell), measured and judged."""
-    ly = db.Layout()
-    ly.read(str(gds))
-    topc = ly.cell(top)
-    if topc is None:
-        raise SystemExit(f"error: no cell {top} in {gds}")
+    ly, topc = placed.read_top(gds, top)
     insts = _instances(ly, topc, cell)
     if not insts:
         return []

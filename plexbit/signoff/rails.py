@@ -29,6 +29,8 @@ import klayout.db as db
 
 from plexbit import tech
 from plexbit.cells import declare
+from plexbit.signoff import placed
+from plexbit.signoff.placed import Placement
 
 
 @dataclass
@@ -44,14 +46,6 @@ class Rail:
                       frame.right, frame.bottom + round((self.y + half) / dbu))
 
 
-@dataclass
-class Placement:
-    cell: str
-    trans: db.ICplxTrans   # slice frame -> top
-    frame: db.Box          # prBoundary, slice coordinates (dbu)
-    name: str              # "plx_lblc at (x, y) r0": lower-left in the top, orientation
-
-
 def expected_rails(cell: str, height: float) -> list[Rail]:
     """The rails and strap a declared cell of this height must carry."""
     rows = round(height / tech.ROW_H)
@@ -65,26 +59,7 @@ def expected_rails(cell: str, height: float) -> list[Rail]:
 
 def placements(ly: db.Layout, top: db.Cell) -> list[Placement]:
     """The top itself when it is a declared cell, else every instance of one below it."""
-    declared = {ly.cell(n).cell_index() for n in declare.CELLS if ly.cell(n) is not None}
-    if top.cell_index() in declared:
-        hits = [(top, db.ICplxTrans())]
-    else:
-        it = db.RecursiveInstanceIterator(ly, top)
-        it.targets = list(declared)
-        hits = []
-        while not it.at_end():
-            if it.inst_cell().cell_index() in declared:
-                hits.append((it.inst_cell(), it.trans() * it.inst_trans()))
-            it.next()
-    bound = ly.layer(*tech.LAYERS["prBoundary"])
-    out = []
-    for cell, t in hits:
-        frame = cell.bbox_per_layer(bound)
-        placed = frame.transformed(t)
-        orient = t.s_trans().to_s().split(" ")[0]
-        out.append(Placement(cell.name, t, frame, f"{cell.name} at ({placed.left * ly.dbu:.3f}, "
-                                                  f"{placed.bottom * ly.dbu:.3f}) {orient}"))
-    return sorted(out, key=lambda p: (p.frame.transformed(p.trans).bottom, p.frame.transformed(p.trans).left))
+    return placed.placements(ly, top, declare.CELLS)
 
 
 def _gaps(p: Placement, box: db.Box, gap: db.Region, layer: str, dbu: float) -> list[str]:
@@ -135,20 +110,13 @@ def _judge(p: Placement, rail: Rail, metal: db.Region, texts: db.Texts, dbu: flo
 def check(gds: Path, top: str) -> list[str]:
     """Items for every broken, narrowed, shifted, missing or wrongly labelled rail or strap
     of every declared slice placed in top (top itself if it is one)."""
-    gds = Path(gds)
-    if not gds.is_file():
-        raise SystemExit(f"error: no such file {gds}")
-    ly = db.Layout()
-    ly.read(str(gds))
-    topc = ly.cell(top)
-    if topc is None:
-        raise SystemExit(f"error: no cell {top} in {gds}")
+    ly, topc = placed.read_top(gds, top)
     places = placements(ly, topc)
     if not places:
         return [f"{top}: no declared slice placed: no rails checked"]
     metal, texts, items = {}, {}, []
     for p in places:
-        if p.frame.empty():
+        if not p.bounded:
             items.append(f"{p.name}: no prBoundary ({'/'.join(map(str, tech.LAYERS['prBoundary']))}): frame unknown")
             continue
         height = p.frame.height() * ly.dbu
@@ -169,12 +137,9 @@ def main(argv=None) -> int:
     ap.add_argument("gds", type=Path)
     ap.add_argument("top")
     a = ap.parse_args(argv)
-    if not a.gds.is_file():
-        print(f"error: no such file {a.gds}", file=sys.stderr)
-        return 2
     try:
         items = check(a.gds, a.top)
-    except SystemExit as e:
+    except SystemExit as e:     # a missing file or cell: one line
         print(e, file=sys.stderr)
         return 2
     for m in items:

@@ -23,7 +23,7 @@ from pathlib import Path
 import klayout.db as db
 
 from plexbit import tech
-from plexbit.signoff import dice_pairs, rails
+from plexbit.signoff import dice_pairs, placed, rails
 
 SUPPLIES = ("VDD", "VDDH")
 
@@ -48,13 +48,7 @@ def _l2n(ly: db.Layout, cell: db.Cell):
 
 
 def check(gds: Path, top: str, gap: float = tech.LV_HV_WELL_GAP) -> list[str]:
-    if not Path(gds).is_file():
-        raise SystemExit(f"error: no such file {gds}")
-    ly = db.Layout()
-    ly.read(str(gds))
-    cell = ly.cell(top)
-    if cell is None:
-        raise SystemExit(f"error: no cell {top} in {gds}")
+    ly, cell = placed.read_top(gds, top)
     cell.flatten(-1, True)   # labels of sub-cells then name the nets of the whole array
     l2n, L = _l2n(ly, cell)
     wells: dict[str, db.Region] = {}
