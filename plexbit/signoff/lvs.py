@@ -8,6 +8,7 @@ and no circuit pair may carry an error message.
 from __future__ import annotations
 
 import argparse
+import functools
 import re
 import shutil
 import subprocess
@@ -151,18 +152,8 @@ def run(gds: Path, netlist: Path, top: str, run_dir: Path, mode: str = "flat") -
 def run_cell(gds: Path, netlist: Path, cell: str, run_dir: Path) -> Verdict:
     """One declared cell, compared through its port-order wrapper (portwrap) in deep mode:
     the wrapper instantiates the cell by position in its declared port order."""
-    from plexbit.cells import declare
     from plexbit.signoff import portwrap
-    if run_dir.exists():
-        shutil.rmtree(run_dir)
-    ports = declare.cell(cell).ports
-    g, n, top = portwrap.wrap(Path(gds), Path(netlist), cell, ports, run_dir / "wrap")
-    v = run(g, n, top, run_dir / "klayout", mode="deep")
-    pins = portwrap.pin_errors(Path(gds), cell, ports)
-    if pins:
-        v.match = False
-        v.reasons[:0] = pins
-    return v
+    return portwrap.run_cell(functools.partial(run, mode="deep"), gds, netlist, cell, run_dir, "klayout")
 
 
 def main(argv=None) -> int:

@@ -223,18 +223,10 @@ def run(gds: Path, netlist: Path, top: str, run_dir: Path) -> Verdict:
 def run_cell(gds: Path, netlist: Path, cell: str, run_dir: Path) -> Verdict:
     """A declared cell compared through its port-order wrapper (see portwrap), so that a
     schematic with two ports swapped fails."""
-    from plexbit.cells import declare
     from plexbit.signoff import portwrap
-    ports = declare.cell(cell).ports
-    if run_dir.exists():
-        shutil.rmtree(run_dir)
-    wrapped_gds, wrapped_netlist, top = portwrap.wrap(Path(gds), Path(netlist), cell, ports, run_dir / "wrap")
-    v = run(wrapped_gds, wrapped_netlist, top, run_dir / "netgen")
-    pins = portwrap.pin_errors(Path(gds), cell, ports)
-    if pins:
-        v.match = False
-        v.reasons[:0] = pins
-        write_atomic(run_dir / "netgen" / "verdict.txt", v.line(top) + "\n" + "".join(f"  {r}\n" for r in v.reasons))
+    v = portwrap.run_cell(run, gds, netlist, cell, run_dir, "netgen")
+    # the verdict file says what the caller is told, pin labels included
+    write_atomic(run_dir / "netgen" / "verdict.txt", v.line(portwrap.top_name(cell)) + "\n" + "".join(f"  {r}\n" for r in v.reasons))
     return v
 
 

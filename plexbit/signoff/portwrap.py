@@ -23,6 +23,7 @@ tech.NOTE_LAYER, which makes no pin.
 from __future__ import annotations
 
 import argparse
+import shutil
 import sys
 from pathlib import Path
 from typing import Sequence
@@ -84,6 +85,23 @@ def wrap(gds: Path, netlist: Path, cell: str, ports: Sequence[str], out_dir: Pat
     out_dir.mkdir(parents=True, exist_ok=True)
     return (wrap_layout(gds, cell, ports, out_dir / f"{top_name(cell)}.gds"),
             wrap_netlist(netlist, cell, ports, out_dir / f"{top_name(cell)}.cdl"), top_name(cell))
+
+
+def run_cell(compare, gds: Path, netlist: Path, cell: str, run_dir: Path, engine: str):
+    """One declared cell through its wrapper on one engine: compare(gds, netlist, top,
+    run_dir) -> Verdict runs the engine in run_dir/<engine>; the cell's own pin labels are
+    judged here (pin_errors), whatever the engine says."""
+    from plexbit.cells import declare
+    if run_dir.exists():
+        shutil.rmtree(run_dir)
+    ports = declare.cell(cell).ports
+    g, n, top = wrap(Path(gds), Path(netlist), cell, ports, run_dir / "wrap")
+    v = compare(g, n, top, run_dir / engine)
+    pins = pin_errors(Path(gds), cell, ports)
+    if pins:
+        v.match = False
+        v.reasons[:0] = pins
+    return v
 
 
 def main(argv=None) -> int:
