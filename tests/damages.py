@@ -3,7 +3,7 @@
 The product knows no damage.  A damage file is one of:
 
   <name>.py          a klayout.db script whose damage(cell, trace) edits a copy of the
-                     built GDS (cell: the flat top cell, microns through um(); trace: the
+                     built GDS (cell: the flat top cell, in database units, which nm() gives; trace: the
                      good cell's nets and devices as the kit's LVS traced them);
   <name>.cdl.patch   a unified diff of the cell's schematic, applied to a copy; the table
                      says whether LVS compares the built layout against the copy (use:
@@ -34,7 +34,7 @@ import yaml
 
 from plexbit import tech
 from plexbit.cells import declare
-from plexbit.layout.geom import new_layout, write_gds
+from plexbit.layout.geom import new_layout, nm, write_gds
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "damage"
@@ -194,7 +194,7 @@ def draw_patched_source(d: Damage, cell: str, out: Path) -> Path:
     apply_patch(d.path, tree)
     gds = out / f"{cell}.gds"
     code = ("import sys; from pathlib import Path; from plexbit.cells import declare; "
-            "from plexbit.layout.geom import new_layout, write_gds; ly = new_layout(); "
+            "from plexbit.layout.geom import new_layout, nm, write_gds; ly = new_layout(); "
             f"declare.cell({cell!r}).make().write(ly); write_gds(ly, Path(sys.argv[1]))")
     env = dict(os.environ, PYTHONPATH=str(tree))
     r = subprocess.run([sys.executable, "-c", code, str(gds)], cwd=tree, env=env, capture_output=True, text=True)
@@ -233,10 +233,6 @@ def _fingerprint(ly: db.Layout, top: db.Cell) -> list:
 
 # --- what a script may use ----------------------------------------------------------------
 
-def um(v: float) -> int:
-    return int(round(v / 0.001))
-
-
 def layer(cell: db.Cell, name: str, datatype: int | None = None) -> int:
     num, dt = tech.LAYERS[name]
     return cell.layout().layer(num, dt if datatype is None else datatype)
@@ -251,7 +247,7 @@ def boundary(cell: db.Cell) -> db.Box:
 
 
 def add_box(cell: db.Cell, name: str, x0: float, y0: float, x1: float, y1: float) -> None:
-    cell.shapes(layer(cell, name)).insert(db.Box(um(x0), um(y0), um(x1), um(y1)))
+    cell.shapes(layer(cell, name)).insert(db.Box(nm(x0), nm(y0), nm(x1), nm(y1)))
 
 
 def cut(cell: db.Cell, name: str, box: db.Box, datatypes: tuple[int, ...] = (0,)) -> None:
@@ -270,7 +266,7 @@ def cut(cell: db.Cell, name: str, box: db.Box, datatypes: tuple[int, ...] = (0,)
 def rail_box(cell: db.Cell, k: int) -> db.Box:
     """The Metal1 rail on row boundary k, as the slice template declares it."""
     b = boundary(cell)
-    y, w = um(k * tech.ROW_H), um(tech.RAIL_W)
+    y, w = nm(k * tech.ROW_H), nm(tech.RAIL_W)
     return db.Box(b.left, y - w // 2, b.right, y + w // 2)
 
 
@@ -339,10 +335,10 @@ def extend_towards(cell: db.Cell, grow: db.Region, other: db.Region, gap: float)
     g, o = grow.bbox(), other.bbox()
     if o.right >= g.left:
         raise RuntimeError("extend_towards: the other diffusion is not to the left")
-    x0 = o.right + um(gap)
+    x0 = o.right + nm(gap)
     if x0 >= g.left:
         raise RuntimeError(f"extend_towards: already within {gap} um")
-    cell.shapes(layer(cell, "Activ")).insert(db.Box(x0, g.bottom, g.left + um(0.01), g.top))
+    cell.shapes(layer(cell, "Activ")).insert(db.Box(x0, g.bottom, g.left + nm(0.01), g.top))
 
 
 # --- the damaged artefacts a check reads ----------------------------------------------------
@@ -408,5 +404,5 @@ def cut_rail(cell: db.Cell, k: int, gap: float = 0.10) -> None:
     """A gap um wide cut across the rail on row boundary k, in the middle of the slice,
     drawing and pin shapes alike (its label stays)."""
     r = rail_box(cell, k)
-    x, half = (r.left + r.right) // 2, um(gap) // 2
+    x, half = (r.left + r.right) // 2, nm(gap) // 2
     cut(cell, "Metal1", db.Box(x - half, r.bottom, x + half, r.top), datatypes=(0, tech.PIN_DATATYPE))

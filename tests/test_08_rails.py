@@ -13,6 +13,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+import damages as dm
 from plexbit import tech
 from plexbit.build import generators
 from plexbit.signoff import abut, rails, slice_deck
@@ -23,19 +24,10 @@ CUT = 0.1        # gap cut out of a rail
 NICK = 0.005     # narrowing / shortening: one grid step
 
 
-def nm(v: float) -> int:
-    return int(round(v * 1000))
-
-
-def _layer(ly: db.Layout, name: str, datatype: int | None = None) -> int:
-    num, dt = tech.LAYERS[name]
-    return ly.layer(num, dt if datatype is None else datatype)
-
-
 def _frame(gds: Path, cell: str) -> tuple[float, float]:
     ly = db.Layout()
     ly.read(str(gds))
-    box = ly.cell(cell).bbox_per_layer(_layer(ly, "prBoundary"))
+    box = dm.boundary(ly.cell(cell))
     return box.width() * ly.dbu, box.height() * ly.dbu
 
 
@@ -52,15 +44,12 @@ def edited(src: Path, cell: str, out: Path, remove=(), add=(), relabel=None) -> 
     ly.read(str(src))
     top = ly.cell(cell)
     for layer, *box in remove:
-        shapes = top.shapes(_layer(ly, layer))
-        kept = db.Region(shapes) - db.Region(db.Box(*map(nm, box)))
-        shapes.clear()
-        shapes.insert(kept)
+        dm.cut(top, layer, db.Box(*map(dm.nm, box)))
     for layer, *box in add:
-        top.shapes(_layer(ly, layer)).insert(db.Box(*map(nm, box)))
+        dm.add_box(top, layer, *box)
     if relabel:
         layer, old, new = relabel
-        shapes = top.shapes(_layer(ly, layer, tech.TEXT_DATATYPE))
+        shapes = top.shapes(dm.layer(top, layer, tech.TEXT_DATATYPE))
         hit = next(s for s in shapes.each() if s.is_text() and s.text_string == old)
         if new is None:
             shapes.erase(hit)
@@ -239,7 +228,7 @@ def test_no_shape_drawn_twice(library, cell):
 def test_a_shape_drawn_twice_is_caught(library, tmp_path):
     ly = db.Layout()
     ly.read(str(library["gds"] / "plx_lblc.gds"))
-    conts = ly.top_cell().shapes(_layer(ly, "Cont"))
+    conts = ly.top_cell().shapes(dm.layer(ly.top_cell(), "Cont"))
     first = next(conts.each())
     conts.insert(first)
     ly.write(str(tmp_path / "plx_lblc.gds"))
