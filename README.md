@@ -184,7 +184,7 @@ NWell keeps 0.24 + lv_hv_well_gap from either edge; UNMET.md holds the row.
 | layout: devices on the routing grid, slice frame, placer, grid router | `plexbit/layout/` |
 | cells: one generator a cell; its hand-written schematic and its declaration (ports, pins with direction, use and supply, function, internal nets) side by side, read by `plexbit/cells/declare.py` | `plexbit/cells/<cell>.py`, `cells/<cell>/<cell>.cdl`, `cells/<cell>/cell.yaml` |
 | views: LEF, Liberty (the characteriser in `char/`, a module per measurement, `char/kinds/` per cell kind), Verilog, areas beside the kit, and their checks | `plexbit/views/` |
-| sign-off: kit DRC, LVS on two engines (`lvs.py` the kit's KLayout deck, `netgen_lvs.py` Magic and netgen, both through `portwrap.py`), own slice deck (well gap; DICE pairs in `dice_pairs.py`; rails in `rails.py`), XOR, kpex extraction, abutment; the independent Liberty bench | `plexbit/signoff/`, `plexbit/signoff/libtruth/` |
+| sign-off: kit DRC, LVS on two engines (`lvs.py` the kit's KLayout deck, `netgen_lvs.py` Magic and netgen, both through `portwrap.py`), own slice deck (well gap; DICE pairs in `dice_pairs.py`; rails in `rails.py`; both find placed slices through `placed.py`), XOR, kpex extraction, abutment; the independent Liberty bench | `plexbit/signoff/`, `plexbit/signoff/libtruth/` |
 | simulation: ngspice decks, benches, bias study, strikes (`qcrit.py`, `qcrit_dice.py`), the DICE write margin (`write_margin.py`, `write_bench.py`), the DICE report (`dice_report.py`) | `plexbit/sim/` |
 | block: OpenROAD-flow-scripts design and its sign-off | `block/plx_demo/`, `plexbit/block/` |
 | tests: the ladder, numbered by level; inputs we wrote in `tests/cases/` (planted faults in `tests/cases/damage/`, their table `damages.yaml`, applied by `tests/damages.py`) | `tests/` |
